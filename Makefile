@@ -1,0 +1,62 @@
+# eisprobe
+
+SIGNOFF ?= signoff
+CONFIG := signoff/eisprobe.toml
+CORNERS := typical slow_cold fast_hot
+BLOCK_BENCHES := $(basename $(notdir $(wildcard tb/blocks/*.sp)))
+
+.PHONY: all tools rtl demo check signoff tests pending blocks clean
+
+all: rtl
+
+# Check the tools before anything runs
+tools:
+	@for tool in ngspice iverilog $(SIGNOFF) python3; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -n "$(PDK_ROOT)" || { echo "missing kit: PDK_ROOT is not set"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || \
+	  { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@test -f /usr/local/lib/ngspice/ivlng.so || \
+	  { echo "missing ngspice's Icarus bridge ivlng.so"; exit 1; }
+
+# Build the sequencer's Icarus image for d_cosim
+rtl: build/seq/eis_seq.vvp
+
+build/seq/eis_seq.vvp: rtl/eis_seq.sv tb/eis_seq_cosim.sv | tools
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# Convert -55 and -52 dBm at the typical corner
+demo: rtl
+	$(SIGNOFF) sim $(CONFIG) conversion --corner typical
+
+# Run what CI runs
+check: rtl
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory tests || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+tests: tools
+	python3 tests/run_tests.py
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Block benches at every corner, for the datasheet and the model
+blocks: rtl
+	@mkdir -p build/blocks
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	  echo "block bench $$bench at $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > build/blocks/$$bench.$$corner.log 2>&1 || \
+	    echo "  $$bench at $$corner failed, see build/blocks/$$bench.$$corner.log"; \
+	done; done
+
+clean:
+	rm -rf build

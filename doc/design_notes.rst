@@ -1,0 +1,130 @@
+Design notes
+============
+
+Each note gives a failure met while building the first cut, its cause and its fix. Figures
+are from schematic simulations at the corner named.
+
+Mixer and bias
+--------------
+
+Conversion gain of the planned current ratio
+   With the fold current about twice the quad current, each transconductor carried about
+   the quad's current and the mixer gave 2.55 V/V (8.1 dB) at typical. The gain is
+   (2/pi) gm R, and with R fixed by the 0.3 V load drop it scales with the transconductor
+   current over the quad current. Each transconductor now carries about 2.6 times its quad
+   output current (160 uA against 61 uA), with 4.98 kohm loads, for 5.28 V/V (14.4 dB).
+
+Mixer mirror error from drain voltage
+   The ib_mix diode sat at 0.31 to 0.43 V while the tail sat at 0.19 V, so the tail and
+   fold currents came out 14 to 22% low and the output common mode reached 0.63 V. A
+   transconductor replica cascode on vg_rf now holds the ib_mix diode and the fold
+   reference sink at the tail's drain voltage.
+
+Fold sources and their reference at different drops
+   The fold sources' drop moves with vdd (0.27 to 0.7 V) while their reference diode's
+   follows its own gate-source voltage, and the output common mode multiplies any fold
+   error by about 3.5. A quad replica on vg_lo holds the reference drain at the folded
+   node's level, and vg_lo tracks vdd. The common mode is now 0.305 to 0.312 V.
+
+Bias turnaround mirror error
+   The mirror from the ibias diode to the PMOS reference was 9% off at fast_hot, because
+   its drain swings with vdd. Self-cascoded NMOS pairs fixed it.
+
+Power-down leak through the vg_lo divider
+   The vdd-referenced vg_lo string drew about 13 uA in power-down. A PMOS switch at its top
+   opens it.
+
+Folded-node pole
+   Fold sources at L = 0.5 um put the folded-node pole at 2.6 GHz with little margin. They
+   are now L = 0.3 um, which the matched reference drop allows, and the pole is 2.4 to
+   2.7 GHz over the corners.
+
+Mixer output pole above 10 MHz
+   The quad's output resistance loads the output node, so the first output capacitors gave
+   10.4 MHz at fast_hot. About 20% more capacitance gives 6.6 to 8.6 MHz.
+
+IF amplifier and ladder
+-----------------------
+
+Bias copy 14% high
+   An NMOS 1:1 copy at L = 1 um had its drain 0.3 V above the diode's. Both devices are now
+   L = 4 um, and the copy is within 1.5%.
+
+Bypass barely sped up the ladder
+   With 115 uA in each stage, the second stage's 4.5 kohm load dominated the ladder, so
+   the bypass only took the time constant from 106 to 78 ns, and 0.5% of the offset was
+   left at the end of auto-zero at slow_cold. The stages now run at 60 and 170 uA with
+   the same gain, which halves the second load, and the ladder's own resistor rose to
+   4.5 kohm.
+
+Slow bias start after power-down
+   With L = 1 um tails the PMOS bias slewed slowly (10 uA into about 1.7 pF). Tails and
+   diode at L = 0.5 um and a wider bypass switch cut the slow_cold residual at the end of
+   auto-zero from 1950 to 1000 ppm, for about 2.5% less tail current at slow_cold.
+
+Comparator and DAC
+------------------
+
+Stage gain limited by drain-induced barrier lowering
+   Auto-zero forces each stage's drain to its gate voltage (0.2 to 0.4 V of drain-source
+   voltage), where the output conductance is 10 to 15 uS at 10 uA. Plain rppd loads gave
+   a gain of 6.9 at typical and 5.3 at fast_hot. A PMOS bleed now carries 40% of each
+   side's current, so the load can be 1.7 times larger at the same drop, and the gains are
+   9.7, 7.2 and 12.3 at typical, fast_hot and slow_cold.
+
+Miller capacitance of large input devices
+   Input pairs of W 40 um and L 1 um raised the stage gain, but their gate capacitance cut
+   the input divider to 0.29 and the interstage coupling to 0.40, for a total gain of 7.6.
+   W 20 um and L 0.5 um with 0.4 pF coupling capacitors give a total of 25 at typical.
+
+Auto-zero switches too weak at slow_cold
+   A 2 um transmission gate measured 35 to 70 kohm with its node at 0.55 to 0.6 V at 1.08 V
+   and -40 C. PMOS-heavy gates (8 um and 4 um PMOS) keep the phase margin at 94 degrees
+   or more.
+
+Every decision went one way
+   A NAND SR latch loaded the StrongARM's two outputs unequally, and with a small overdrive
+   every decision went to the heavier side. Equal inverters on both outputs now feed a NOR
+   SR latch.
+
+Output glitch near balance
+   Both latch outputs dip to about 0.5 V before one wins, and an inverter with a mid-rail
+   threshold let the dip reset the SR latch for about 1 ns. The inverters after the latch
+   have a weak PMOS, so their threshold sits low, and no glitch was seen at any corner.
+
+Comparator power-down current
+   Each tail leaked about 0.7 uA with the full supply across it at fast_hot. A series
+   switch under each tail and under the bleed reference cut the cell's power-down current
+   to 0.31 uA.
+
+Loop-gain probe
+   Voltage injection alone read a 1.9 GHz crossover instead of 48 MHz, because the 86 kohm
+   drain is not a low impedance against the gate capacitance. The az_loop bench uses double
+   injection (voltage and current).
+
+Testbenches
+-----------
+
+Icarus cannot be restarted
+   A deck that ran two conversions as two analyses (alterparam, reset, run) lost the
+   sequencer in the second one: d_cosim reported 0 inputs and 0 outputs from Icarus. The
+   conversions of a bench now share one transient, one slot of 1.84 us each, with enable
+   low for three cycles between them and the tone level stepped while enable is low.
+
+Behavioural sources take only literal PWL points
+   A B-source PWL of parameters is refused. Each tone's level is a PWL voltage source of
+   parameters, which the B-source multiplies by the carrier.
+
+Differential vectors in measures
+   ``meas find v(a,b)`` and ``par()`` fail in a control block. The ladder's two nodes are
+   measured apart and subtracted.
+
+Accuracy of the transient
+   A conversion at reltol 1e-4 took 6.5 minutes. At reltol 1e-3 with KLU it takes 3.1
+   minutes and reads the same code (19 at -55 dBm, with the first cut of the comparator),
+   so the whole-chain decks run at reltol 1e-3.
+
+Failed measures leave no mark
+   A failed measure keeps the value that its vector had before. Every time that a readout
+   depends on is preset to an impossible value and checked before any figure is printed,
+   so a missing edge gives no figure rather than a stale one.

@@ -1,0 +1,29 @@
+* eisprobe whole-chain testbench
+
+.include $ROOT/tb/eis_rig.spice
+.include $ROOT/spice/eis_core.spice
+
+* Peak at the pin for a level in dBm into 50 ohm
+.func peak(level) {sqrt(0.1*pow(10, level/10))}
+.param slot=1.84u
+
+vdd vdd 0 {vdd}
+xclock vdd clk rst_n en eis_clock_rig slot={slot}
+xseq vdd clk rst_n en cmp pd rf_short az1 az2 bypass strobe
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7
++ code0 code1 code2 code3 code4 code5 valid eis_seq_rig
+xbias vdd ibias eis_bias_rig
+xtone rf_in ref_p ref_n eis_tone_rig slot={slot}
++ on1={peak(on1)} on2={peak(on2)} on3={peak(on3)} on4={peak(on4)} on5={peak(on5)}
++ off1={peak(off1)} off2={peak(off2)} off3={peak(off3)} off4={peak(off4)} off5={peak(off5)}
+xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 cmp eis_core
+
+* Solve with KLU, which cuts a conversion's time by about a third; no deck here runs .noise
+.option method=gear reltol=1e-3 klu
+
+* Levels in dBm per slot, on 400 MHz and on the off-tone; -200 is no tone
+.param on1=-200 on2=-200 on3=-200 on4=-200 on5=-200
+.param off1=-200 off2=-200 off3=-200 off4=-200 off5=-200
+
+.include $ROOT/tb/eis_measure.spice

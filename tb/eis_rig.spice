@@ -1,0 +1,65 @@
+* eisprobe testbench rig
+
+* Sequencer through d_cosim
+* The bridges switch at half the supply and drive the blocks' own inverters with 100 ps edges.
+.subckt eis_seq_rig vdd clk rst_n en cmp pd rf_short az1 az2 bypass strobe
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7
++ code0 code1 code2 code3 code4 code5 valid
+ain [clk rst_n en cmp] [dclk drst den dcmp] eis_rig_in
+aseq [dclk drst den dcmp] [dpd drfs daz1 daz2 dbyp dstb
++ dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
++ dk5 dk4 dk3 dk2 dk1 dk0 dval] eis_rig_seq
+aout [dpd drfs daz1 daz2 dbyp dstb
++ dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
++ dk0 dk1 dk2 dk3 dk4 dk5 dval]
++ [pd rf_short az1 az2 bypass strobe
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7
++ code0 code1 code2 code3 code4 code5 valid] eis_rig_out
+.model eis_rig_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model eis_rig_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/eis_seq.vvp"]
+.model eis_rig_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+* Sequencer input pins
+ccmp cmp 0 10f
+cclk clk 0 10f
+.ends
+
+* Clock, reset and enable
+* Each is a 100 ps edge through 100 ohm, as from a chip-level buffer. Enable repeats once
+* a slot and falls for three clock cycles between conversions.
+.subckt eis_clock_rig vdd clk rst_n en slot=1.84u en_at=25n
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+rrst rst_src rst_n 100
+ven en_src 0 pulse(0 {vdd} {en_at} 100p 100p {slot-60n-100p} {slot})
+ren en_src en 100
+.ends
+
+* Bias generator
+* A PMOS mirror on the macro's own supply feeds ibias. Its diode sits on the generator's
+* supply, so only the current into the pin is counted with the macro.
+.subckt eis_bias_rig vdd ibias
+vgen gen 0 {vdd}
+iref gate 0 10u
+xdiode gate gate gen gen sg13_lv_pmos w=4u l=2u
+xsource ibias gate vdd vdd sg13_lv_pmos w=4u l=2u
+.ends
+
+* Spur and reference tones
+* The spur source is 50 ohm, terminated by 50 ohm at rf_in, so each level is the peak at
+* the pin. A level holds for one slot and moves in 1 ns while enable is low.
+.subckt eis_tone_rig rf_in ref_p ref_n slot=1.84u
++ on1=0 on2=0 on3=0 on4=0 on5=0 off1=0 off2=0 off3=0 off4=0 off5=0 off_freq=420e6
+venv_on env_on 0 pwl(0 {on1} {slot-1n} {on1} {slot} {on2} {2*slot-1n} {on2} {2*slot} {on3}
++ {3*slot-1n} {on3} {3*slot} {on4} {4*slot-1n} {on4} {4*slot} {on5})
+venv_off env_off 0 pwl(0 {off1} {slot-1n} {off1} {slot} {off2} {2*slot-1n} {off2} {2*slot} {off3}
++ {3*slot-1n} {off3} {3*slot} {off4} {4*slot-1n} {off4} {4*slot} {off5})
+brf rf_src 0 v = 2 * (v(env_on) * sin(2*pi*400e6*time) + v(env_off) * sin(2*pi*off_freq*time))
+rsource rf_src rf_in 50
+rterm rf_in 0 50
+vrefp refp_src 0 sin(0 0.3 400e6 0 0 0)
+vrefn refn_src 0 sin(0 0.3 400e6 0 0 180)
+rrefp refp_src ref_p 50
+rrefn refn_src ref_n 50
+.ends

@@ -1,0 +1,76 @@
+eisprobe offset after auto-zero
+
+.include $ROOT/tb/eis_rig.spice
+.include $ROOT/spice/eis_core.spice
+
+* Ramp of the in-phase tone, peak at the pin
+.param ramp_peak=60u ramp_start=1.2u ramp_time=0.8u hold_time=0.3u
+.param ramp_top={ramp_start+ramp_time} hold_end={ramp_start+ramp_time+hold_time}
+.param ramp_end={ramp_start+2*ramp_time+hold_time}
+
+vdd vdd 0 {vdd}
+xbias vdd ibias eis_bias_rig
+xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 cmp eis_core
+
+* Auto-zero and release with the sequencer's timing
+* The controls come from sources through 100 ohm, because this search holds the DAC at
+* code 0 and strobes every clock cycle, which the sequencer never does.
+vpd pd_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+vrfshort rfshort_src 0 pwl(0 0 40n 0 40.1n {vdd} 720n {vdd} 720.1n 0)
+vaz1 az1_src 0 pwl(0 0 40n 0 40.1n {vdd} 680n {vdd} 680.1n 0)
+vaz2 az2_src 0 pwl(0 0 40n 0 40.1n {vdd} 700n {vdd} 700.1n 0)
+vbypass bypass_src 0 pwl(0 0 40n 0 40.1n {vdd} 360n {vdd} 360.1n 0)
+vstrobe strobe_src 0 pulse(0 {vdd} 1u 100p 100p 9.9n 20n)
+rpd pd_src pd 100
+rrfshort rfshort_src rf_short 100
+raz1 az1_src az1 100
+raz2 az2_src az2 100
+rbypass bypass_src bypass 100
+rstrobe strobe_src strobe 100
+ccmp cmp 0 10f
+
+* Hold the DAC at code 0
+vselect select 0 {vdd}
+rrow0 select row0 100
+rcol0 select col0 100
+vdeselect deselect 0 0
+rrow1 deselect row1 100
+rrow2 deselect row2 100
+rrow3 deselect row3 100
+rrow4 deselect row4 100
+rrow5 deselect row5 100
+rrow6 deselect row6 100
+rrow7 deselect row7 100
+rcol1 deselect col1 100
+rcol2 deselect col2 100
+rcol3 deselect col3 100
+rcol4 deselect col4 100
+rcol5 deselect col5 100
+rcol6 deselect col6 100
+rcol7 deselect col7 100
+
+* Tone ramping through zero and back
+venv env 0 pwl(0 {-ramp_peak} {ramp_start} {-ramp_peak} {ramp_top} {ramp_peak}
++ {hold_end} {ramp_peak} {ramp_end} {-ramp_peak})
+brf rf_src 0 v = 2 * v(env) * sin(2*pi*400e6*time)
+rsource rf_src rf_in 50
+rterm rf_in 0 50
+vrefp refp_src 0 sin(0 0.3 400e6 0 0 0)
+vrefn refn_src 0 sin(0 0.3 400e6 0 0 180)
+rrefp refp_src ref_p 50
+rrefn refn_src ref_n 50
+
+* Solve with KLU, which cuts a conversion's time by about a third; no deck here runs .noise
+.option method=gear reltol=1e-3 klu
+
+.control
+save v(vdd) v(cmp) v(env) v(xcore.lpf_p) v(xcore.lpf_n)
+let ramp_start = 1.2e-6
+let hold_end = 2.3e-6
+tran 0.1n 3.1u 0 0.1n
+.endc
+
+.include $ROOT/tb/offset_trip.spice
+
+.end

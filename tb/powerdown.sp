@@ -1,0 +1,27 @@
+eisprobe power-down current
+
+.include $ROOT/tb/eis_rig.spice
+.include $ROOT/spice/eis_core.spice
+
+* Enable stays low after the reset, while the clock and the reference keep running
+vdd vdd 0 {vdd}
+xclock vdd clk rst_n en eis_clock_rig en_at=1 slot=2
+xseq vdd clk rst_n en cmp pd rf_short az1 az2 bypass strobe
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7
++ code0 code1 code2 code3 code4 code5 valid eis_seq_rig
+xbias vdd ibias eis_bias_rig
+xtone rf_in ref_p ref_n eis_tone_rig on1=1m
+xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 cmp eis_core
+
+* Solve with KLU, which cuts a conversion's time by about a third; no deck here runs .noise
+.option method=gear reltol=1e-3 klu
+
+.control
+save v(vdd) v(pd) i(vdd)
+tran 0.1n 1.5u 0 0.1n
+.endc
+
+.include $ROOT/tb/powerdown_read.spice
+
+.end

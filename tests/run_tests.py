@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""Bench readout tests"""
+
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SLOT = 1.84e-6
+VDD = 1.2
+
+# Cases whose failure is known and listed in the pending list
+KNOWN_MISSES = set()
+
+
+def figures(text):
+    """Collect every 'name = number' line the way the sign-off reads them."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def pwl_levels(values, start=0.0, period=SLOT, edge=0.1e-9):
+    """Write a PWL that holds one value a slot and steps at each slot's start."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        when = start + index * period
+        points.append((when - edge, values[index - 1]))
+        points.append((when, values[index]))
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def synthetic_chain(codes, valid_times, load_ohm=12e3, ladder=None):
+    """A stand-in for the chain with the real readout and known codes, times and supply."""
+    lines = ["* synthetic chain with known answers", ""]
+    lines.append(f"vdd vdd 0 {VDD}")
+    lines.append(f"rload vdd 0 {load_ohm}")
+
+    # Enable like the real clock rig: high 25 ns into each slot for 1.78 us
+    lines.append(f"ven en 0 pulse(0 {VDD} 25n 100p 100p {SLOT - 60e-9 - 1e-10:.6g} {SLOT:.6g})")
+
+    # Valid rises at the given time in each slot and falls with enable
+    points = ["0 0"]
+    for index, rise in enumerate(valid_times):
+        base = index * SLOT
+        fall = base + 25e-9 + SLOT - 60e-9
+        if rise is not None:
+            points.append(f"{base + rise:.6g} 0 {base + rise + 1e-10:.6g} {VDD}")
+            points.append(f"{fall:.6g} {VDD} {fall + 1e-10:.6g} 0")
+    lines.append("vvalid valid 0 pwl(" + " ".join(points) + ")")
+
+    # Code bits held for a whole slot
+    for bit in range(6):
+        levels = [VDD if (code >> bit) & 1 else 0.0 for code in codes]
+        lines.append(f"vcode{bit} code{bit} 0 pwl({pwl_levels(levels)})")
+
+    # Six strobes a slot, 60 ns apart, from 1.42 us into the slot
+    points = ["0 0"]
+    for index in range(len(codes)):
+        for step in range(6):
+            rise = index * SLOT + 1.42e-6 + step * 60e-9
+            points.append(f"{rise:.6g} 0 {rise + 1e-10:.6g} {VDD} {rise + 20e-9:.6g} {VDD} {rise + 20.1e-9:.6g} 0")
+    lines.append("vstrobe strobe 0 pwl(" + " ".join(points) + ")")
+
+    # Ladder nodes, constant unless a drift pattern is given
+    lines.append(".subckt stub_core ground")
+    if ladder is None:
+        lines.append("vp lpf_p ground 0.25")
+    else:
+        points = []
+        for index, value in ladder:
+            points.append(f"{index:.6g} {0.25 + value:.6g}")
+        lines.append("vp lpf_p ground pwl(" + " ".join(points) + ")")
+    lines.append("vn lpf_n ground 0.25")
+    lines.append(".ends")
+    lines.append("xcore 0 stub_core")
+    lines.append("")
+    lines.append(".include $ROOT/tb/eis_measure.spice")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck_name, chain_text, work):
+    """Run one bench deck with the chain replaced by a synthetic one."""
+    chain = work / "chain.spice"
+    chain.write_text(chain_text.replace("$ROOT", str(ROOT)))
+    deck = (ROOT / "tb" / deck_name).read_text()
+    deck = deck.replace("$ROOT/tb/eis_chain.spice", str(chain)).replace("$ROOT", str(ROOT))
+    path = work / deck_name
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True,
+                            text=True, timeout=300)
+    return result.stdout + result.stderr
+
+
+def run_plain(case_name, work, replacements):
+    """Run a deck from tests/cases with parameters replaced."""
+    text = (CASES / case_name).read_text().replace("$ROOT", str(ROOT))
+    for old, new in replacements.items():
+        text = text.replace(old, new)
+    path = work / case_name
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True,
+                            text=True, timeout=300)
+    return result.stdout + result.stderr
+
+
+def close(value, expected, tolerance):
+    return abs(value - expected) <= tolerance
+
+
+def test_conversion_codes(work):
+    """Codes 37 and 41 differ only in bit order, so a swapped bus reads 41 and 37."""
+    log = run_deck("conversion.sp", synthetic_chain([37, 41], [1.762e-6, 1.762e-6]), work)
+    found = figures(log)
+    assert found.get("code") == [37, 41], found.get("code")
+    assert found.get("code_step_3db") == [4], found.get("code_step_3db")
+
+
+def test_conversion_step_sign(work):
+    log = run_deck("conversion.sp", synthetic_chain([41, 37], [1.762e-6, 1.762e-6]), work)
+    assert figures(log).get("code_step_3db") == [-4]
+
+
+def test_valid_time_and_power(work):
+    """Enable rises at 25 ns, so valid at 1.5 us in the second slot reads 1.475 us."""
+    log = run_deck("conversion.sp", synthetic_chain([20, 28], [1.762e-6, 1.5e-6], 6e3), work)
+    found = figures(log)
+    times = found.get("valid_time_us", [])
+    assert len(times) == 2 and close(times[0], 1.737, 0.002) and close(times[1], 1.475, 0.002), times
+    power = found.get("active_mw", [])
+    assert len(power) == 2 and all(close(value, VDD * VDD / 6e3 * 1e3, 0.002) for value in power), power
+
+
+def test_missing_valid(work):
+    """A slot whose valid never rises gives no code and no step."""
+    log = run_deck("conversion.sp", synthetic_chain([20, 28], [1.762e-6, None]), work)
+    found = figures(log)
+    assert "code_step_3db" not in found, found
+    assert found.get("code") == [20], found.get("code")
+
+
+def test_late_valid(work):
+    """Valid after the reading time leaves the slot without a code."""
+    log = run_deck("conversion.sp", synthetic_chain([20, 28], [1.762e-6, 1.795e-6]), work)
+    assert "code_step_3db" not in figures(log)
+
+
+def test_transfer_least_step(work):
+    """The least step is found wherever it lies, first or last."""
+    log = run_deck("transfer.sp", synthetic_chain([10, 16, 21, 30, 33], [1.762e-6] * 5), work)
+    assert figures(log).get("min_step_codes") == [3]
+    log = run_deck("transfer.sp", synthetic_chain([10, 12, 21, 30, 39], [1.762e-6] * 5), work)
+    assert figures(log).get("min_step_codes") == [2]
+
+
+def test_transfer_ladder_drift(work):
+    """A 0.7 mV drift between the first and last strobe of slot 3 is reported."""
+    start = 2 * SLOT + 1.42e-6
+    ladder = [(0.0, 0.0), (start - 5e-9, 0.0), (start, 0.7e-3), (start + 5e-9, 0.7e-3),
+              (start + 100e-9, 0.0), (5 * SLOT, 0.0)]
+    log = run_deck("transfer.sp", synthetic_chain([10, 16, 21, 30, 33], [1.762e-6] * 5,
+                                                  ladder=ladder), work)
+    drift = figures(log).get("ladder_drift_mv", [])
+    assert len(drift) == 1 and close(drift[0], 0.7, 0.02), drift
+
+
+def test_faint_step(work):
+    log = run_deck("faint.sp", synthetic_chain([6, 9], [1.762e-6] * 2), work)
+    assert figures(log).get("code_step_m62") == [3]
+
+
+def test_offtone_margin(work):
+    """Shifts of 11 on tone and 2 off tone leave 9, whichever way the off-tone moves."""
+    log = run_deck("offtone.sp", synthetic_chain([2, 13, 4], [1.762e-6] * 3), work)
+    assert figures(log).get("margin_codes") == [9]
+    log = run_deck("offtone.sp", synthetic_chain([4, 15, 2], [1.762e-6] * 3), work)
+    assert figures(log).get("margin_codes") == [9]
+    log = run_deck("offtone.sp", synthetic_chain([4, 5, 8], [1.762e-6] * 3), work)
+    assert figures(log).get("margin_codes") == [-3]
+
+
+def test_offset_trip_points(work):
+    """A planted comparator offset is read back with its sign, through a lagging chain."""
+    for offset in (0.8, -1.3):
+        log = run_plain("offset_known.sp", work, {"{planted}": f"{offset}m"})
+        value = figures(log).get("offset_mv", [])
+        assert len(value) == 1 and close(value[0], offset, 0.1), (offset, value)
+
+
+def test_offset_out_of_range(work):
+    """An offset beyond the ramp never trips, and no figure may come out."""
+    log = run_plain("offset_known.sp", work, {"{planted}": "5m"})
+    assert "offset_mv" not in figures(log), figures(log).get("offset_mv")
+
+
+def test_powerdown_current(work):
+    log = run_plain("powerdown_known.sp", work, {"{pd_fall}": "2u", "{pd_end}": "2.001u"})
+    value = figures(log).get("idd_ua", [])
+    assert len(value) == 1 and close(value[0], VDD / 400e3 * 1e6, 0.01), value
+
+
+def test_powerdown_pd_falls(work):
+    """The reading is void when pd falls during it."""
+    log = run_plain("powerdown_known.sp", work, {"{pd_fall}": "1u", "{pd_end}": "1.001u"})
+    assert "idd_ua" not in figures(log)
+
+
+def main():
+    if shutil.which("ngspice") is None:
+        print("ngspice is not on PATH")
+        return 1
+    tests = [(name, item) for name, item in globals().items()
+             if name.startswith("test_") and callable(item)]
+    passed = failed = missed = 0
+    for name, test in tests:
+        with tempfile.TemporaryDirectory() as folder:
+            print(f"running {name}", flush=True)
+            try:
+                test(pathlib.Path(folder))
+            except AssertionError as error:
+                if name in KNOWN_MISSES:
+                    print(f"  listed miss: {name} {error}")
+                    missed += 1
+                    continue
+                print(f"  FAILED: {error}")
+                failed += 1
+                continue
+            except subprocess.TimeoutExpired:
+                print("  FAILED: ngspice timed out")
+                failed += 1
+                continue
+            passed += 1
+    if missed:
+        print(f"{missed} listed misses")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
