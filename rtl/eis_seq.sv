@@ -74,6 +74,27 @@ module eis_seq (
 
   assign ready = start_sync[1];
 
+  // Last count of each timed phase
+  function automatic logic [4:0] last_count(input phase_t timed);
+    case (timed)
+      AZ_BYPASS: last_count = 5'(AZ_BYPASS_CYCLES - 1);
+      AZ_HOLD:   last_count = 5'(AZ_HOLD_CYCLES - 1);
+      RELEASE:   last_count = 5'(RELEASE_CYCLES - 1);
+      SETTLE:    last_count = 5'(SETTLE_CYCLES - 1);
+      default:   last_count = 5'd0;
+    endcase
+  endfunction
+
+  // Phase that follows a timed phase
+  function automatic phase_t following(input phase_t timed);
+    case (timed)
+      AZ_BYPASS: following = AZ_HOLD;
+      AZ_HOLD:   following = RELEASE;
+      RELEASE:   following = SETTLE;
+      default:   following = SEARCH;
+    endcase
+  endfunction
+
   // Next phase, counters and trial code
   always_comb begin
     phase_next     = phase;
@@ -88,45 +109,21 @@ module eis_seq (
       IDLE: begin
         if (ready) begin
           phase_next = AZ_BYPASS;
-          count_next = 5'(AZ_BYPASS_CYCLES - 1);
+          count_next = last_count(AZ_BYPASS);
         end
       end
 
-      AZ_BYPASS: begin
-        if (count == 0) begin
-          phase_next = AZ_HOLD;
-          count_next = 5'(AZ_HOLD_CYCLES - 1);
-        end else begin
+      AZ_BYPASS, AZ_HOLD, RELEASE, SETTLE: begin
+        if (count != 0) begin
           count_next = count - 1'b1;
-        end
-      end
-
-      AZ_HOLD: begin
-        if (count == 0) begin
-          phase_next = RELEASE;
-          count_next = 5'(RELEASE_CYCLES - 1);
         end else begin
-          count_next = count - 1'b1;
-        end
-      end
-
-      RELEASE: begin
-        if (count == 0) begin
-          phase_next = SETTLE;
-          count_next = 5'(SETTLE_CYCLES - 1);
-        end else begin
-          count_next = count - 1'b1;
-        end
-      end
-
-      SETTLE: begin
-        if (count == 0) begin
-          phase_next     = SEARCH;
-          bit_index_next = 3'd5;
-          step_next      = STEP_TRIAL;
-          trial_next     = 6'b100000;
-        end else begin
-          count_next = count - 1'b1;
+          phase_next = following(phase);
+          count_next = last_count(following(phase));
+          if (phase == SETTLE) begin
+            bit_index_next = 3'd5;
+            step_next      = STEP_TRIAL;
+            trial_next     = 6'b100000;
+          end
         end
       end
 

@@ -86,17 +86,21 @@ def synthetic_chain(codes, valid_times, load_ohm=12e3, ladder=None):
     return "\n".join(lines) + "\n"
 
 
+def ngspice(path, text):
+    """Write a deck and run it in its own folder."""
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True,
+                            text=True, timeout=300)
+    return result.stdout + result.stderr
+
+
 def run_deck(deck_name, chain_text, work):
     """Run one bench deck with the chain replaced by a synthetic one."""
     chain = work / "chain.spice"
     chain.write_text(chain_text.replace("$ROOT", str(ROOT)))
     deck = (ROOT / "tb" / deck_name).read_text()
     deck = deck.replace("$ROOT/tb/eis_chain.spice", str(chain)).replace("$ROOT", str(ROOT))
-    path = work / deck_name
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True,
-                            text=True, timeout=300)
-    return result.stdout + result.stderr
+    return ngspice(work / deck_name, deck)
 
 
 def run_plain(case_name, work, replacements):
@@ -104,11 +108,7 @@ def run_plain(case_name, work, replacements):
     text = (CASES / case_name).read_text().replace("$ROOT", str(ROOT))
     for old, new in replacements.items():
         text = text.replace(old, new)
-    path = work / case_name
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True,
-                            text=True, timeout=300)
-    return result.stdout + result.stderr
+    return ngspice(work / case_name, text)
 
 
 def close(value, expected, tolerance):

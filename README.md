@@ -22,7 +22,50 @@ The analog macro `eis_core` (SPICE, six leaf cells in `spice/`) and the sequence
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/eisprobe.toml` in a clean clone on
+2026-12-21 (verdict SIGNOFF OPEN, 30.5 minutes on 8 cores). Every figure is from the
+schematic: no block is drawn yet. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss,
+1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives).
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| code step from -55 to -52 dBm | at least 4 codes | 8 (21 to 29) | 10 (24 to 34) | 7 (18 to 25) |
+| least step over -58 to -46 dBm in 3 dB steps | at least 4 codes | 7 (codes 14, 21, 29, 42, 59) | | |
+| enable to valid code | at most 2 us | 1.737 | 1.737 | 1.737 |
+| offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -1.40 to +1.34 | | |
+| -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 11 | | |
+| active power, bias current included | at most 2.5 mW | 0.951 | | |
+| power-down current at 125 C and 1.32 V | at most 5 uA | 0.33 | 0.11 | 1.23 |
+| phase margin of the auto-zero loops | at least 60 deg | 105.7 | 93.8 | 108.4 |
+| code step from -65 to -62 dBm (stretch) | at least 1 code | 3 | 4 | 3 |
+
+The model, the sequencer's logic bench and its OpenROAD flow are not built yet, so their
+rows stand in `signoff/pending`. The active power covers the macro and the bias current
+into ibias. The sequencer runs in Icarus through d_cosim and draws nothing in these
+benches, and the power-down figure covers `eis_core` alone for the same reason.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for the macro and the sequencer |
+| rf_in | input | 0 V DC | tap on the synthesizer's 50 ohm output |
+| ref_p, ref_n | input | 300 mV peak per side | reference tone, AC coupled inside the macro |
+| ibias | input | 10 uA into the pin | bias from the chip's bias generator, blocked in power-down |
+| clk | input | 50 MHz CMOS | sequencer clock, gated inside while en is low |
+| rst_n | input | CMOS | reset, asserted asynchronously and released through a synchroniser |
+| en | input | CMOS, low for at least 3 cycles | powers the macro and starts one conversion |
+| code[5:0] | output | CMOS | searched code, 0 to 63 |
+| valid | output | CMOS | code valid, held until en falls |
+
+Between the two parts run pd, rf_short, az1, az2, bypass and strobe, the one-hot DAC
+selects row[7:0] and col[7:0] (code = 8 row + col), and the comparator's decision cmp. Every
+control enters its block through the block's own inverter.
+
+A conversion takes 87 cycles of the 50 MHz clock after en rises: 2 to synchronise, 32 of
+auto-zero with the RF input shorted (the first 16 with the ladder bypassed), 2 to release
+az1, az2 and rf_short in that order, 32 to settle, 18 to search (trial, wait and strobe
+for each bit) and 1 to register the code. The macro powers down again once valid rises.
 
 ## Set-up
 
