@@ -60,7 +60,9 @@ benches, and the power-down figure covers `eis_core` alone for the same reason.
 
 Between the two parts run pd, rf_short, az1, az2, bypass and strobe, the one-hot DAC
 selects row[7:0] and col[7:0] (code = 8 row + col), and the comparator's decision cmp. Every
-control enters its block through the block's own inverter.
+control enters its block through the block's own inverter. The sequencer holds code 0
+(row0 and col0 high) in reset and power-down, because the DAC's output floats when no
+select line is high.
 
 A conversion takes 87 cycles of the 50 MHz clock after en rises: 2 to synchronise, 32 of
 auto-zero with the RF input shorted (the first 16 with the ladder bypassed), 2 to release
