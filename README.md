@@ -23,7 +23,7 @@ The analog macro `eis_core` (SPICE, six leaf cells in `spice/`) and the sequence
 ## Results
 
 The figures below come from one `signoff run signoff/eisprobe.toml` in a clean clone on
-2026-12-21 (verdict SIGNOFF OPEN, 30.5 minutes on 8 cores). Every figure is from the
+2026-12-21 (verdict SIGNOFF OPEN, 28 minutes on 8 cores). Every figure is from the
 schematic: no block is drawn yet. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss,
 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives).
 
