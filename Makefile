@@ -52,11 +52,11 @@ pending:
 # Block benches at every corner, for the datasheet and the model
 blocks: rtl
 	@mkdir -p build/blocks
-	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	@status=0; for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  echo "block bench $$bench at $$corner"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > build/blocks/$$bench.$$corner.log 2>&1 || \
-	    echo "  $$bench at $$corner failed, see build/blocks/$$bench.$$corner.log"; \
-	done; done
+	    { echo "  $$bench at $$corner failed, see build/blocks/$$bench.$$corner.log"; status=1; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note gives a failure met while building the first cut, its cause and its fix. Figures
-are from schematic simulations at the corner named.
+are from schematic simulations of the block benches in ``tb/blocks/`` (``make blocks``) at
+the corner named, unless a note names another run.
 
 Mixer and bias
 --------------
@@ -120,9 +121,15 @@ Differential vectors in measures
    measured apart and subtracted.
 
 Accuracy of the transient
-   A conversion at reltol 1e-4 took 6.5 minutes. At reltol 1e-3 with KLU it takes 3.1
-   minutes and reads the same code (19 at -55 dBm, with the first cut of the comparator),
-   so the whole-chain decks run at reltol 1e-3.
+   One -55 dBm conversion at typical, run alone from the conversion deck with the first
+   cut of the comparator, took 6.5 minutes at reltol 1e-4. At reltol 1e-3 with KLU it took
+   3.1 minutes and read the same code (19), so the whole-chain decks run at reltol 1e-3.
+
+Parameters inside control blocks
+   ``{vdd}`` is not substituted inside ``.control``, so a readout that needs the supply
+   measures ``v(vdd)`` first. In ``let``, ``>`` redirects output to a file, so comparisons
+   use ``gt``. A ``meas`` and a ``let`` of one name made the sign-off read two values for one
+   figure, so every readout name is used once.
 
 Failed measures leave no mark
    A failed measure keeps the value that its vector had before. Every time that a readout

@@ -5,6 +5,7 @@
 
 * Peak at the pin for a level in dBm into 50 ohm
 .func peak(level) {sqrt(0.1*pow(10, level/10))}
+* The readout in eis_measure.spice takes the same slot
 .param slot=1.84u
 
 vdd vdd 0 {vdd}

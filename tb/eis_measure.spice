@@ -7,6 +7,7 @@ save v(vdd) v(en) v(valid) v(strobe) i(vdd)
 * Run one conversion a slot
 * Icarus cannot be restarted inside one ngspice process, so the conversions share one
 * transient instead of running as separate analyses.
+* Keep the slot equal to the chain's slot parameter
 let slot = 1.84e-6
 let stop = $slots * slot
 tran 0.1n $&stop 0 0.1n

@@ -66,6 +66,7 @@ rrefn refn_src ref_n 50
 
 .control
 save v(vdd) v(cmp) v(env) v(xcore.lpf_p) v(xcore.lpf_n)
+* Keep these equal to the ramp parameters above
 let ramp_start = 1.2e-6
 let hold_end = 2.3e-6
 tran 0.1n 3.1u 0 0.1n
