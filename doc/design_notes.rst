@@ -10,7 +10,8 @@ Mixer and bias
 
 Conversion gain of the planned current ratio
    With the fold current about twice the quad current, each transconductor carried about
-   the quad's current and the mixer gave 2.55 V/V (8.1 dB) at typical. The gain is
+   the quad's current and the mixer gave 2.55 V/V (8.1 dB) at typical, in the mixer_gain
+   bench run on a quickly sized copy of the mixer at that ratio. The gain is
    (2/pi) gm R, and with R fixed by the 0.3 V load drop it scales with the transconductor
    current over the quad current. Each transconductor now carries about 2.6 times its quad
    output current (160 uA against 61 uA), with 4.98 kohm loads, for 5.28 V/V (14.4 dB).
