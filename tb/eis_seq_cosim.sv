@@ -30,6 +30,10 @@ module eis_seq_cosim (
   );
 
   // Pack the one output vector, in the order of the deck's bridge
-  assign outputs = {pd, rf_short, az1, az2, bypass, strobe, row, col, code, valid};
+  // The bits that reset high (pd, row[0], col[0]) go out inverted, because d_cosim starts
+  // every output at zero. The deck's inverting bridge restores them, so the operating point
+  // sees the reset state: pd high and code 0 selected.
+  assign outputs = {~pd, rf_short, az1, az2, bypass, strobe, row[7:1], ~row[0], col[7:1], ~col[0],
+                    code, valid};
 
 endmodule
