@@ -178,12 +178,23 @@ def test_faint_step(work):
 
 def test_offtone_margin(work):
     """Shifts of 11 on tone and 2 off tone leave 9, whichever way the off-tone moves."""
-    log = run_deck("offtone.sp", synthetic_chain([2, 13, 4], [1.762e-6] * 3), work)
-    assert figures(log).get("margin_codes") == [9]
-    log = run_deck("offtone.sp", synthetic_chain([4, 15, 2], [1.762e-6] * 3), work)
-    assert figures(log).get("margin_codes") == [9]
-    log = run_deck("offtone.sp", synthetic_chain([4, 5, 8], [1.762e-6] * 3), work)
-    assert figures(log).get("margin_codes") == [-3]
+    log = run_deck("offtone.sp", synthetic_chain([2, 13, 30, 32], [1.762e-6] * 4), work)
+    found = figures(log)
+    assert found.get("margin_codes") == [9], found.get("margin_codes")
+    assert found.get("pedestal_code") == [30], found.get("pedestal_code")
+    assert found.get("shift_off_codes") == [2], found.get("shift_off_codes")
+    log = run_deck("offtone.sp", synthetic_chain([4, 15, 30, 28], [1.762e-6] * 4), work)
+    found = figures(log)
+    assert found.get("margin_codes") == [9], found.get("margin_codes")
+    assert found.get("shift_off_codes") == [-2], found.get("shift_off_codes")
+    log = run_deck("offtone.sp", synthetic_chain([4, 5, 30, 22], [1.762e-6] * 4), work)
+    assert figures(log).get("margin_codes") == [-7]
+
+
+def test_offtone_missing_slot(work):
+    """No margin comes out when the pedestal with the off-tone gives no code."""
+    log = run_deck("offtone.sp", synthetic_chain([2, 13, 30, 32], [1.762e-6] * 3 + [None]), work)
+    assert "margin_codes" not in figures(log)
 
 
 def test_offset_trip_points(work):
