@@ -5,7 +5,7 @@ CONFIG := signoff/eisprobe.toml
 CORNERS := typical slow_cold fast_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard tb/blocks/*.sp)))
 
-.PHONY: all tools rtl demo check signoff tests pending blocks clean
+.PHONY: all tools rtl demo check signoff tests pending blocks crossings clean
 
 all: rtl
 
@@ -57,6 +57,16 @@ blocks: rtl
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > build/blocks/$$bench.$$corner.log 2>&1 || \
 	    { echo "  $$bench at $$corner failed, see build/blocks/$$bench.$$corner.log"; status=1; }; \
 	done; done; exit $$status
+
+# Shortest bench of each block, and a conversion, at the crossings of the ranges
+CROSSINGS := ss_typical_passives,ff_low_supply,ss_fast_passives,ff_slow_passives
+CROSSING_BENCHES := bias_check mixer_gain ifamp_gain lpf_ac dac_steps comp_decide az_loop conversion
+CROSSING_RUN := $(SIGNOFF) sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)
+
+crossings: rtl
+	@mkdir -p doc/results
+	-$(CROSSING_RUN) -j 4 --out build/crossings > build/crossings.log 2>&1
+	python3 tb/records.py build/crossings $(CROSSINGS) --command "make crossings" > doc/results/crossings.rst
 
 clean:
 	rm -rf build

@@ -2,29 +2,22 @@
 """Bench readout tests"""
 
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+
+from records import CROSSING_FIGURES, crossing_table, figures  # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 SLOT = 1.84e-6
 VDD = 1.2
 
 # Cases whose failure is known and listed in the pending list
 KNOWN_MISSES = set()
-
-
-def figures(text):
-    """Collect every 'name = number' line the way the sign-off reads them."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            found.setdefault(match.group(1), []).append(float(match.group(2)))
-    return found
 
 
 def pwl_levels(values, start=0.0, period=SLOT, edge=0.1e-9):
@@ -221,6 +214,40 @@ def test_powerdown_pd_falls(work):
     """The reading is void when pd falls during it."""
     log = run_plain("powerdown_known.sp", work, {"{pd_fall}": "1u", "{pd_end}": "1.001u"})
     assert "idd_ua" not in figures(log)
+
+
+def write_log(work, bench, corner, text):
+    path = work / "spec" / bench / corner / "run.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_crossing_table(work):
+    """Known logs land in their own columns, and a range shows both ends."""
+    write_log(work, "conversion", "cold", "code_m55 = 22\ncode_m52 = 31\ncode_step_3db = 9\n"
+              "valid_time_us = 1.737\n")
+    write_log(work, "conversion", "hot", "code_m55 = 18\ncode_m52 = 25\ncode_step_3db = 7\n"
+              "valid_time_us = 1.737\n")
+    write_log(work, "az_loop", "cold", "pm_deg = 93.8\ngain1 = 9\npm_deg = 101.2\ngain2 = 8\n")
+    table, missing = crossing_table(work, ["cold", "hot"], "test")
+    rows = table.splitlines()
+    step = rows.index("   * - step, codes")
+    assert rows[step + 1:step + 3] == ["     - 9", "     - 7"], rows[step:step + 3]
+    margin = rows.index("   * - phase margin, deg")
+    assert rows[margin + 1:margin + 3] == ["     - 93.8 to 101.2", "     - no run"], rows[margin:margin + 3]
+    assert missing > 0, missing
+
+
+def test_crossing_garbled(work):
+    """A figure that is not a number counts as missing."""
+    write_log(work, "conversion", "cold", "code_m55 = 22\ncode_m52 = x31\ncode_step_3db = 9\n"
+              "valid_time_us = 1.737\n")
+    table, missing = crossing_table(work, ["cold"], "test")
+    rows = table.splitlines()
+    code = rows.index("   * - code at -52 dBm")
+    assert rows[code + 1] == "     - no figure", rows[code + 1]
+    others = sum(len(kept) for bench, kept in CROSSING_FIGURES.items() if bench != "conversion")
+    assert missing == 1 + others, missing
 
 
 def main():
