@@ -66,7 +66,8 @@ CROSSING_RUN := $(SIGNOFF) sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(
 crossings: rtl
 	@mkdir -p doc/results
 	-$(CROSSING_RUN) -j 4 --out build/crossings > build/crossings.log 2>&1
-	python3 tb/records.py build/crossings $(CROSSINGS) --command "make crossings" > doc/results/crossings.rst
+	python3 tb/records.py build/crossings $(CROSSINGS) --command "make crossings" \
+	  --config tb/crossings.toml > doc/results/crossings.rst
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
-from records import CROSSING_FIGURES, crossing_table, figures  # noqa: E402
+from records import CROSSING_FIGURES, corner_legend, crossing_table, figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SLOT = 1.84e-6
@@ -248,6 +248,23 @@ def test_crossing_garbled(work):
     assert rows[code + 1] == "     - no figure", rows[code + 1]
     others = sum(len(kept) for bench, kept in CROSSING_FIGURES.items() if bench != "conversion")
     assert missing == 1 + others, missing
+
+
+def test_crossing_legend(work):
+    """Each corner's settings come from its configuration, and an unknown corner fails."""
+    config = work / "corners.toml"
+    config.write_text('[[corner]]\nname = "cold"\nprocess = "ss"\nvdd = 1.08\ntemp = -40\n'
+                      '[[corner]]\nname = "hot"\nprocess = "ff"\nvdd = 1.32\ntemp = 125\nres = "wcs"\n')
+    rows = corner_legend(config, ["hot", "cold"])
+    hot = rows.index("   * - hot")
+    assert rows[hot + 1:hot + 5] == ["     - ff", "     - 1.32", "     - 125", "     - wcs"], rows
+    cold = rows.index("   * - cold")
+    assert rows[cold + 4] == "     - typical", rows[cold + 4]
+    try:
+        corner_legend(config, ["warm"])
+    except KeyError:
+        return
+    raise AssertionError("an unknown corner gave a legend")
 
 
 def main():
