@@ -132,6 +132,28 @@ Parameters inside control blocks
    use ``gt``. A ``meas`` and a ``let`` of one name made the sign-off read two values for one
    figure, so every readout name is used once.
 
+Chain decks started with every control low
+   d_cosim holds every output at zero until Icarus first answers, so the initial operating
+   point saw pd low and no DAC select high, where the comparator's gates and the DAC output
+   have no DC path. At ss, 1.08 V and -40 C with bcs passives the matrix was singular at
+   mix_p and neither slot gave a code. The wrapper now sends pd, row0 and col0 inverted,
+   and an inverting bridge restores them, so every chain deck starts from the reset state
+   (pd high, code 0 selected). The conversion deck then read 22 and 31 at that corner
+   (``signoff sim tb/crossings.toml conversion --corner ss_fast_passives``, schematic).
+
+Off-tone read at the floor
+   The code for no tone is 0, so an off-tone that pulled the level down also read 0. The
+   off-tone is now added to a -52 dBm in-phase pedestal, and its shift is read from the
+   pedestal's code. At typical the pedestal reads 29 and the off-tone moves it by -1, against
+   11 codes for -60 dBm on frequency (``signoff sim signoff/eisprobe.toml offtone --corner
+   typical``, schematic).
+
+Coarser time step
+   A 0.2 ns step limit in place of 0.1 ns moved the -55 dBm code at typical from 21 to 20 and
+   took 6.7 core-minutes for the two slots of the conversion deck, against 6.0 (both
+   schematic, on a loaded machine), because more steps were rejected. The chain decks keep
+   0.1 ns.
+
 Failed measures leave no mark
    A failed measure keeps the value that its vector had before. Every time that a readout
    depends on is preset to an impossible value and checked before any figure is printed,
