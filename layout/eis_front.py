@@ -1,0 +1,346 @@
+# eisprobe front-end layout
+import os
+import pya
+
+OUT = os.environ.get("EIS_GDS_DIR", "build/gds")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = ["v1", "v2", "v3", "v4"]
+LABEL_PURPOSE = 25
+
+PITCH = 0.8
+VIA = 0.19
+PAD = 0.4
+RISER = 0.3
+ROW_GAP = 2.0
+
+
+def box(x0, y0, x1, y1):
+    return pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def square(x, y, size):
+    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+class Device:
+    """One PCell with its own local wiring, in a frame where the device's active starts at x = 0."""
+
+    def __init__(self, front, name, library_cell, params):
+        self.name = name
+        self.front = front
+        self.cell = front.layout.create_cell(library_cell, "SG13_dev", params)
+        if self.cell is None:
+            raise RuntimeError(f"{name}: PCell {library_cell} could not be created")
+        self.shapes = []
+        self.terminals = []
+        self.well = None
+
+    def geometry(self, layer):
+        index = self.front.layout.layer(*LAYERS[layer])
+        region = pya.Region(self.cell.begin_shapes_rec(index))
+        return sorted((shape.bbox().to_dtype(self.front.layout.dbu) for shape in region.merged().each()),
+                      key=lambda item: (item.left, item.bottom))
+
+    def add(self, layer, shape):
+        self.shapes.append((layer, shape))
+
+    def terminal(self, net, x, y, level):
+        self.terminals.append((net, pya.DPoint(x, y), level))
+
+    def bbox(self):
+        result = self.cell.dbbox()
+        for _, shape in self.shapes:
+            result += shape
+        return result
+
+
+def mos(front, name, kind, w, l, ng, drain, gate, source):
+    device = Device(front, name, kind, {"w": w, "l": l, "ng": str(ng)})
+    active = device.geometry("activ")[0]
+    stripes = device.geometry("m1")
+    fingers = device.geometry("poly")
+    top, bottom = active.top, active.bottom
+
+    # Join the gate fingers with a poly bar above the active
+    bar_bottom, bar_top = top + 0.35, top + 0.65
+    for finger in fingers:
+        device.add("poly", box(finger.left, finger.top - 0.01, finger.right, bar_bottom + 0.01))
+    left, right = fingers[0].left, fingers[-1].right
+    if right - left < 0.5:
+        middle = (left + right) / 2
+        left, right = middle - 0.25, middle + 0.25
+    device.add("poly", box(left, bar_bottom, right, bar_top))
+    count = max(1, int((right - left - 0.14 + 0.2) / 0.4))
+    start = (left + right) / 2 - (count - 1) * 0.2
+    for index in range(count):
+        device.add("cont", square(start + index * 0.4, (bar_bottom + bar_top) / 2, 0.16))
+
+    # Lay out the riser columns over a footprint wide enough for three
+    span_left, span_right = active.left, active.right
+    if span_right - span_left < 2 * PITCH + 0.6:
+        middle = (span_left + span_right) / 2
+        span_left, span_right = middle - PITCH - 0.3, middle + PITCH + 0.3
+    gate_x, drain_x, source_x = span_left + 0.3, (span_left + span_right) / 2, span_right - 0.3
+
+    # Strap the gate on Metal1
+    gate_y = (bar_bottom + bar_top) / 2
+    device.add("m1", box(min(left, gate_x - PAD / 2), bar_bottom + 0.02, max(right, gate_x + PAD / 2), bar_top - 0.02))
+    device.terminal(gate, gate_x, gate_y, 1)
+
+    # Join the sources below the active on Metal1
+    sources, drains = stripes[0::2], stripes[1::2]
+    source_y = bottom - 0.55
+    for stripe in sources:
+        device.add("m1", box(stripe.left, bottom - 0.75, stripe.right, stripe.bottom + 0.01))
+    device.add("m1", box(min(sources[0].left, source_x - PAD / 2), bottom - 0.75,
+                         max(sources[-1].right, source_x + PAD / 2), bottom - 0.35))
+    device.terminal(source, source_x, source_y, 1)
+
+    # Join the drains across the active on Metal2
+    drain_y = (top + bottom) / 2
+    for stripe in drains:
+        x = stripe.center().x
+        device.add("m1", box(x - 0.125, drain_y - 0.2, x + 0.125, drain_y + 0.2))
+        device.add("v1", square(x, drain_y, VIA))
+    xs = [stripe.center().x for stripe in drains] + [drain_x]
+    device.add("m2", box(min(xs) - 0.2, drain_y - 0.2, max(xs) + 0.2, drain_y + 0.2))
+    device.terminal(drain, drain_x, drain_y, 2)
+    return device
+
+
+def resistor(front, name, kind, w, l, first, second):
+    device = Device(front, name, kind, {"w": w, "l": l, "b": "0"})
+    heads = device.geometry("m1")
+    lower, upper = heads[0], heads[-1]
+
+    # Bring each head out to its own column beside the body
+    device.add("m1", box(lower.left - 0.8, lower.bottom, lower.right, lower.top))
+    device.add("m1", box(upper.left, upper.bottom, upper.right + 0.8, upper.top))
+    device.terminal(first, lower.left - 0.6, lower.center().y, 1)
+    device.terminal(second, upper.right + 0.6, upper.center().y, 1)
+    return device
+
+
+def capacitor(front, name, w, l, top_net, bottom_net, toward):
+    device = Device(front, name, "cmim", {"w": w, "l": l})
+    plate = device.geometry("m5")[0]
+    mim = device.geometry("tm1")[0]
+
+    # Take the top plate out on TopMetal1 to its own Metal5 island
+    sign = -1 if toward == "down" else 1
+    edge = plate.bottom if toward == "down" else plate.top
+    island_y = edge + sign * 1.0
+    x = plate.left + 1.5
+    device.add("tm1", box(x - 0.82, (mim.bottom if toward == "down" else mim.top) - sign * 0.5, x + 0.82, island_y + sign * 0.82))
+    device.add("tv1", square(x, island_y, 0.42))
+    device.add("m5", square(x, island_y, 0.7))
+    device.terminal(top_net, x, island_y, 5)
+
+    # Tap the bottom plate near the same edge
+    device.terminal(bottom_net, plate.right - 1.0, edge - sign * 0.4, 5)
+    return device
+
+
+def tap(front, name, kind, length, net):
+    device = Device(front, name, kind, {"w": length, "l": "1u"})
+    metal = device.geometry("m1")[0]
+    count = max(1, min(3, int((metal.width() - 0.4) / PITCH) + 1))
+    for index in range(count):
+        device.terminal(net, metal.left + 0.3 + index * PITCH, metal.center().y, 1)
+    return device
+
+
+class Front:
+    """One drawn cell: two rows of devices around a channel of Metal4 buses."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.top = layout.create_cell(name)
+        self.rows = {"upper": [], "lower": []}
+        self.wells = []
+
+    def put(self, layer, shape):
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
+
+    def place(self, row, items):
+        self.rows[row] = items
+
+    def draw(self, buses, labels):
+        widths = {net: width for net, width in buses}
+        order = [net for net, _ in buses]
+        levels, y = {}, 0.0
+        for net in order:
+            levels[net] = y + widths[net] / 2
+            y += widths[net] + 0.5
+        channel_top = y - 0.5
+        risers = {net: [] for net in order}
+        placed = {}
+
+        for row, items in self.rows.items():
+            cursor = 0.0
+            spots = []
+            for item in items:
+                if isinstance(item, (int, float)):
+                    cursor += item
+                    continue
+                device, mirror = item if isinstance(item, tuple) else (item, False)
+                local = device.bbox()
+                flip = pya.DTrans(pya.DTrans.M90) if mirror else pya.DTrans()
+                extent = flip * local
+                if row == "upper":
+                    shift_y = channel_top + ROW_GAP - extent.bottom
+                else:
+                    shift_y = -ROW_GAP - extent.top
+                spots.append((device, pya.DTrans(cursor - extent.left, shift_y) * flip))
+                cursor += extent.width()
+            middle = cursor / 2
+            for device, trans in spots:
+                placed[device.name] = (row, pya.DTrans(-middle, 0) * trans)
+
+        for row, items in self.rows.items():
+            for item in items:
+                if isinstance(item, (int, float)):
+                    continue
+                device = item[0] if isinstance(item, tuple) else item
+                _, trans = placed[device.name]
+                self.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DCplxTrans(trans)))
+                for layer, shape in device.shapes:
+                    self.put(layer, trans * shape)
+                riser_level = 3 if row == "upper" else 5
+                for net, point, level in device.terminals:
+                    at = trans * point
+                    self.stack(at.x, at.y, level, riser_level)
+                    risers[net].append((at, riser_level))
+
+        # Run each terminal straight to its bus
+        for net, ends in risers.items():
+            if not ends:
+                raise RuntimeError(f"{self.top.name}: bus {net} has no terminal")
+            bus_y = levels[net]
+            for at, level in ends:
+                metal = METALS[level - 1]
+                self.put(metal, box(at.x - RISER / 2, at.y, at.x + RISER / 2, bus_y))
+                self.put(metal, square(at.x, bus_y, PAD))
+                self.put(VIAS[level - 4 + 2] if level == 5 else VIAS[2], square(at.x, bus_y, VIA))
+            xs = [at.x for at, _ in ends]
+            half = widths[net] / 2
+            self.put("m4", box(min(xs) - 0.5, bus_y - half, max(xs) + 0.5, bus_y + half))
+            if net in labels:
+                text = pya.DText(net, pya.DTrans(pya.DVector(min(xs), bus_y)))
+                self.top.shapes(self.layout.layer(LAYERS["m4"][0], LABEL_PURPOSE)).insert(text)
+
+        # Cover each well group with one n-well
+        for names in self.wells:
+            region = pya.DBox()
+            for name in names:
+                row, trans = placed[name]
+                device = next(item for item in self.all_devices() if item.name == name)
+                for layer in ("nwell", "activ"):
+                    for shape in device.geometry(layer):
+                        region += trans * shape
+            self.put("nwell", region.enlarged(pya.DVector(0.4, 0.4)))
+
+    def all_devices(self):
+        for items in self.rows.values():
+            for item in items:
+                if not isinstance(item, (int, float)):
+                    yield item[0] if isinstance(item, tuple) else item
+
+    def stack(self, x, y, low, high):
+        low, high = min(low, high), max(low, high)
+        for level in range(low, high + 1):
+            self.put(METALS[level - 1], square(x, y, PAD))
+        for level in range(low, high):
+            self.put(VIAS[level - 1], square(x, y, VIA))
+
+
+def ifamp(layout):
+    front = Front(layout, "eis_ifamp")
+    nmos = lambda *args: mos(front, *args[:1], "nmos", *args[1:])
+    pmos = lambda *args: mos(front, *args[:1], "pmos", *args[1:])
+
+    # Power-down logic and bias
+    inv_n = nmos("invpdn", "1u", "0.13u", 1, "pd_b", "pd", "vss")
+    inv_p = pmos("invpdp", "2u", "0.13u", 1, "pd_b", "pd", "vdd")
+    buf_n = nmos("bufpdn", "1u", "0.13u", 1, "pd_on", "pd_b", "vss")
+    buf_p = pmos("bufpdp", "2u", "0.13u", 1, "pd_on", "pd_b", "vdd")
+    bias_diode = nmos("biasdio", "2.5u", "4u", 1, "ib_if", "ib_if", "vss")
+    bias_copy = nmos("biasmir", "2.5u", "4u", 1, "pbias", "ib_if", "vss")
+    tail_diode = pmos("taildio", "2.5u", "0.5u", 2, "pbias", "pbias", "vdd")
+    off_ib = nmos("offib", "1u", "0.13u", 1, "ib_if", "pd_on", "vss")
+    off_pb = pmos("offpb", "1u", "0.13u", 1, "pbias", "pd_b", "vdd")
+    off_1 = nmos("off1", "1u", "0.13u", 1, "tail1", "pd_on", "vss")
+    off_2 = nmos("off2", "1u", "0.13u", 1, "tail2", "pd_on", "vss")
+
+    # Tails
+    tail_1 = pmos("tail1", "15u", "0.5u", 12, "tail1", "pbias", "vdd")
+    tail_2 = pmos("tail2", "42.5u", "0.5u", 34, "tail2", "pbias", "vdd")
+
+    # Input pairs, each pair split in two for a common centroid
+    in1p = [pmos(f"in1p{n}", "15u", "0.5u", 3, "mid_n", "in_p", "tail1") for n in "ab"]
+    in1n = [pmos(f"in1n{n}", "15u", "0.5u", 3, "mid_p", "in_n", "tail1") for n in "ab"]
+    in2p = [pmos(f"in2p{n}", "21.25u", "0.5u", 4, "out_n", "mid_p", "tail2") for n in "ab"]
+    in2n = [pmos(f"in2n{n}", "21.25u", "0.5u", 4, "out_p", "mid_n", "tail2") for n in "ab"]
+
+    # Loads
+    load_1p = resistor(front, "load1p", "rppd", "2u", "64u", "mid_p", "vss")
+    load_1n = resistor(front, "load1n", "rppd", "2u", "64u", "mid_n", "vss")
+    load_2p = resistor(front, "load2p", "rppd", "2u", "24.4u", "out_p", "vss")
+    load_2n = resistor(front, "load2n", "rppd", "2u", "24.4u", "out_n", "vss")
+
+    # Taps, one on each side of every well
+    taps = {name: tap(front, "ntap" + name, "ntap1", "2.4u", net) for name, net in
+            [("vdda", "vdd"), ("vddb", "vdd"), ("vddc", "vdd"), ("vddd", "vdd"),
+             ("tail1a", "tail1"), ("tail1b", "tail1"), ("tail2a", "tail2"), ("tail2b", "tail2")]}
+    ptaps = [tap(front, f"ptap{n}", "ptap1", "2.4u", "vss") for n in range(3)]
+
+    front.place("upper", [
+        taps["vdda"], 1.0, inv_p, 1.0, buf_p, 1.0, off_pb, 1.0, tail_diode, 1.0, tail_1, 1.0, taps["vddb"], 3.0,
+        taps["tail1a"], 1.0, in1p[0], 1.0, in1n[0], 1.0, (in1n[1], True), 1.0, (in1p[1], True), 1.0, taps["tail1b"], 3.0,
+        taps["tail2a"], 1.0, in2p[0], 1.0, in2n[0], 1.0, (in2n[1], True), 1.0, (in2p[1], True), 1.0, taps["tail2b"], 3.0,
+        taps["vddc"], 1.0, tail_2, 1.0, taps["vddd"],
+    ])
+    front.wells = [
+        ["ntapvdda", "invpdp", "bufpdp", "offpb", "taildio", "tail1", "ntapvddb"],
+        ["ntaptail1a", "in1pa", "in1na", "in1nb", "in1pb", "ntaptail1b"],
+        ["ntaptail2a", "in2pa", "in2na", "in2nb", "in2pb", "ntaptail2b"],
+        ["ntapvddc", "tail2", "ntapvddd"],
+    ]
+    front.place("lower", [
+        ptaps[0], 1.0, inv_n, 1.0, buf_n, 1.0, off_ib, 1.0, off_1, 1.0, off_2, 1.0,
+        bias_diode, 1.0, bias_copy, 1.0, ptaps[1], 2.0,
+        load_1p, 1.0, load_1n, 1.0, load_2p, 1.0, load_2n, 1.0, ptaps[2],
+    ])
+    front.draw(
+        [("vdd", 2.0), ("pd", 0.6), ("pd_b", 0.6), ("pd_on", 0.6), ("ib_if", 0.6), ("pbias", 0.6),
+         ("tail1", 0.6), ("in_p", 0.6), ("in_n", 0.6), ("mid_p", 0.6), ("mid_n", 0.6),
+         ("tail2", 0.6), ("out_p", 0.6), ("out_n", 0.6), ("vss", 2.0)],
+        ["vdd", "vss", "in_p", "in_n", "pd", "ib_if", "out_p", "out_n", "mid_p", "mid_n", "tail1", "tail2"],
+    )
+    return front
+
+
+def write(layout, front):
+    os.makedirs(OUT, exist_ok=True)
+    path = os.path.join(OUT, front.top.name + ".gds")
+    keep = pya.Layout()
+    keep.dbu = layout.dbu
+    keep.technology_name = layout.technology_name
+    target = keep.create_cell(front.top.name)
+    target.copy_tree(front.top)
+    target.flatten(True)
+    keep.write(path)
+    print(f"wrote {path} ({front.top.dbbox().width():.1f} x {front.top.dbbox().height():.1f} um)")
+
+
+for build in (ifamp,):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    write(layout, build(layout))
