@@ -130,14 +130,14 @@ def resistor(front, name, kind, w, l, first, second):
 def capacitor(front, name, w, l, top_net, bottom_net, toward):
     device = Device(front, name, "cmim", {"w": w, "l": l})
     plate = device.geometry("m5")[0]
-    mim = device.geometry("tm1")[0]
+    upper_plate = device.geometry("tm1")[0]
 
     # Take the top plate out on TopMetal1 to its own Metal5 island
     sign = -1 if toward == "down" else 1
     edge = plate.bottom if toward == "down" else plate.top
     island_y = edge + sign * 1.0
-    x = plate.left + 1.5
-    device.add("tm1", box(x - 0.82, (mim.bottom if toward == "down" else mim.top) - sign * 0.5, x + 0.82, island_y + sign * 0.82))
+    x = upper_plate.left + 0.82
+    device.add("tm1", box(x - 0.82, (upper_plate.bottom if toward == "down" else upper_plate.top) - sign * 0.5, x + 0.82, island_y + sign * 0.82))
     device.add("tv1", square(x, island_y, 0.42))
     device.add("m5", square(x, island_y, 0.7))
     device.terminal(top_net, x, island_y, 5)
@@ -183,29 +183,31 @@ class Front:
         placed = {}
 
         for row, items in self.rows.items():
-            cursor = 0.0
+            cursor, axis = 0.0, None
             spots = []
             for item in items:
+                if item == "axis":
+                    axis = cursor
+                    continue
                 if isinstance(item, (int, float)):
                     cursor += item
                     continue
                 device, mirror = item if isinstance(item, tuple) else (item, False)
-                local = device.bbox()
                 flip = pya.DTrans(pya.DTrans.M90) if mirror else pya.DTrans()
-                extent = flip * local
+                extent = flip * device.bbox()
                 if row == "upper":
                     shift_y = channel_top + ROW_GAP - extent.bottom
                 else:
                     shift_y = -ROW_GAP - extent.top
                 spots.append((device, pya.DTrans(cursor - extent.left, shift_y) * flip))
                 cursor += extent.width()
-            middle = cursor / 2
+            middle = cursor / 2 if axis is None else axis
             for device, trans in spots:
                 placed[device.name] = (row, pya.DTrans(-middle, 0) * trans)
 
         for row, items in self.rows.items():
             for item in items:
-                if isinstance(item, (int, float)):
+                if item == "axis" or isinstance(item, (int, float)):
                     continue
                 device = item[0] if isinstance(item, tuple) else item
                 _, trans = placed[device.name]
@@ -227,7 +229,7 @@ class Front:
                 metal = METALS[level - 1]
                 self.put(metal, box(at.x - RISER / 2, at.y, at.x + RISER / 2, bus_y))
                 self.put(metal, square(at.x, bus_y, PAD))
-                self.put(VIAS[level - 4 + 2] if level == 5 else VIAS[2], square(at.x, bus_y, VIA))
+                self.put(VIAS[3] if level == 5 else VIAS[2], square(at.x, bus_y, VIA))
             xs = [at.x for at, _ in ends]
             half = widths[net] / 2
             self.put("m4", box(min(xs) - 0.5, bus_y - half, max(xs) + 0.5, bus_y + half))
@@ -249,7 +251,7 @@ class Front:
     def all_devices(self):
         for items in self.rows.values():
             for item in items:
-                if not isinstance(item, (int, float)):
+                if item != "axis" and not isinstance(item, (int, float)):
                     yield item[0] if isinstance(item, tuple) else item
 
     def stack(self, x, y, low, high):
@@ -326,6 +328,121 @@ def ifamp(layout):
     return front
 
 
+def mixer(layout):
+    front = Front(layout, "eis_mixer")
+    nmos = lambda *args: mos(front, *args[:1], "nmos", *args[1:])
+    pmos = lambda *args: mos(front, *args[:1], "pmos", *args[1:])
+
+    # Control inverters
+    pdn1 = nmos("pdn1", "0.5u", "0.13u", 1, "pdb", "pd", "vss")
+    pdp1 = pmos("pdp1", "1u", "0.13u", 1, "pdb", "pd", "vdd")
+    pdn2 = nmos("pdn2", "0.5u", "0.13u", 1, "pdi", "pdb", "vss")
+    pdp2 = pmos("pdp2", "1u", "0.13u", 1, "pdi", "pdb", "vdd")
+    rsn1 = nmos("rsn1", "1u", "0.13u", 1, "rsb", "rf_short", "vss")
+    rsp1 = pmos("rsp1", "2u", "0.13u", 2, "rsb", "rf_short", "vdd")
+    rsn2 = nmos("rsn2", "1u", "0.13u", 1, "rsi", "rsb", "vss")
+    rsp2 = pmos("rsp2", "2u", "0.13u", 2, "rsi", "rsb", "vdd")
+
+    # Input switch
+    series = nmos("sser", "20u", "0.13u", 4, "ina", "rsb", "rf_in")
+    shunt_a = nmos("ssha", "10u", "0.13u", 2, "ina", "rsi", "vss")
+    shunt_b = nmos("sshb", "10u", "0.13u", 2, "inb", "vdd", "vss")
+
+    # RF coupling and gate bias
+    couple_a = capacitor(front, "cca1", "25.8u", "25.8u", "g1", "ina", "up")
+    couple_b = capacitor(front, "ccb1", "25.8u", "25.8u", "g2", "inb", "up")
+    gate_bias_a = resistor(front, "rba", "rhigh", "0.5u", "7.2u", "g1", "vg_rf")
+    gate_bias_b = resistor(front, "rbb", "rhigh", "0.5u", "7.2u", "g2", "vg_rf")
+
+    # Transconductor pair, two units a side and a dummy at each end
+    m1 = [nmos(f"m1{n}", "15u", "0.2u", 15, "fp", "g1", "tail") for n in "ab"]
+    m2 = [nmos(f"m2{n}", "15u", "0.2u", 15, "fn", "g2", "tail") for n in "ab"]
+    dummies = [nmos(f"dummy{n}", "1u", "0.2u", 1, "vss", "vss", "vss") for n in "ab"]
+
+    # Mirror tree
+    cascode = nmos("mndc", "2u", "0.2u", 2, "ib_mix", "vg_rf", "ndiode")
+    diode = nmos("mnd", "2u", "0.5u", 1, "ndiode", "ib_mix", "vss")
+    tail = nmos("mnt", "64u", "0.5u", 32, "tail", "ib_mix", "vss")
+    fold_cascode = nmos("mnc", "6u", "0.2u", 6, "pfold", "vg_rf", "nfold")
+    fold_sink = nmos("mnf", "6u", "0.5u", 3, "nfold", "ib_mix", "vss")
+
+    # Fold sources
+    replica = pmos("mqr", "12u", "0.13u", 6, "pfold", "vg_lo", "pdrain")
+    fold_diode = pmos("mpd", "6u", "0.3u", 3, "pdrain", "pfold", "vdd")
+    fold_p = pmos("mf1", "42u", "0.3u", 21, "fp", "pfold", "vdd")
+    fold_n = pmos("mf2", "42u", "0.3u", 21, "fn", "pfold", "vdd")
+
+    # Reference coupling and LO bias
+    ref_cap_p = capacitor(front, "crp", "18.3u", "18.3u", "lop", "ref_p", "up")
+    ref_cap_n = capacitor(front, "crn", "18.3u", "18.3u", "lon", "ref_n", "up")
+    lo_bias_p = resistor(front, "rlp", "rhigh", "0.5u", "7.2u", "lop", "vg_lo")
+    lo_bias_n = resistor(front, "rln", "rhigh", "0.5u", "7.2u", "lon", "vg_lo")
+
+    # Switching quad, each pair interdigitated in two units a device
+    q1 = [pmos(f"q1{n}", "8u", "0.13u", 4, "out_p", "lop", "fp") for n in "ab"]
+    q2 = [pmos(f"q2{n}", "8u", "0.13u", 4, "out_n", "lon", "fp") for n in "ab"]
+    q3 = [pmos(f"q3{n}", "8u", "0.13u", 4, "out_p", "lon", "fn") for n in "ab"]
+    q4 = [pmos(f"q4{n}", "8u", "0.13u", 4, "out_n", "lop", "fn") for n in "ab"]
+
+    # Loads and output capacitors
+    load_p = resistor(front, "rlda", "rppd", "1u", "19.2u", "out_p", "vss")
+    load_n = resistor(front, "rldb", "rppd", "1u", "19.2u", "out_n", "vss")
+    out_p = [capacitor(front, f"cop{n}", "28.3u", "28.3u", "out_p", "vss", "up") for n in "12"]
+    out_n = [capacitor(front, f"con{n}", "28.3u", "28.3u", "out_n", "vss", "up") for n in "12"]
+    across_p = capacitor(front, "cd1", "22.4u", "22.4u", "out_p", "out_n", "up")
+    across_n = capacitor(front, "cd2", "22.4u", "22.4u", "out_n", "out_p", "up")
+
+    # Power-down pulls
+    pull_bias = nmos("pdm", "1u", "0.13u", 1, "ib_mix", "pdi", "vss")
+    pull_fold = pmos("pdf", "2u", "0.13u", 1, "pfold", "pdb", "vdd")
+    pull_p = nmos("pdfp", "0.3u", "0.13u", 1, "fp", "pdi", "vss")
+    pull_n = nmos("pdfn", "0.3u", "0.13u", 1, "fn", "pdi", "vss")
+
+    # Taps
+    ntaps = {name: tap(front, "ntap" + name, "ntap1", "2.4u", "vdd") for name in
+             ["a", "b", "c", "d", "e", "c2", "d2", "e2"]}
+    ptaps = {name: tap(front, "ptap" + name, "ptap1", "2.4u", "vss") for name in
+             ["a", "a2", "b", "c", "d", "e"]}
+
+    front.place("upper", [
+        ntaps["a"], 1.0, pdp1, 1.0, pdp2, 1.0, rsp1, 1.0, rsp2, 1.0, pull_fold, 1.0, replica, 1.0,
+        fold_diode, 1.0, ntaps["b"], 3.0,
+        ntaps["c"], 1.0, fold_p, 1.0, ntaps["d"], 1.0,
+        q1[0], 1.0, q2[0], 1.0, q1[1], 1.0, q2[1], 1.0, ntaps["e"], 3.0,
+        ptaps["a"], 1.0, pull_p, 1.0, dummies[0], 1.0, m1[0], 1.0, m2[0], 0.5, "axis",
+        0.5, (m2[1], True), 1.0, (m1[1], True), 1.0, (dummies[1], True), 1.0, (pull_n, True), 1.0,
+        (ptaps["a2"], True), 3.0,
+        (ntaps["e2"], True), 1.0, (q3[1], True), 1.0, (q4[1], True), 1.0, (q3[0], True), 1.0,
+        (q4[0], True), 1.0, (ntaps["d2"], True), 1.0, (fold_n, True), 1.0, (ntaps["c2"], True),
+    ])
+    front.wells = [
+        ["ntapa", "pdp1", "pdp2", "rsp1", "rsp2", "pdf", "mqr", "mpd", "ntapb"],
+        ["ntapc", "mf1", "ntapd", "q1a", "q2a", "q1b", "q2b", "ntape"],
+        ["ntape2", "q3b", "q4b", "q3a", "q4a", "ntapd2", "mf2", "ntapc2"],
+    ]
+    front.place("lower", [
+        couple_a, 3.0, ref_cap_p, 3.0,
+        ptaps["b"], 1.0, pdn1, 1.0, pdn2, 1.0, rsn1, 1.0, rsn2, 1.0, pull_bias, 1.0, series, 1.0,
+        shunt_a, 1.0, gate_bias_a, 1.0, lo_bias_p, 1.0, cascode, 1.0, diode, 1.0, ptaps["c"], 1.0,
+        tail, 1.0, ptaps["d"], 3.0,
+        across_p, 3.0, out_p[1], 3.0, out_p[0], 3.0, load_p, 1.0, "axis",
+        1.0, (load_n, True), 3.0, (out_n[0], True), 3.0, (out_n[1], True), 3.0, (across_n, True), 3.0,
+        ptaps["e"], 1.0, fold_cascode, 1.0, fold_sink, 1.0, shunt_b, 1.0, (gate_bias_b, True), 1.0,
+        (lo_bias_n, True), 3.0,
+        (ref_cap_n, True), 3.0, (couple_b, True),
+    ])
+    front.draw(
+        [("vss", 2.0), ("ina", 0.6), ("inb", 0.6), ("g1", 0.6), ("g2", 0.6), ("vg_rf", 0.6),
+         ("rf_in", 0.6), ("ref_p", 0.6), ("ref_n", 0.6), ("lop", 0.6), ("lon", 0.6), ("vg_lo", 0.6),
+         ("out_p", 0.6), ("out_n", 0.6), ("ndiode", 0.6), ("nfold", 0.6), ("ib_mix", 0.6),
+         ("rf_short", 0.6), ("rsb", 0.6), ("rsi", 0.6), ("pd", 0.6), ("pdb", 0.6), ("pdi", 0.6),
+         ("pfold", 0.6), ("pdrain", 0.6), ("tail", 0.6), ("fp", 0.6), ("fn", 0.6), ("vdd", 2.0)],
+        ["vdd", "vss", "rf_in", "ref_p", "ref_n", "rf_short", "pd", "ib_mix", "vg_rf", "vg_lo",
+         "out_p", "out_n", "fp", "fn", "tail", "g1", "g2"],
+    )
+    return front
+
+
 def write(layout, front):
     os.makedirs(OUT, exist_ok=True)
     path = os.path.join(OUT, front.top.name + ".gds")
@@ -339,7 +456,7 @@ def write(layout, front):
     print(f"wrote {path} ({front.top.dbbox().width():.1f} x {front.top.dbbox().height():.1f} um)")
 
 
-for build in (ifamp,):
+for build in (ifamp, mixer):
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
