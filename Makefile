@@ -5,7 +5,7 @@ CONFIG := signoff/eisprobe.toml
 CORNERS := typical slow_cold fast_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard tb/blocks/*.sp)))
 
-.PHONY: all tools rtl demo check signoff tests pending blocks clean
+.PHONY: all tools rtl layout demo check signoff tests pending blocks clean
 
 all: rtl
 
@@ -26,6 +26,15 @@ rtl: build/seq/eis_seq.vvp
 build/seq/eis_seq.vvp: rtl/eis_seq.sv tb/eis_seq_cosim.sv | tools
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# Draw the front end into build/gds and take its snapshots
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	@command -v klayout >/dev/null || { echo "missing tool: klayout"; exit 1; }
+	@test -d "$(KLAYOUT_PATH)" || { echo "missing kit: $(KLAYOUT_PATH)"; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/eis_front.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/snapshot.py
 
 # Convert -55 and -52 dBm at the typical corner
 demo: rtl

@@ -1,5 +1,6 @@
 * eis_ifamp gain and range
 .option method=gear reltol=1e-4
+.include $ROOT/spice/eis_lpf.spice
 
 * supplies, the amplifier on its own source
 vamp vdda 0 {vdd}
@@ -12,7 +13,7 @@ xbrefout ib bref vdd vdd sg13_lv_pmos w=5u l=1u ng=2
 
 * mixer-like source, 3.5 kohm of rppd a side from 0.3 V
 vcm cm 0 0.3
-vdiff dp 0 0
+vdiff dp 0 dc 0 ac 1
 ep sp cm dp 0 0.5
 en sn cm dp 0 -0.5
 xrsp sp inp 0 rppd w=2u l=27u b=0
@@ -56,13 +57,19 @@ let pair_vsd_1_cmlo = v(xamp.tail1)-(v(xamp.mid_p)+v(xamp.mid_n))/2
 print pair_vsd_1_cmlo
 alter vcm dc=0.3
 
+* read the differential gain at 100 kHz
+echo "ifamp_gain: gain at 100 kHz"
+ac lin 3 99k 101k
+let vod_db = db(v(ifp)-v(ifn))
+meas ac gain_db find vod_db at=100k
+
 * sweep the differential input
 echo "ifamp_gain: differential sweep"
 dc vdiff -0.08 0.08 0.0002
 let vod = v(outp)-v(outn)
 let gain = deriv(vod)
 meas dc gain_zero find gain at=0
-let gain_db = 20*log10(gain_zero)
+let gain_dc_db = 20*log10(gain_zero)
 meas dc gain_p150 find gain when vod=0.15
 meas dc gain_n150 find gain when vod=-0.15
 meas dc gain_p300 find gain when vod=0.3
@@ -71,7 +78,7 @@ let gain_ratio_p150 = gain_p150/gain_zero
 let gain_ratio_n150 = gain_n150/gain_zero
 let gain_ratio_p300 = gain_p300/gain_zero
 let gain_ratio_n300 = gain_n300/gain_zero
-print gain_db gain_ratio_p150 gain_ratio_n150 gain_ratio_p300 gain_ratio_n300
+print gain_dc_db gain_ratio_p150 gain_ratio_n150 gain_ratio_p300 gain_ratio_n300
 
 * power down and read the supply current
 echo "ifamp_gain: power-down transient"

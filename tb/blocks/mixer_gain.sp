@@ -1,5 +1,7 @@
 * eis_mixer conversion gain at 400 MHz
 
+.include $ROOT/spice/eis_bias.spice
+
 * supply with sense sources
 vdd vdd 0 {vdd}
 vsm vdd vddm 0
@@ -51,11 +53,11 @@ meas tran fold_min min v(xdut.fp) from=375n to=400n
 meas tran fold_max max v(xdut.fp) from=375n to=400n
 meas tran tail_v avg v(xdut.tail) from=375n to=400n
 let gain_v = (out_pos - out_neg)/(2*1.778e-3)
-let gain_db = 20*log10(abs(gain_v))
+let conversion_gain_db = 20*log10(abs(gain_v))
 let offset_mv = 1e3*(out_pos + out_neg)/2
 let idd_ua = 1e6*idd_avg
 let vg_rf_v = v(vg_rf)[length(v(vg_rf))-1]
 let vg_lo_v = v(vg_lo)[length(v(vg_lo))-1]
-print gain_v gain_db out_cm_v idd_ua offset_mv fold_min fold_max tail_v vg_rf_v vg_lo_v
+print gain_v conversion_gain_db out_cm_v idd_ua offset_mv fold_min fold_max tail_v vg_rf_v vg_lo_v
 .endc
 .end
