@@ -171,15 +171,18 @@ class Front:
     def place(self, row, items):
         self.rows[row] = items
 
-    def draw(self, buses, labels):
-        widths = {net: width for net, width in buses}
-        order = [net for net, _ in buses]
-        levels, y = {}, 0.0
-        for net in order:
-            levels[net] = y + widths[net] / 2
-            y += widths[net] + 0.5
+    def draw(self, buses, labels, overhead=()):
+        widths, levels, y = {}, {}, 0.0
+        for net, width in buses:
+            if net is None:
+                y += width
+                continue
+            widths[net] = width
+            levels[net] = y + width / 2
+            y += width + 0.5
         channel_top = y - 0.5
-        risers = {net: [] for net in order}
+        roofed = {net for net, _ in overhead}
+        risers = {net: [] for net in [*widths, *roofed]}
         placed = {}
 
         for row, items in self.rows.items():
@@ -214,28 +217,48 @@ class Front:
                 self.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DCplxTrans(trans)))
                 for layer, shape in device.shapes:
                     self.put(layer, trans * shape)
-                riser_level = 3 if row == "upper" else 5
                 for net, point, level in device.terminals:
                     at = trans * point
+                    riser_level = 3 if row == "upper" and net not in roofed else 5
                     self.stack(at.x, at.y, level, riser_level)
                     risers[net].append((at, riser_level))
+
+        # Strap the overhead nets on Metal5 above the upper row, clear of the channel
+        roof = max((trans * device.bbox()).top for device in self.all_devices()
+                   for row, trans in [placed[device.name]] if row == "upper")
+        y = roof + 1.5
+        for net, width in overhead:
+            if any(at.y < channel_top for at, _ in risers[net]):
+                raise RuntimeError(f"{self.top.name}: overhead net {net} reaches the lower row")
+            widths[net] = width
+            levels[net] = y + width / 2
+            y += width + 1.5
+
+        spans = {net: (min(at.x for at, _ in risers[net]) - 0.5, max(at.x for at, _ in risers[net]) + 0.5)
+                 for net in roofed}
 
         # Run each terminal straight to its bus
         for net, ends in risers.items():
             if not ends:
                 raise RuntimeError(f"{self.top.name}: bus {net} has no terminal")
             bus_y = levels[net]
+            strap = "m5" if net in roofed else "m4"
             for at, level in ends:
                 metal = METALS[level - 1]
-                self.put(metal, box(at.x - RISER / 2, at.y, at.x + RISER / 2, bus_y))
-                self.put(metal, square(at.x, bus_y, PAD))
-                self.put(VIAS[3] if level == 5 else VIAS[2], square(at.x, bus_y, VIA))
+                if net in roofed:
+                    self.hop(at, bus_y, [levels[other] for other in roofed
+                                         if other != net and spans[other][0] <= at.x <= spans[other][1]])
+                else:
+                    self.put(metal, box(at.x - RISER / 2, at.y, at.x + RISER / 2, bus_y))
+                if metal != strap:
+                    self.put(metal, square(at.x, bus_y, PAD))
+                    self.put(VIAS[3] if level == 5 else VIAS[2], square(at.x, bus_y, VIA))
             xs = [at.x for at, _ in ends]
             half = widths[net] / 2
-            self.put("m4", box(min(xs) - 0.5, bus_y - half, max(xs) + 0.5, bus_y + half))
+            self.put(strap, box(min(xs) - 0.5, bus_y - half, max(xs) + 0.5, bus_y + half))
             if net in labels:
                 text = pya.DText(net, pya.DTrans(pya.DVector(min(xs), bus_y)))
-                self.top.shapes(self.layout.layer(LAYERS["m4"][0], LABEL_PURPOSE)).insert(text)
+                self.top.shapes(self.layout.layer(LAYERS[strap][0], LABEL_PURPOSE)).insert(text)
 
         # Cover each well group with one n-well
         for names in self.wells:
@@ -247,6 +270,18 @@ class Front:
                     for shape in device.geometry(layer):
                         region += trans * shape
             self.put("nwell", region.enlarged(pya.DVector(0.4, 0.4)))
+
+    def hop(self, at, end_y, crossings):
+        """Run a Metal5 riser up to its strap, hopping over other Metal5 straps on Metal4."""
+        y = at.y
+        for strap_y in sorted(one for one in crossings if at.y < one < end_y):
+            low, high = strap_y - 0.9, strap_y + 0.9
+            self.put("m5", box(at.x - RISER / 2, y, at.x + RISER / 2, low))
+            self.put("m4", box(at.x - RISER / 2, low, at.x + RISER / 2, high))
+            for point in (low, high):
+                self.stack(at.x, point, 4, 5)
+            y = high
+        self.put("m5", box(at.x - RISER / 2, y, at.x + RISER / 2, end_y))
 
     def all_devices(self):
         for items in self.rows.values():
@@ -379,10 +414,11 @@ def mixer(layout):
     lo_bias_n = resistor(front, "rln", "rhigh", "0.5u", "7.2u", "lon", "vg_lo")
 
     # Switching quad, each pair interdigitated in two units a device
-    q1 = [pmos(f"q1{n}", "8u", "0.13u", 4, "out_p", "lop", "fp") for n in "ab"]
-    q2 = [pmos(f"q2{n}", "8u", "0.13u", 4, "out_n", "lon", "fp") for n in "ab"]
-    q3 = [pmos(f"q3{n}", "8u", "0.13u", 4, "out_p", "lon", "fn") for n in "ab"]
-    q4 = [pmos(f"q4{n}", "8u", "0.13u", 4, "out_n", "lop", "fn") for n in "ab"]
+    # Put the folded node on the inner diffusions, which are the smaller side of a unit
+    q1 = [pmos(f"q1{n}", "8u", "0.13u", 4, "fp", "lop", "out_p") for n in "ab"]
+    q2 = [pmos(f"q2{n}", "8u", "0.13u", 4, "fp", "lon", "out_n") for n in "ab"]
+    q3 = [pmos(f"q3{n}", "8u", "0.13u", 4, "fn", "lon", "out_p") for n in "ab"]
+    q4 = [pmos(f"q4{n}", "8u", "0.13u", 4, "fn", "lop", "out_n") for n in "ab"]
 
     # Loads and output capacitors
     load_p = resistor(front, "rlda", "rppd", "1u", "19.2u", "out_p", "vss")
@@ -436,9 +472,10 @@ def mixer(layout):
          ("rf_in", 0.6), ("ref_p", 0.6), ("ref_n", 0.6), ("lop", 0.6), ("lon", 0.6), ("vg_lo", 0.6),
          ("out_p", 0.6), ("out_n", 0.6), ("ndiode", 0.6), ("nfold", 0.6), ("ib_mix", 0.6),
          ("rf_short", 0.6), ("rsb", 0.6), ("rsi", 0.6), ("pd", 0.6), ("pdb", 0.6), ("pdi", 0.6),
-         ("pfold", 0.6), ("pdrain", 0.6), ("tail", 0.6), ("fp", 0.6), ("fn", 0.6), ("vdd", 2.0)],
+         ("pfold", 0.6), ("pdrain", 0.6), ("tail", 0.6), ("vdd", 2.0)],
         ["vdd", "vss", "rf_in", "ref_p", "ref_n", "rf_short", "pd", "ib_mix", "vg_rf", "vg_lo",
          "out_p", "out_n", "fp", "fn", "tail", "g1", "g2"],
+        overhead=[("fp", 0.3), ("fn", 0.3)],
     )
     return front
 

@@ -1,5 +1,7 @@
 * eis_mixer folded-node pole and in-phase lag at 400 MHz
 
+.include $ROOT/spice/eis_bias.spice
+
 * supply
 vdd vdd 0 {vdd}
 
