@@ -60,7 +60,7 @@ class Device:
         return result
 
 
-def mos(front, name, kind, w, l, ng, drain, gate, source):
+def mos(front, name, kind, w, l, ng, drain, gate, source, drain_end=False):
     device = Device(front, name, kind, {"w": w, "l": l, "ng": str(ng)})
     active = device.geometry("activ")[0]
     stripes = device.geometry("m1")
@@ -87,6 +87,8 @@ def mos(front, name, kind, w, l, ng, drain, gate, source):
         middle = (span_left + span_right) / 2
         span_left, span_right = middle - PITCH - 0.3, middle + PITCH + 0.3
     gate_x, drain_x, source_x = span_left + 0.3, (span_left + span_right) / 2, span_right - 0.3
+    if drain_end:
+        drain_x = source_x - PITCH
 
     # Strap the gate on Metal1
     gate_y = (bar_bottom + bar_top) / 2
@@ -109,7 +111,7 @@ def mos(front, name, kind, w, l, ng, drain, gate, source):
         device.add("m1", box(x - 0.125, drain_y - 0.2, x + 0.125, drain_y + 0.2))
         device.add("v1", square(x, drain_y, VIA))
     xs = [stripe.center().x for stripe in drains] + [drain_x]
-    device.add("m2", box(min(xs) - 0.2, drain_y - 0.2, max(xs) + 0.2, drain_y + 0.2))
+    device.add("m2", box(min(xs) - 0.2, drain_y - 0.1, max(xs) + 0.2, drain_y + 0.1))
     device.terminal(drain, drain_x, drain_y, 2)
     return device
 
@@ -404,8 +406,8 @@ def mixer(layout):
     # Fold sources
     replica = pmos("mqr", "12u", "0.13u", 6, "pfold", "vg_lo", "pdrain")
     fold_diode = pmos("mpd", "6u", "0.3u", 3, "pdrain", "pfold", "vdd")
-    fold_p = pmos("mf1", "42u", "0.3u", 21, "fp", "pfold", "vdd")
-    fold_n = pmos("mf2", "42u", "0.3u", 21, "fn", "pfold", "vdd")
+    fold_p = pmos("mf1", "42u", "0.3u", 21, "fp", "pfold", "vdd", True)
+    fold_n = pmos("mf2", "42u", "0.3u", 21, "fn", "pfold", "vdd", True)
 
     # Reference coupling and LO bias
     ref_cap_p = capacitor(front, "crp", "18.3u", "18.3u", "lop", "ref_p", "up")
@@ -436,41 +438,39 @@ def mixer(layout):
 
     # Taps
     ntaps = {name: tap(front, "ntap" + name, "ntap1", "2.4u", "vdd") for name in
-             ["a", "b", "c", "d", "e", "c2", "d2", "e2"]}
+             ["a", "b", "c", "e", "c2", "e2"]}
     ptaps = {name: tap(front, "ptap" + name, "ptap1", "2.4u", "vss") for name in
              ["a", "a2", "b", "c", "d", "e"]}
 
     front.place("upper", [
         ntaps["a"], 1.0, pdp1, 1.0, pdp2, 1.0, rsp1, 1.0, rsp2, 1.0, pull_fold, 1.0, replica, 1.0,
         fold_diode, 1.0, ntaps["b"], 3.0,
-        ntaps["c"], 1.0, fold_p, 1.0, ntaps["d"], 1.0,
-        q1[0], 1.0, q2[0], 1.0, q1[1], 1.0, q2[1], 1.0, ntaps["e"], 3.0,
+        ntaps["c"], 1.0, fold_p, 1.0,
+        q1[0], 1.0, q2[0], 1.0, q1[1], 1.0, q2[1], 1.0, ntaps["e"], 2.0,
         ptaps["a"], 1.0, pull_p, 1.0, dummies[0], 1.0, m1[0], 1.0, m2[0], 0.5, "axis",
         0.5, (m2[1], True), 1.0, (m1[1], True), 1.0, (dummies[1], True), 1.0, (pull_n, True), 1.0,
-        (ptaps["a2"], True), 3.0,
+        (ptaps["a2"], True), 2.0,
         (ntaps["e2"], True), 1.0, (q3[1], True), 1.0, (q4[1], True), 1.0, (q3[0], True), 1.0,
-        (q4[0], True), 1.0, (ntaps["d2"], True), 1.0, (fold_n, True), 1.0, (ntaps["c2"], True),
+        (q4[0], True), 1.0, (fold_n, True), 1.0, (ntaps["c2"], True),
     ])
     front.wells = [
         ["ntapa", "pdp1", "pdp2", "rsp1", "rsp2", "pdf", "mqr", "mpd", "ntapb"],
-        ["ntapc", "mf1", "ntapd", "q1a", "q2a", "q1b", "q2b", "ntape"],
-        ["ntape2", "q3b", "q4b", "q3a", "q4a", "ntapd2", "mf2", "ntapc2"],
+        ["ntapc", "mf1", "q1a", "q2a", "q1b", "q2b", "ntape"],
+        ["ntape2", "q3b", "q4b", "q3a", "q4a", "mf2", "ntapc2"],
     ]
     front.place("lower", [
-        couple_a, 3.0, ref_cap_p, 3.0,
         ptaps["b"], 1.0, pdn1, 1.0, pdn2, 1.0, rsn1, 1.0, rsn2, 1.0, pull_bias, 1.0, series, 1.0,
-        shunt_a, 1.0, gate_bias_a, 1.0, lo_bias_p, 1.0, cascode, 1.0, diode, 1.0, ptaps["c"], 1.0,
-        tail, 1.0, ptaps["d"], 3.0,
-        across_p, 3.0, out_p[1], 3.0, out_p[0], 3.0, load_p, 1.0, "axis",
-        1.0, (load_n, True), 3.0, (out_n[0], True), 3.0, (out_n[1], True), 3.0, (across_n, True), 3.0,
-        ptaps["e"], 1.0, fold_cascode, 1.0, fold_sink, 1.0, shunt_b, 1.0, (gate_bias_b, True), 1.0,
-        (lo_bias_n, True), 3.0,
-        (ref_cap_n, True), 3.0, (couple_b, True),
+        shunt_a, 1.0, cascode, 1.0, diode, 1.0, ptaps["c"], 1.0, tail, 1.0, ptaps["d"], 3.0,
+        (across_p, True), 3.0, (out_p[1], True), 3.0, (out_p[0], True), 3.0,
+        (ref_cap_p, True), 1.0, lo_bias_p, 3.0, (couple_a, True), 1.0, gate_bias_a, 1.0, load_p, 1.0, "axis",
+        1.0, (load_n, True), 1.0, (gate_bias_b, True), 1.0, couple_b, 3.0, (lo_bias_n, True), 1.0, ref_cap_n, 3.0,
+        out_n[0], 3.0, out_n[1], 3.0, across_n, 3.0,
+        ptaps["e"], 1.0, fold_cascode, 1.0, fold_sink, 1.0, shunt_b,
     ])
     front.draw(
-        [("vss", 2.0), ("ina", 0.6), ("inb", 0.6), ("g1", 0.6), ("g2", 0.6), ("vg_rf", 0.6),
-         ("rf_in", 0.6), ("ref_p", 0.6), ("ref_n", 0.6), ("lop", 0.6), ("lon", 0.6), ("vg_lo", 0.6),
-         ("out_p", 0.6), ("out_n", 0.6), ("ndiode", 0.6), ("nfold", 0.6), ("ib_mix", 0.6),
+        [("vss", 2.0), ("ina", 0.6), ("inb", 0.6), ("vg_rf", 0.6), (None, 1.5), ("g1", 0.3), (None, 1.5),
+         ("g2", 0.3), (None, 1.5), ("rf_in", 0.6), ("ref_p", 0.6), ("ref_n", 0.6), ("vg_lo", 0.6),
+         (None, 1.5), ("lop", 0.3), (None, 1.5), ("lon", 0.3), (None, 1.5), ("out_p", 0.6), ("out_n", 0.6), ("ndiode", 0.6), ("nfold", 0.6), ("ib_mix", 0.6),
          ("rf_short", 0.6), ("rsb", 0.6), ("rsi", 0.6), ("pd", 0.6), ("pdb", 0.6), ("pdi", 0.6),
          ("pfold", 0.6), ("pdrain", 0.6), ("tail", 0.6), ("vdd", 2.0)],
         ["vdd", "vss", "rf_in", "ref_p", "ref_n", "rf_short", "pd", "ib_mix", "vg_rf", "vg_lo",
