@@ -166,6 +166,7 @@ class Front:
         self.top = layout.create_cell(name)
         self.rows = {"upper": [], "lower": []}
         self.wells = []
+        self.trunks = {}
 
     def put(self, layer, shape):
         self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
@@ -184,6 +185,7 @@ class Front:
             y += width + 0.5
         channel_top = y - 0.5
         roofed = {net for net, _ in overhead}
+        trunk_points = {}
         risers = {net: [] for net in [*widths, *roofed]}
         placed = {}
 
@@ -221,20 +223,32 @@ class Front:
                     self.put(layer, trans * shape)
                 for net, point, level in device.terminals:
                     at = trans * point
+                    chain = self.trunks.get(net, [])
+                    if device.name in chain:
+                        trunk_points.setdefault(net, []).append(at)
+                        if device.name != chain[-1]:
+                            continue
                     riser_level = 3 if row == "upper" and net not in roofed else 5
                     self.stack(at.x, at.y, level, riser_level)
                     risers[net].append((at, riser_level))
 
+        # Join each trunk's drains on Metal2 at their common height
+        for net, points in trunk_points.items():
+            if len({round(at.y, 3) for at in points}) != 1:
+                raise RuntimeError(f"{self.top.name}: the {net} trunk's drains are not level")
+            xs = [at.x for at in points]
+            self.put("m2", box(min(xs) - 0.2, points[0].y - 0.1, max(xs) + 0.2, points[0].y + 0.1))
+
         # Strap the overhead nets on Metal5 above the upper row, clear of the channel
         roof = max((trans * device.bbox()).top for device in self.all_devices()
                    for row, trans in [placed[device.name]] if row == "upper")
-        y = roof + 1.5
+        y = roof + 1.0
         for net, width in overhead:
             if any(at.y < channel_top for at, _ in risers[net]):
                 raise RuntimeError(f"{self.top.name}: overhead net {net} reaches the lower row")
             widths[net] = width
             levels[net] = y + width / 2
-            y += width + 1.5
+            y += width + 3.0
 
         spans = {net: (min(at.x for at, _ in risers[net]) - 0.5, max(at.x for at, _ in risers[net]) + 0.5)
                  for net in roofed}
@@ -453,6 +467,7 @@ def mixer(layout):
         (ntaps["e2"], True), 1.0, (q3[1], True), 1.0, (q4[1], True), 1.0, (q3[0], True), 1.0,
         (q4[0], True), 1.0, (fold_n, True), 1.0, (ntaps["c2"], True),
     ])
+    front.trunks = {"fp": ["mf1", "q1a", "q2a", "q1b", "q2b"], "fn": ["mf2", "q4a", "q3a", "q4b", "q3b"]}
     front.wells = [
         ["ntapa", "pdp1", "pdp2", "rsp1", "rsp2", "pdf", "mqr", "mpd", "ntapb"],
         ["ntapc", "mf1", "q1a", "q2a", "q1b", "q2b", "ntape"],
