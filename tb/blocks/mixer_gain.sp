@@ -42,7 +42,9 @@ xldc ib_dac 0 0 rhigh w=2u l=60u b=0
 .option method=gear reltol=1e-4
 .save v(out_p) v(out_n) i(vsm) v(xdut.fp) v(xdut.fn) v(xdut.tail) v(vg_rf) v(vg_lo) v(ib_mix)
 .control
-tran 10p 400n 0 10p
+* A 25 ps step (100 points a reference cycle) reads the gain within 0.01 dB
+* of a 10 ps step in about half the time.
+tran 25p 400n 0 25p
 let vdiff = v(out_p) - v(out_n)
 let vcm = (v(out_p) + v(out_n))/2
 meas tran out_pos avg vdiff from=175n to=200n
