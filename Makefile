@@ -48,8 +48,9 @@ check: rtl
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/eis_front.toml
 
 tests: tools
 	python3 tests/run_tests.py

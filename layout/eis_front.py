@@ -5,7 +5,7 @@ import pya
 OUT = os.environ.get("EIS_GDS_DIR", "build/gds")
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
 }
@@ -39,7 +39,6 @@ class Device:
             raise RuntimeError(f"{name}: PCell {library_cell} could not be created")
         self.shapes = []
         self.terminals = []
-        self.well = None
 
     def geometry(self, layer):
         index = self.front.layout.layer(*LAYERS[layer])
@@ -129,23 +128,21 @@ def resistor(front, name, kind, w, l, first, second):
     return device
 
 
-def capacitor(front, name, w, l, top_net, bottom_net, toward):
+def capacitor(front, name, w, l, top_net, bottom_net):
     device = Device(front, name, "cmim", {"w": w, "l": l})
     plate = device.geometry("m5")[0]
     upper_plate = device.geometry("tm1")[0]
 
-    # Take the top plate out on TopMetal1 to its own Metal5 island
-    sign = -1 if toward == "down" else 1
-    edge = plate.bottom if toward == "down" else plate.top
-    island_y = edge + sign * 1.0
+    # Take the top plate out on TopMetal1 to its own Metal5 island above the cap
+    island_y = plate.top + 1.0
     x = upper_plate.left + 0.82
-    device.add("tm1", box(x - 0.82, (upper_plate.bottom if toward == "down" else upper_plate.top) - sign * 0.5, x + 0.82, island_y + sign * 0.82))
+    device.add("tm1", box(x - 0.82, upper_plate.top - 0.5, x + 0.82, island_y + 0.82))
     device.add("tv1", square(x, island_y, 0.42))
     device.add("m5", square(x, island_y, 0.7))
     device.terminal(top_net, x, island_y, 5)
 
     # Tap the bottom plate near the same edge
-    device.terminal(bottom_net, plate.right - 1.0, edge - sign * 0.4, 5)
+    device.terminal(bottom_net, plate.right - 1.0, plate.top - 0.4, 5)
     return device
 
 
@@ -189,6 +186,7 @@ class Front:
         risers = {net: [] for net in [*widths, *roofed]}
         placed = {}
 
+        # Place each row left to right, then centre it on its axis
         for row, items in self.rows.items():
             cursor, axis = 0.0, None
             spots = []
@@ -212,6 +210,7 @@ class Front:
             for device, trans in spots:
                 placed[device.name] = (row, pya.DTrans(-middle, 0) * trans)
 
+        # Draw the devices and stack each terminal up to its riser layer
         for row, items in self.rows.items():
             for item in items:
                 if item == "axis" or isinstance(item, (int, float)):
@@ -250,6 +249,7 @@ class Front:
             levels[net] = y + width / 2
             y += width + 3.0
 
+        # Find where each overhead strap runs, for the risers that must hop it
         spans = {net: (min(at.x for at, _ in risers[net]) - 0.5, max(at.x for at, _ in risers[net]) + 0.5)
                  for net in roofed}
 
@@ -315,8 +315,12 @@ class Front:
 
 def ifamp(layout):
     front = Front(layout, "eis_ifamp")
-    nmos = lambda *args: mos(front, *args[:1], "nmos", *args[1:])
-    pmos = lambda *args: mos(front, *args[:1], "pmos", *args[1:])
+
+    def nmos(name, *sizes_and_nets):
+        return mos(front, name, "nmos", *sizes_and_nets)
+
+    def pmos(name, *sizes_and_nets):
+        return mos(front, name, "pmos", *sizes_and_nets)
 
     # Power-down logic and bias
     inv_n = nmos("invpdn", "1u", "0.13u", 1, "pd_b", "pd", "vss")
@@ -368,7 +372,7 @@ def ifamp(layout):
     front.place("lower", [
         ptaps[0], 1.0, inv_n, 1.0, buf_n, 1.0, off_ib, 1.0, off_1, 1.0, off_2, 1.0,
         bias_diode, 1.0, bias_copy, 1.0, ptaps[1], 2.0,
-        load_1p, 1.0, load_1n, 1.0, load_2p, 1.0, load_2n, 1.0, ptaps[2],
+        load_2p, 1.0, load_1p, 1.0, "axis", 1.0, (load_1n, True), 1.0, (load_2n, True), 1.0, ptaps[2],
     ])
     front.draw(
         [("vdd", 2.0), ("pd", 0.6), ("pd_b", 0.6), ("pd_on", 0.6), ("ib_if", 0.6), ("pbias", 0.6),
@@ -381,8 +385,12 @@ def ifamp(layout):
 
 def mixer(layout):
     front = Front(layout, "eis_mixer")
-    nmos = lambda *args: mos(front, *args[:1], "nmos", *args[1:])
-    pmos = lambda *args: mos(front, *args[:1], "pmos", *args[1:])
+
+    def nmos(name, *sizes_and_nets):
+        return mos(front, name, "nmos", *sizes_and_nets)
+
+    def pmos(name, *sizes_and_nets):
+        return mos(front, name, "pmos", *sizes_and_nets)
 
     # Control inverters
     pdn1 = nmos("pdn1", "0.5u", "0.13u", 1, "pdb", "pd", "vss")
@@ -400,8 +408,8 @@ def mixer(layout):
     shunt_b = nmos("sshb", "10u", "0.13u", 2, "inb", "vdd", "vss")
 
     # RF coupling and gate bias
-    couple_a = capacitor(front, "cca1", "25.8u", "25.8u", "g1", "ina", "up")
-    couple_b = capacitor(front, "ccb1", "25.8u", "25.8u", "g2", "inb", "up")
+    couple_a = capacitor(front, "cca1", "25.8u", "25.8u", "g1", "ina")
+    couple_b = capacitor(front, "ccb1", "25.8u", "25.8u", "g2", "inb")
     gate_bias_a = resistor(front, "rba", "rhigh", "0.5u", "7.2u", "g1", "vg_rf")
     gate_bias_b = resistor(front, "rbb", "rhigh", "0.5u", "7.2u", "g2", "vg_rf")
 
@@ -424,8 +432,8 @@ def mixer(layout):
     fold_n = pmos("mf2", "42u", "0.3u", 21, "fn", "pfold", "vdd", True)
 
     # Reference coupling and LO bias
-    ref_cap_p = capacitor(front, "crp", "18.3u", "18.3u", "lop", "ref_p", "up")
-    ref_cap_n = capacitor(front, "crn", "18.3u", "18.3u", "lon", "ref_n", "up")
+    ref_cap_p = capacitor(front, "crp", "18.3u", "18.3u", "lop", "ref_p")
+    ref_cap_n = capacitor(front, "crn", "18.3u", "18.3u", "lon", "ref_n")
     lo_bias_p = resistor(front, "rlp", "rhigh", "0.5u", "7.2u", "lop", "vg_lo")
     lo_bias_n = resistor(front, "rln", "rhigh", "0.5u", "7.2u", "lon", "vg_lo")
 
@@ -439,10 +447,10 @@ def mixer(layout):
     # Loads and output capacitors
     load_p = resistor(front, "rlda", "rppd", "1u", "19.2u", "out_p", "vss")
     load_n = resistor(front, "rldb", "rppd", "1u", "19.2u", "out_n", "vss")
-    out_p = [capacitor(front, f"cop{n}", "28.3u", "28.3u", "out_p", "vss", "up") for n in "12"]
-    out_n = [capacitor(front, f"con{n}", "28.3u", "28.3u", "out_n", "vss", "up") for n in "12"]
-    across_p = capacitor(front, "cd1", "22.4u", "22.4u", "out_p", "out_n", "up")
-    across_n = capacitor(front, "cd2", "22.4u", "22.4u", "out_n", "out_p", "up")
+    out_p = [capacitor(front, f"cop{n}", "28.3u", "28.3u", "out_p", "vss") for n in "12"]
+    out_n = [capacitor(front, f"con{n}", "28.3u", "28.3u", "out_n", "vss") for n in "12"]
+    across_p = capacitor(front, "cd1", "22.4u", "22.4u", "out_p", "out_n")
+    across_n = capacitor(front, "cd2", "22.4u", "22.4u", "out_n", "out_p")
 
     # Power-down pulls
     pull_bias = nmos("pdm", "1u", "0.13u", 1, "ib_mix", "pdi", "vss")
@@ -482,10 +490,14 @@ def mixer(layout):
         out_n[0], 3.0, out_n[1], 3.0, across_n, 3.0,
         ptaps["e"], 1.0, fold_cascode, 1.0, fold_sink, 1.0, shunt_b,
     ])
+    # Space the RF and reference gate buses apart, since their load divides the coupling
+    # capacitors' signal. The folded nodes run above the upper row, out of the channel,
+    # because their capacitance sets the folded-node pole.
     front.draw(
-        [("vss", 2.0), ("ina", 0.6), ("inb", 0.6), ("vg_rf", 0.6), (None, 1.5), ("g1", 0.3), (None, 1.5),
-         ("g2", 0.3), (None, 1.5), ("rf_in", 0.6), ("ref_p", 0.6), ("ref_n", 0.6), ("vg_lo", 0.6),
-         (None, 1.5), ("lop", 0.3), (None, 1.5), ("lon", 0.3), (None, 1.5), ("out_p", 0.6), ("out_n", 0.6), ("ndiode", 0.6), ("nfold", 0.6), ("ib_mix", 0.6),
+        [("vss", 2.0), ("ina", 0.6), ("inb", 0.6), ("vg_rf", 0.6), (None, 1.5), ("g1", 0.3),
+         (None, 1.5), ("g2", 0.3), (None, 1.5), ("rf_in", 0.6), ("ref_p", 0.6), ("ref_n", 0.6),
+         ("vg_lo", 0.6), (None, 1.5), ("lop", 0.3), (None, 1.5), ("lon", 0.3), (None, 1.5),
+         ("out_p", 0.6), ("out_n", 0.6), ("ndiode", 0.6), ("nfold", 0.6), ("ib_mix", 0.6),
          ("rf_short", 0.6), ("rsb", 0.6), ("rsi", 0.6), ("pd", 0.6), ("pdb", 0.6), ("pdi", 0.6),
          ("pfold", 0.6), ("pdrain", 0.6), ("tail", 0.6), ("vdd", 2.0)],
         ["vdd", "vss", "rf_in", "ref_p", "ref_n", "rf_short", "pd", "ib_mix", "vg_rf", "vg_lo",
@@ -509,6 +521,7 @@ def write(layout, front):
 
 
 for build in (ifamp, mixer):
+    print(f"drawing {build.__name__}")
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"

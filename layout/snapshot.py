@@ -21,7 +21,7 @@ for cell in ("eis_mixer", "eis_ifamp"):
     view.max_hier()
     view.zoom_fit()
     bbox = view.active_cellview().cell.dbbox()
-    width = 900
+    width = 1400
     height = max(200, int(width * bbox.height() / bbox.width()))
     path = os.path.join(DOC, cell + ".png")
     view.save_image(path, width, height)
