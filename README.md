@@ -24,7 +24,7 @@ The analog macro `eis_core` (SPICE, six leaf cells in `spice/`) and the sequence
 
 The figures below come from one `signoff run signoff/eisprobe.toml` in a clean clone on
 2026-12-21 (verdict SIGNOFF OPEN, 28 minutes on 8 cores). Every figure is from the
-schematic: no block is drawn yet. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss,
+schematic, since the chain's configuration does not take the drawn cells yet. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss,
 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives).
 
 | Row | Limit | typical | slow_cold | fast_hot |
@@ -78,8 +78,9 @@ command `signoff` must be installed too, because the project's checks are its ru
 | Command | What it does |
 |---|---|
 | `make demo` | builds the sequencer and converts a -55 dBm and a -52 dBm tone at the typical corner, printing both codes (`code_m55`, `code_m52`) |
-| `make check` | what CI runs: builds everything, runs `signoff run signoff/eisprobe.toml` whole, runs the project's own tests and prints `signoff/pending` |
+| `make check` | what CI runs: builds everything, runs `signoff run signoff/eisprobe.toml` and `signoff run signoff/eis_front.toml` whole, runs the project's own tests and prints `signoff/pending` |
 | `make blocks` | runs the block benches at every corner, into `build/blocks/` |
+| `make layout` | draws eis_mixer and eis_ifamp into `build/gds/` and renews their snapshots in `doc/` (needs KLayout) |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
@@ -92,6 +93,42 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 `signoff/pending`, with its reason. That list also holds every part of the specification
 not yet built.
 
+## Drawn front end
+
+The multiplier and the IF amplifier are drawn by `layout/eis_front.py` with the kit's
+KLayout PCells. Each cell holds two rows of devices on either side of a channel of Metal4
+buses, one bus a net, and every terminal rises straight to its bus (on Metal3 from the
+upper row, on Metal5 from the lower). In the mixer the transconductor pair is
+common-centroid with a dummy at each end, each switching pair of the quad is
+interdigitated, and the loads and capacitors of the two sides sit side by side, mirrored
+about the cell's axis. The folded nodes fp and fn leave the channel and run on Metal5
+above the quad, because their capacitance sets the folded-node pole. Each input pair of
+the IF amplifier has an n-well of its own, tied to its sources.
+
+`signoff run signoff/eis_front.toml` checks both cells for DRC, LVS and extraction, and
+simulates the two rows of the drawn front end on the extracted netlists. It plants
+`tests/faults/quad_gate_phase.patch`, which gives one quad device the wrong reference
+phase, and LVS must catch it. The figures below come from that run (SIGNOFF PASS, 1.3
+minutes and 3.5 core-minutes with `-j 3`), all from the extracted layouts.
+
+| Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| mixer conversion gain (`mixer_gain`), dB | at least 11 | 13.92 | 15.27 | 12.12 |
+| IF gain at 100 kHz (`ifamp_gain`), dB | 16 to 24 | 20.08 | 22.96 | 16.38 |
+| mixer folded-node pole (`mixer_phase`), GHz | above 2 | 2.12 | 2.24 | 1.97 |
+
+| Cell | Area (um2) | Wiring capacitance (fF) |
+|---|---|---|
+| eis_mixer | 32445 | 661 |
+| eis_ifamp | 12687 | 260 |
+
+The pole is not a row of that configuration. You can print it with `signoff sim
+signoff/eis_front.toml mixer_phase`. On the schematic it reads 2.58, 2.71 and 2.43 GHz, and
+about 21 fF of wiring and finger-to-finger metal on each folded node takes it under 2 GHz
+at fast_hot (see `signoff/pending`). Benches of the drawn cells may probe only ports and
+the nets labelled in the top cell: fp, fn, tail, g1 and g2 in the mixer, and mid_p,
+mid_n, tail1 and tail2 in the IF amplifier.
+
 ## Files
 
 | Path | Contents |
@@ -100,5 +137,6 @@ not yet built.
 | `rtl/` | the sequencer |
 | `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/` |
 | `signoff/` | the configuration, the copied limits and the pending list |
-| `doc/` | design review table and design notes |
+| `layout/` | the drawing script of the front end and its snapshot script |
+| `doc/` | design review table, design notes and the layout snapshots |
 | `tests/` | readout tests, their cases and the planted faults |
