@@ -108,8 +108,9 @@ the IF amplifier has an n-well of its own, tied to its sources.
 `signoff run signoff/eis_front.toml` checks both cells for DRC, LVS and extraction, and
 simulates the two rows of the drawn front end on the extracted netlists. It plants
 `tests/faults/quad_gate_phase.patch`, which gives one quad device the wrong reference
-phase, and LVS must catch it. The figures below come from that run (SIGNOFF PASS, 1.3
-minutes and 3.5 core-minutes with `-j 3`), all from the extracted layouts.
+phase, and LVS must catch it. The gains, areas and wiring capacitances below come from
+that run (SIGNOFF PASS, 1.3 minutes and 3.5 core-minutes with `-j 3`), and the pole from
+`signoff sim signoff/eis_front.toml mixer_phase`. Every figure is from the extracted layouts.
 
 | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -122,10 +123,9 @@ minutes and 3.5 core-minutes with `-j 3`), all from the extracted layouts.
 | eis_mixer | 32445 | 661 |
 | eis_ifamp | 12687 | 260 |
 
-The pole is not a row of that configuration. You can print it with `signoff sim
-signoff/eis_front.toml mixer_phase`. On the schematic it reads 2.58, 2.71 and 2.43 GHz, and
-about 21 fF of wiring and finger-to-finger metal on each folded node takes it under 2 GHz
-at fast_hot (see `signoff/pending`). Benches of the drawn cells may probe only ports and
+The pole is not a row of that configuration. On the schematic it reads 2.58, 2.71 and
+2.43 GHz, and about 21 fF of wiring and finger-to-finger metal on each folded node takes
+it under 2 GHz at fast_hot (see `signoff/pending`). Benches of the drawn cells may probe only ports and
 the nets labelled in the top cell: fp, fn, tail, g1 and g2 in the mixer, and mid_p,
 mid_n, tail1 and tail2 in the IF amplifier.
 
