@@ -37,7 +37,7 @@ layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/snapshot.py
 
 # Convert -55 and -52 dBm at the typical corner
-demo: rtl
+demo: rtl layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typical
 
 # Run what CI runs
@@ -49,8 +49,10 @@ check: rtl
 	exit $$status
 
 signoff: rtl layout
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/eis_front.toml
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run signoff/eis_front.toml || status=1; \
+	exit $$status
 
 tests: tools
 	python3 tests/run_tests.py
@@ -60,7 +62,7 @@ pending:
 	@cat signoff/pending
 
 # Block benches at every corner, for the datasheet and the model
-blocks: rtl
+blocks: rtl layout
 	@mkdir -p build/blocks
 	@status=0; for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  echo "block bench $$bench at $$corner"; \
@@ -73,7 +75,7 @@ CROSSINGS := ss_typical_passives,ff_low_supply,ss_fast_passives,ff_slow_passives
 CROSSING_BENCHES := bias_check mixer_gain ifamp_gain lpf_ac dac_steps comp_decide az_loop conversion
 CROSSING_RUN := $(SIGNOFF) sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)
 
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p doc/results
 	-$(CROSSING_RUN) -j 4 --out build/crossings > build/crossings.log 2>&1
 	python3 tb/records.py build/crossings $(CROSSINGS) --command "make crossings" \

@@ -16,12 +16,12 @@ xcomp vdd vss lpf_p lpf_n dac zero az1 az2 strobe pd ib_comp cmp eis_comp
 
 * Estimated wire loads
 * These stand for the routing between blocks until the macro is drawn: about 0.15 fF/um
-* over the distances of a 300 um floor plan.
+* over the distances of a 300 um floor plan. mix_p and mix_n get none, because both of
+* their ends are drawn and extracted, and the mixer's 2.4 pF output capacitors on them
+* dwarf the short joint between the two cells.
 cw_rf rf_in vss 30f
 cw_refp ref_p vss 40f
 cw_refn ref_n vss 40f
-cw_mixp mix_p vss 20f
-cw_mixn mix_n vss 20f
 cw_ifp if_p vss 30f
 cw_ifn if_n vss 30f
 cw_lpfp lpf_p vss 30f
