@@ -19,7 +19,7 @@ xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
 
 .control
 save v(vdd) v(pd) i(vdd)
-tran 0.1n 1.5u 0 0.1n
+tran 0.1n 0.7u 0 0.1n
 .endc
 
 .include $ROOT/tb/powerdown_read.spice

@@ -212,7 +212,7 @@ def test_powerdown_current(work):
 
 def test_powerdown_pd_falls(work):
     """The reading is void when pd falls during it."""
-    log = run_plain("powerdown_known.sp", work, {"{pd_fall}": "1u", "{pd_end}": "1.001u"})
+    log = run_plain("powerdown_known.sp", work, {"{pd_fall}": "0.5u", "{pd_end}": "0.501u"})
     assert "idd_ua" not in figures(log)
 
 
