@@ -18,6 +18,7 @@ VIA = 0.19
 PAD = 0.4
 RISER = 0.3
 ROW_GAP = 2.0
+TRUNK_LEVEL = 2.0
 
 
 def box(x0, y0, x1, y1):
@@ -59,7 +60,7 @@ class Device:
         return result
 
 
-def mos(front, name, kind, w, l, ng, drain, gate, source, drain_end=False):
+def mos(front, name, kind, w, l, ng, drain, gate, source, drain_end=False, drain_level=None):
     device = Device(front, name, kind, {"w": w, "l": l, "ng": str(ng)})
     active = device.geometry("activ")[0]
     stripes = device.geometry("m1")
@@ -104,7 +105,7 @@ def mos(front, name, kind, w, l, ng, drain, gate, source, drain_end=False):
     device.terminal(source, source_x, source_y, 1)
 
     # Join the drains across the active on Metal2
-    drain_y = (top + bottom) / 2
+    drain_y = (top + bottom) / 2 if drain_level is None else bottom + drain_level
     for stripe in drains:
         x = stripe.center().x
         device.add("m1", box(x - 0.125, drain_y - 0.2, x + 0.125, drain_y + 0.2))
@@ -329,21 +330,21 @@ def ifamp(layout):
     buf_p = pmos("bufpdp", "2u", "0.13u", 1, "pd_on", "pd_b", "vdd")
     bias_diode = nmos("biasdio", "2.5u", "4u", 1, "ib_if", "ib_if", "vss")
     bias_copy = nmos("biasmir", "2.5u", "4u", 1, "pbias", "ib_if", "vss")
-    tail_diode = pmos("taildio", "2.5u", "0.5u", 2, "pbias", "pbias", "vdd")
+    tail_diode = pmos("taildio", "2.5u", "0.5u", 1, "pbias", "pbias", "vdd")
     off_ib = nmos("offib", "1u", "0.13u", 1, "ib_if", "pd_on", "vss")
     off_pb = pmos("offpb", "1u", "0.13u", 1, "pbias", "pd_b", "vdd")
     off_1 = nmos("off1", "1u", "0.13u", 1, "tail1", "pd_on", "vss")
     off_2 = nmos("off2", "1u", "0.13u", 1, "tail2", "pd_on", "vss")
 
     # Tails
-    tail_1 = pmos("tail1", "15u", "0.5u", 12, "tail1", "pbias", "vdd")
-    tail_2 = pmos("tail2", "42.5u", "0.5u", 34, "tail2", "pbias", "vdd")
+    tail_1 = pmos("tail1", "15u", "0.5u", 6, "tail1", "pbias", "vdd")
+    tail_2 = pmos("tail2", "42.5u", "0.5u", 17, "tail2", "pbias", "vdd")
 
     # Input pairs, each pair split in two for a common centroid
-    in1p = [pmos(f"in1p{n}", "15u", "0.5u", 3, "mid_n", "in_p", "tail1") for n in "ab"]
-    in1n = [pmos(f"in1n{n}", "15u", "0.5u", 3, "mid_p", "in_n", "tail1") for n in "ab"]
-    in2p = [pmos(f"in2p{n}", "21.25u", "0.5u", 4, "out_n", "mid_p", "tail2") for n in "ab"]
-    in2n = [pmos(f"in2n{n}", "21.25u", "0.5u", 4, "out_p", "mid_n", "tail2") for n in "ab"]
+    in1p = [pmos(f"in1p{n}", "15u", "0.5u", 2, "mid_n", "in_p", "tail1") for n in "ab"]
+    in1n = [pmos(f"in1n{n}", "15u", "0.5u", 2, "mid_p", "in_n", "tail1") for n in "ab"]
+    in2p = [pmos(f"in2p{n}", "21.25u", "0.5u", 2, "out_n", "mid_p", "tail2") for n in "ab"]
+    in2n = [pmos(f"in2n{n}", "21.25u", "0.5u", 2, "out_p", "mid_n", "tail2") for n in "ab"]
 
     # Loads
     load_1p = resistor(front, "load1p", "rppd", "2u", "64u", "mid_p", "vss")
@@ -386,11 +387,11 @@ def ifamp(layout):
 def mixer(layout):
     front = Front(layout, "eis_mixer")
 
-    def nmos(name, *sizes_and_nets):
-        return mos(front, name, "nmos", *sizes_and_nets)
+    def nmos(name, *sizes_and_nets, **options):
+        return mos(front, name, "nmos", *sizes_and_nets, **options)
 
-    def pmos(name, *sizes_and_nets):
-        return mos(front, name, "pmos", *sizes_and_nets)
+    def pmos(name, *sizes_and_nets, **options):
+        return mos(front, name, "pmos", *sizes_and_nets, **options)
 
     # Control inverters
     pdn1 = nmos("pdn1", "0.5u", "0.13u", 1, "pdb", "pd", "vss")
@@ -414,22 +415,23 @@ def mixer(layout):
     gate_bias_b = resistor(front, "rbb", "rhigh", "0.5u", "7.2u", "g2", "vg_rf")
 
     # Transconductor pair, two units a side and a dummy at each end
-    m1 = [nmos(f"m1{n}", "15u", "0.2u", 15, "fp", "g1", "tail") for n in "ab"]
-    m2 = [nmos(f"m2{n}", "15u", "0.2u", 15, "fn", "g2", "tail") for n in "ab"]
-    dummies = [nmos(f"dummy{n}", "1u", "0.2u", 1, "vss", "vss", "vss") for n in "ab"]
+    m1 = [nmos(f"m1{n}", "16u", "0.2u", 8, "fp", "g1", "tail") for n in "ab"]
+    m2 = [nmos(f"m2{n}", "16u", "0.2u", 8, "fn", "g2", "tail") for n in "ab"]
+    dummies = [nmos(f"dummy{n}", "2u", "0.2u", 1, "vss", "vss", "vss") for n in "ab"]
 
     # Mirror tree
-    cascode = nmos("mndc", "2u", "0.2u", 2, "ib_mix", "vg_rf", "ndiode")
+    cascode = nmos("mndc", "2u", "0.2u", 1, "ib_mix", "vg_rf", "ndiode")
     diode = nmos("mnd", "2u", "0.5u", 1, "ndiode", "ib_mix", "vss")
     tail = nmos("mnt", "64u", "0.5u", 32, "tail", "ib_mix", "vss")
-    fold_cascode = nmos("mnc", "6u", "0.2u", 6, "pfold", "vg_rf", "nfold")
+    fold_cascode = nmos("mnc", "6u", "0.2u", 3, "pfold", "vg_rf", "nfold")
     fold_sink = nmos("mnf", "6u", "0.5u", 3, "nfold", "ib_mix", "vss")
 
     # Fold sources
-    replica = pmos("mqr", "12u", "0.13u", 6, "pfold", "vg_lo", "pdrain")
-    fold_diode = pmos("mpd", "6u", "0.3u", 3, "pdrain", "pfold", "vdd")
-    fold_p = pmos("mf1", "42u", "0.3u", 21, "fp", "pfold", "vdd", True)
-    fold_n = pmos("mf2", "42u", "0.3u", 21, "fn", "pfold", "vdd", True)
+    replica = pmos("mqr", "12u", "0.13u", 3, "pfold", "vg_lo", "pdrain")
+    fold_diode = pmos("mpd", "6u", "0.3u", 1, "pdrain", "pfold", "vdd")
+    # Strap the fold source drains at the height of the quad's, whose fingers are shorter
+    fold_p = pmos("mf1", "42u", "0.3u", 7, "fp", "pfold", "vdd", True, drain_level=TRUNK_LEVEL)
+    fold_n = pmos("mf2", "42u", "0.3u", 7, "fn", "pfold", "vdd", True, drain_level=TRUNK_LEVEL)
 
     # Reference coupling and LO bias
     ref_cap_p = capacitor(front, "crp", "18.3u", "18.3u", "lop", "ref_p")
@@ -439,10 +441,10 @@ def mixer(layout):
 
     # Switching quad, each pair interdigitated in two units a device
     # Put the folded node on the inner diffusions, which are the smaller side of a unit
-    q1 = [pmos(f"q1{n}", "8u", "0.13u", 4, "fp", "lop", "out_p") for n in "ab"]
-    q2 = [pmos(f"q2{n}", "8u", "0.13u", 4, "fp", "lon", "out_n") for n in "ab"]
-    q3 = [pmos(f"q3{n}", "8u", "0.13u", 4, "fn", "lon", "out_p") for n in "ab"]
-    q4 = [pmos(f"q4{n}", "8u", "0.13u", 4, "fn", "lop", "out_n") for n in "ab"]
+    q1 = [pmos(f"q1{n}", "8u", "0.13u", 2, "fp", "lop", "out_p", drain_level=TRUNK_LEVEL) for n in "ab"]
+    q2 = [pmos(f"q2{n}", "8u", "0.13u", 2, "fp", "lon", "out_n", drain_level=TRUNK_LEVEL) for n in "ab"]
+    q3 = [pmos(f"q3{n}", "8u", "0.13u", 2, "fn", "lon", "out_p", drain_level=TRUNK_LEVEL) for n in "ab"]
+    q4 = [pmos(f"q4{n}", "8u", "0.13u", 2, "fn", "lop", "out_n", drain_level=TRUNK_LEVEL) for n in "ab"]
 
     # Loads and output capacitors
     load_p = resistor(front, "rlda", "rppd", "1u", "19.2u", "out_p", "vss")

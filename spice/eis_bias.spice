@@ -30,7 +30,7 @@ xmpd ib_dac pref vdd vdd sg13_lv_pmos w=2u l=2u ng=4
 * A replica of the transconductor at its 5 uA/um over 0.17 V of rppd tracks
 * the gate-source voltage, so the tail keeps its drop.
 xmpr vg_rf pref vdd vdd sg13_lv_pmos w=5u l=2u ng=10
-xmnr vg_rf vg_rf rtail vss sg13_lv_nmos w=2u l=0.2u ng=2
+xmnr vg_rf vg_rf rtail vss sg13_lv_nmos w=2u l=0.2u ng=1
 xrrt rtail vss vss rppd w=0.5u l=32.5u b=0
 
 * LO common mode

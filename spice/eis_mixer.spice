@@ -29,26 +29,30 @@ xrbb g2 vg_rf vss rhigh w=0.5u l=7.2u b=0
 * transconductor pair
 * 160 uA each at 5 uA/um sits near gm/ID of 15 at 27 C. Each carries
 * about 2.6 times its quad output current to reach 14 dB with a 0.3 V load drop.
-xm1 fp g1 tail vss sg13_lv_nmos w=30u l=0.2u ng=30
-xm2 fn g2 tail vss sg13_lv_nmos w=30u l=0.2u ng=30
+* Fingers are 2 um, the width of the one-finger vg_rf replicas at the same density.
+xm1 fp g1 tail vss sg13_lv_nmos w=32u l=0.2u ng=16
+xm2 fn g2 tail vss sg13_lv_nmos w=32u l=0.2u ng=16
 
 * mirror tree
 * The output common mode is the fold current less the transconductor current,
 * so an error in either is multiplied by 3.5, and the tail, the fold reference and the ib_mix diode all see
 * the tail's drain voltage through transconductor replicas.
-xmndc ib_mix vg_rf ndiode vss sg13_lv_nmos w=2u l=0.2u ng=2
+* The tail keeps 32 fingers because it copies the one-finger diode 32 times.
+xmndc ib_mix vg_rf ndiode vss sg13_lv_nmos w=2u l=0.2u ng=1
 xmnd ndiode ib_mix vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xmnt tail ib_mix vss vss sg13_lv_nmos w=64u l=0.5u ng=32
-xmnc pfold vg_rf nfold vss sg13_lv_nmos w=6u l=0.2u ng=6
+xmnc pfold vg_rf nfold vss sg13_lv_nmos w=6u l=0.2u ng=3
 xmnf nfold ib_mix vss vss sg13_lv_nmos w=6u l=0.5u ng=3
 
 * fold sources
 * A quad replica on vg_lo holds the reference drain at the folded-node
 * level, so the fold sources and their reference share one drain voltage.
-xmqr pfold vg_lo pdrain vdd sg13_lv_pmos w=12u l=0.13u ng=6
-xmpd pdrain pfold vdd vdd sg13_lv_pmos w=6u l=0.3u ng=3
-xmf1 fp pfold vdd vdd sg13_lv_pmos w=42u l=0.3u ng=21
-xmf2 fn pfold vdd vdd sg13_lv_pmos w=42u l=0.3u ng=21
+* Each fold source is seven copies of the 6 um reference finger, and the few
+* wide fingers keep the metal on the folded node short.
+xmqr pfold vg_lo pdrain vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xmpd pdrain pfold vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1
+xmf1 fp pfold vdd vdd sg13_lv_pmos w=42u l=0.3u ng=7
+xmf2 fn pfold vdd vdd sg13_lv_pmos w=42u l=0.3u ng=7
 
 * reference coupling and LO bias
 xcrp lop ref_p cap_cmim w=18.3u l=18.3u
@@ -59,10 +63,10 @@ xrln lon vg_lo vss rhigh w=0.5u l=7.2u b=0
 * switching quad
 * The quad carrying fn to out_p on the low half of ref_n gives a positive
 * out_p - out_n for an in-phase tone.
-xq1 out_p lop fp vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xq2 out_n lon fp vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xq3 out_p lon fn vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xq4 out_n lop fn vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xq1 out_p lop fp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xq2 out_n lon fp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xq3 out_p lon fn vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xq4 out_n lop fn vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * loads
 xrlda out_p vss vss rppd w=1u l=19.2u b=0
