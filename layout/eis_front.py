@@ -428,10 +428,10 @@ def mixer(layout):
 
     # Fold sources
     replica = pmos("mqr", "12u", "0.13u", 3, "pfold", "vg_lo", "pdrain")
-    fold_diode = pmos("mpd", "6u", "0.3u", 1, "pdrain", "pfold", "vdd")
+    fold_diode = pmos("mpd", "5u", "0.25u", 1, "pdrain", "pfold", "vdd")
     # Strap the fold source drains at the height of the quad's, whose fingers are shorter
-    fold_p = pmos("mf1", "42u", "0.3u", 7, "fp", "pfold", "vdd", True, drain_level=TRUNK_LEVEL)
-    fold_n = pmos("mf2", "42u", "0.3u", 7, "fn", "pfold", "vdd", True, drain_level=TRUNK_LEVEL)
+    fold_p = pmos("mf1", "35u", "0.25u", 7, "fp", "pfold", "vdd", True, drain_level=TRUNK_LEVEL)
+    fold_n = pmos("mf2", "35u", "0.25u", 7, "fn", "pfold", "vdd", True, drain_level=TRUNK_LEVEL)
 
     # Reference coupling and LO bias
     ref_cap_p = capacitor(front, "crp", "18.3u", "18.3u", "lop", "ref_p")
