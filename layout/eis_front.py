@@ -105,7 +105,8 @@ def mos(front, name, kind, w, l, ng, drain, gate, source, drain_end=False, drain
     device.terminal(source, source_x, source_y, 1)
 
     # Join the drains across the active on Metal2
-    drain_y = (top + bottom) / 2 if drain_level is None else bottom + drain_level
+    # Keep the strap on the 5 nm grid, since an odd finger width puts the middle between points
+    drain_y = round((top + bottom) / 2 if drain_level is None else bottom + drain_level, 2)
     for stripe in drains:
         x = stripe.center().x
         device.add("m1", box(x - 0.125, drain_y - 0.2, x + 0.125, drain_y + 0.2))
