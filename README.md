@@ -105,27 +105,39 @@ about the cell's axis. The folded nodes fp and fn leave the channel and run on M
 above the quad, because their capacitance sets the folded-node pole. Each input pair of
 the IF amplifier has an n-well of its own, tied to its sources.
 
+Magic extracts every gate finger as a device of its own, so the wide devices use few, wide
+fingers. Each mirror or replica group shares one finger size with its devices, as listed
+below, and a mirror's ratio is its finger count over its diode's.
+
+| Group | Finger (W by L, um) |
+|---|---|
+| transconductors xm1 and xm2, their vg_rf replicas xmndc and xmnc, and xmnr in eis_bias | 2 by 0.2 |
+| mixer tail xmnt, its diode xmnd and the fold reference sink xmnf | 2 by 0.5 |
+| fold sources xmf1 and xmf2 and their diode xmpd | 5 by 0.25 |
+| switching quad and its vg_lo replica xmqr | 4 by 0.13 |
+| IF tails xtail1 and xtail2 and their diode xtaildio | 2.5 by 0.5 |
+
 `signoff run signoff/eis_front.toml` checks both cells for DRC, LVS and extraction, and
 simulates the two rows of the drawn front end on the extracted netlists. It plants
 `tests/faults/quad_gate_phase.patch`, which gives one quad device the wrong reference
 phase, and LVS must catch it. The gains, areas and wiring capacitances below come from
-that run (SIGNOFF PASS, 1.3 minutes and 3.5 core-minutes with `-j 3`), and the pole from
+that run (SIGNOFF PASS, 1.2 minutes and 3.1 core-minutes with `-j 3`), and the pole from
 `signoff sim signoff/eis_front.toml mixer_phase`. Every figure is from the extracted layouts.
 
 | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| mixer conversion gain (`mixer_gain`), dB | at least 11 | 13.92 | 15.27 | 12.12 |
-| IF gain at 100 kHz (`ifamp_gain`), dB | 16 to 24 | 20.08 | 22.96 | 16.38 |
-| mixer folded-node pole (`mixer_phase`), GHz | above 2 | 2.12 | 2.24 | 1.97 |
+| mixer conversion gain (`mixer_gain`), dB | at least 11 | 14.15 | 15.57 | 12.35 |
+| IF gain at 100 kHz (`ifamp_gain`), dB | 16 to 24 | 19.95 | 22.81 | 16.28 |
+| mixer folded-node pole (`mixer_phase`), GHz | above 2 | 2.28 | 2.41 | 2.12 |
 
-| Cell | Area (um2) | Wiring capacitance (fF) |
-|---|---|---|
-| eis_mixer | 32445 | 661 |
-| eis_ifamp | 12687 | 260 |
+| Cell | Area (um2) | Wiring capacitance (fF) | Extracted devices |
+|---|---|---|---|
+| eis_mixer | 33471 | 647 | 146 |
+| eis_ifamp | 10247 | 243 | 54 |
 
-The pole is not a row of that configuration. On the schematic it reads 2.58, 2.71 and
-2.43 GHz, and about 21 fF of wiring and finger-to-finger metal on each folded node takes
-it under 2 GHz at fast_hot (see `signoff/pending`). Benches of the drawn cells may probe only ports and
+The pole is not a row of that configuration. On the schematic it reads 2.62, 2.75 and
+2.46 GHz. About 17 fF of wiring and finger-to-finger metal on each folded node takes it
+down to 2.12 GHz at fast_hot once extracted. Benches of the drawn cells may probe only ports and
 the nets labelled in the top cell: fp, fn, tail, g1 and g2 in the mixer, and mid_p,
 mid_n, tail1 and tail2 in the IF amplifier.
 
