@@ -23,7 +23,7 @@ xtaildio pbias pbias vdd vdd sg13_lv_pmos w=2.5u l=0.5u ng=1
 xoffib ib_if pd_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoffpb pbias pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* first stage tail, six diode fingers for 60 uA
+* first stage tail, 60 uA in six copies of the diode finger
 xtail1 tail1 pbias vdd vdd sg13_lv_pmos w=15u l=0.5u ng=6
 
 * first pair at 0.5 uA a square, wells on the sources
@@ -39,7 +39,7 @@ xload1n mid_n vss vss rppd w=2u l=64u b=0
 * first tail pull-down
 xoff1 tail1 pd_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* second stage tail, 17 diode fingers for 170 uA
+* second stage tail, 170 uA in 17 copies of the diode finger
 * Most of the current goes here because this stage's load is also the series
 * resistance of the ladder's first section. A low value lets the ladder
 * bypass settle the offset quickly.

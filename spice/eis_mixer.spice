@@ -29,7 +29,8 @@ xrbb g2 vg_rf vss rhigh w=0.5u l=7.2u b=0
 * transconductor pair
 * 160 uA each at 5 uA/um sits near gm/ID of 15 at 27 C. Each carries
 * about 2.6 times its quad output current to reach 14 dB with a 0.3 V load drop.
-* Fingers are 2 um, the width of the one-finger vg_rf replicas at the same density.
+* At 32 um in 2 um fingers each side runs at exactly the 5 uA/um of its
+* one-finger vg_rf replicas.
 xm1 fp g1 tail vss sg13_lv_nmos w=32u l=0.2u ng=16
 xm2 fn g2 tail vss sg13_lv_nmos w=32u l=0.2u ng=16
 
