@@ -104,6 +104,62 @@ Loop-gain probe
    drain is not a low impedance against the gate capacitance. The az_loop bench uses double
    injection (voltage and current).
 
+Drawn front end
+---------------
+
+Figures in this section are from the extracted layouts unless a note says otherwise, each
+from ``signoff sim signoff/eis_front.toml BENCH`` at the corner named.
+
+Latch-up spacing in the IF amplifier
+   The p+ diffusions inside the n-wells of the second tail and the input pairs sat more
+   than 20 um from an n-tie (LU.a). Every well now has an n-tap on both sides.
+
+Notch in the capacitor top plate
+   The TopMetal1 tongue from each capacitor's top plate was 0.12 um off the plate edge and
+   left a notch under the 1.64 um minimum width (TM1.a). The tongue is now aligned with the
+   plate edge.
+
+Folded-node wiring
+   The first drawing put the folded-node pole at 1.62 GHz at fast_hot, because fp carried
+   38 fF of wiring: its channel bus ran beside tail and every riser crossed it, and fp sat
+   on the quad's outer diffusions. fp and fn now sit on the quad units' middle diffusions
+   and are strapped on Metal5 above the row, with the fold-source and quad drains joined by
+   a Metal2 trunk. That gave 1.97 GHz.
+
+Folded nodes shorted
+   fn's Metal5 risers crossed the fp strap, and LVS found the two nets merged. The risers
+   now hop over the other strap on Metal4.
+
+Long gate buses
+   A 241 um g1 bus beside other buses raised the input network's loss at 400 MHz from 0.58
+   to 0.97 dB (both in mixer_phase). The coupling capacitors and gate-bias resistors now sit
+   next to the loads and the g1, g2, lop and lon buses are spaced, for 0.81 dB, and the
+   fast_hot conversion gain rose from 11.65 to 12.12 dB.
+
+One finger a device in the extracted netlist
+   Magic keeps every gate finger as a device, so the drawn cells first had 227 and 90
+   devices and one extracted conversion slot cost 4.5 core-minutes against 3.0 on the
+   schematic. The wide devices now use wider fingers, with every mirror and replica group
+   kept on one finger size: the transconductors are 16 fingers of 2 um, the quad 4 fingers
+   of 4 um, the fold sources 7 fingers of 5 um and the IF tails 6 and 17 copies of their
+   diode's one finger. The cells now extract to 146 and 54 devices, and a slot costs about
+   3.8 core-minutes (conversion deck at typical). The mirror ratios fix the tails' finger
+   counts, so fewer devices would need larger reference currents.
+
+Folded-node pole under 2 GHz
+   Wider fingers alone only lifted the pole to 2.01 GHz at fast_hot, because the drain
+   junction and the metal between fingers scale with width rather than finger count. The
+   fold sources are now 35 um by 0.25 um, the same W/L as 42 um by 0.3 um with a sixth less
+   drain, and the pole reads 2.28, 2.41 and 2.12 GHz at typical, slow_cold and fast_hot.
+   The shorter fold sources left the 30-sample offset at typical unchanged (-1.38 to +1.35
+   mV at 3 sigma, schematic).
+
+Drain straps off level or off grid
+   6 um fold-source fingers put their drain strap above the quad's, and the script refused
+   the folded-node trunk. Straps now sit at a fixed 2 um above the active area. 10.625 um
+   fingers in the IF amplifier put a strap's centre on a 2.5 nm point and broke the via
+   rules, so strap heights are rounded to 10 nm.
+
 Testbenches
 -----------
 
