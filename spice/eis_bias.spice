@@ -28,10 +28,12 @@ xmpd ib_dac pref vdd vdd sg13_lv_pmos w=2u l=2u ng=4
 
 * transconductor gate bias
 * A replica of the transconductor at its 5 uA/um over 0.17 V of rppd tracks
-* the gate-source voltage, so the tail keeps its drop.
-xmpr vg_rf pref vdd vdd sg13_lv_pmos w=5u l=2u ng=10
-xmnr vg_rf vg_rf rtail vss sg13_lv_nmos w=2u l=0.2u ng=2
-xrrt rtail vss vss rppd w=0.5u l=32.5u b=0
+* the gate-source voltage, so the tail keeps its drop. It runs at 40 uA, because
+* vg_rf charges both RF coupling capacitors after power-down and must settle
+* inside the ladder-bypass phase at slow_cold.
+xmpr vg_rf pref vdd vdd sg13_lv_pmos w=20u l=2u ng=40
+xmnr vg_rf vg_rf rtail vss sg13_lv_nmos w=8u l=0.2u ng=8
+xrrt rtail vss vss rppd w=2u l=32.5u b=0
 
 * LO common mode
 * vg_lo sits one quad gate-source voltage below vdd - 0.45 V, so the folded
