@@ -30,8 +30,8 @@ module eis_seq (
   } phase_t;
 
   // Phase lengths in clock cycles
-  localparam int AZ_BYPASS_CYCLES = 16;
-  localparam int AZ_HOLD_CYCLES   = 16;
+  localparam int AZ_BYPASS_CYCLES = 24;
+  localparam int AZ_HOLD_CYCLES   = 8;
   localparam int RELEASE_CYCLES   = 2;
   localparam int SETTLE_CYCLES    = 32;
 

@@ -32,14 +32,14 @@ xcsp outp 0 cap_cmim w=11.5u l=11.5u
 xcsn outn 0 cap_cmim w=11.5u l=11.5u
 
 * second chain through power-up and auto-zero with a 10 mV input offset
-* Power-down falls at 40 ns and the bypass at 360 ns, as in the sequence.
+* Power-down falls at 40 ns and the bypass at 520 ns, as in the sequence.
 vdiffaz dpaz 0 10m
 epaz spaz cm dpaz 0 0.5
 enaz snaz cm dpaz 0 -0.5
 xrazp spaz azinp 0 rppd w=2u l=27u b=0
 xrazn snaz azinn 0 rppd w=2u l=27u b=0
 vpdaz pdaz 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vbypaz bypaz 0 pwl(0 {vdd} 360n {vdd} 360.1n 0)
+vbypaz bypaz 0 pwl(0 {vdd} 520n {vdd} 520.1n 0)
 xampaz vdda 0 azinp azinn pdaz ibaz azifp azifn eis_ifamp
 xlpfaz vdda 0 azifp azifn bypaz azoutp azoutn eis_lpf
 xcsazp azoutp 0 cap_cmim w=11.5u l=11.5u

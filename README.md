@@ -65,7 +65,7 @@ control enters its block through the block's own inverter. The sequencer holds c
 select line is high.
 
 A conversion takes 87 cycles of the 50 MHz clock after en rises: 2 to synchronise, 32 of
-auto-zero with the RF input shorted (the first 16 with the ladder bypassed), 2 to release
+auto-zero with the RF input shorted (the first 24 with the ladder bypassed), 2 to release
 az1, az2 and rf_short in that order, 32 to settle, 18 to search (trial, wait and strobe
 for each bit) and 1 to register the code. The macro powers down again once valid rises.
 
@@ -80,6 +80,7 @@ command `signoff` must be installed too, because the project's checks are its ru
 | `make demo` | builds the sequencer and converts a -55 dBm and a -52 dBm tone at the typical corner, printing both codes (`code_m55`, `code_m52`) |
 | `make check` | what CI runs: builds everything, runs `signoff run signoff/eisprobe.toml` whole, runs the project's own tests and prints `signoff/pending` |
 | `make blocks` | runs the block benches at every corner, into `build/blocks/` |
+| `make mismatch` | runs the offset bench over 30 fixed mismatch seeds at every corner, outside CI, and writes `doc/results/mismatch.rst` |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
@@ -100,5 +101,5 @@ not yet built.
 | `rtl/` | the sequencer |
 | `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/` |
 | `signoff/` | the configuration, the copied limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and recorded results in `doc/results/` |
 | `tests/` | readout tests, their cases and the planted faults |
