@@ -2,26 +2,22 @@ eisprobe offset after auto-zero
 
 .include $ROOT/tb/eis_rig.spice
 .include $ROOT/spice/eis_core.spice
-
-* Ramp of the in-phase tone, peak at the pin
-.param ramp_peak=60u ramp_start=1.2u ramp_time=0.8u hold_time=0.3u
-.param ramp_top={ramp_start+ramp_time} hold_end={ramp_start+ramp_time+hold_time}
-.param ramp_end={ramp_start+2*ramp_time+hold_time}
+.include $ROOT/tb/offset_ramp.spice
 
 vdd vdd 0 {vdd}
 xbias vdd ibias eis_bias_rig
 xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
 + row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 cmp eis_core
 
-* Auto-zero and release with the sequencer's timing
-* The controls come from sources through 100 ohm, because this search holds the DAC at
+* Auto-zero and release
+* The controls come from sources through 100 ohm, because this bench holds the DAC at
 * code 0 and strobes every clock cycle, which the sequencer never does.
-vpd pd_src 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vrfshort rfshort_src 0 pwl(0 0 40n 0 40.1n {vdd} 720n {vdd} 720.1n 0)
-vaz1 az1_src 0 pwl(0 0 40n 0 40.1n {vdd} 680n {vdd} 680.1n 0)
-vaz2 az2_src 0 pwl(0 0 40n 0 40.1n {vdd} 700n {vdd} 700.1n 0)
-vbypass bypass_src 0 pwl(0 0 40n 0 40.1n {vdd} 360n {vdd} 360.1n 0)
-vstrobe strobe_src 0 pulse(0 {vdd} 1u 100p 100p 9.9n 20n)
+vpd pd_src 0 pwl(0 {vdd} {az_start} {vdd} {az_start+0.1n} 0)
+vrfshort rfshort_src 0 pwl(0 0 {az_start} 0 {az_start+0.1n} {vdd} {release_end} {vdd} {release_end+0.1n} 0)
+vaz1 az1_src 0 pwl(0 0 {az_start} 0 {az_start+0.1n} {vdd} {az1_open} {vdd} {az1_open+0.1n} 0)
+vaz2 az2_src 0 pwl(0 0 {az_start} 0 {az_start+0.1n} {vdd} {az2_open} {vdd} {az2_open+0.1n} 0)
+vbypass bypass_src 0 pwl(0 0 {az_start} 0 {az_start+0.1n} {vdd} {bypass_end} {vdd} {bypass_end+0.1n} 0)
+vstrobe strobe_src 0 pulse(0 {vdd} {release_end} 100p 100p {cycle/2-0.1n} {cycle})
 rpd pd_src pd 100
 rrfshort rfshort_src rf_short 100
 raz1 az1_src az1 100
@@ -50,9 +46,7 @@ rcol5 deselect col5 100
 rcol6 deselect col6 100
 rcol7 deselect col7 100
 
-* Tone ramping through zero and back
-venv env 0 pwl(0 {-ramp_peak} {ramp_start} {-ramp_peak} {ramp_top} {ramp_peak}
-+ {hold_end} {ramp_peak} {ramp_end} {-ramp_peak})
+* In-phase tone ramping through zero and back
 brf rf_src 0 v = 2 * v(env) * sin(2*pi*400e6*time)
 rsource rf_src rf_in 50
 rterm rf_in 0 50
@@ -66,10 +60,7 @@ rrefn refn_src ref_n 50
 
 .control
 save v(vdd) v(cmp) v(env) v(xcore.lpf_p) v(xcore.lpf_n)
-* Keep these equal to the ramp parameters above
-let ramp_start = 1.2e-6
-let hold_end = 2.3e-6
-tran 0.1n 3.1u 0 0.1n
+tran 0.1n $&stop 0 0.1n
 .endc
 
 .include $ROOT/tb/offset_trip.spice
