@@ -1,25 +1,36 @@
 offset readout with a planted comparator offset
 
-* Same ramp as the offset bench, through a chain of gain 50 that lags by 100 ns
-.param planted={planted}
-venv env 0 pwl(0 -60u 1.2u -60u 2.0u 60u 2.3u 60u 3.1u -60u)
+* The bench's own timing and ramp drive a stand-in chain of known gain and lag
+.include $ROOT/tb/offset_ramp.spice
+.param planted={planted} chain={chain} pole={pole}
 vdd vdd 0 1.2
+vstrobe strobe 0 pulse(0 1.2 {release_end} 100p 100p {cycle/2-0.1n} {cycle})
 
 * Ladder nodes stay inside the stand-in, as they do inside eis_core
-.subckt stub_core env cmp
-bgain drive 0 v = 50 * v(env)
-rlag drive lpf_p 100k
-clag lpf_p 0 1p
+* Two poles, the first one set per case and the second at 20 ns, lag the ladder.
+.subckt stub_core env strobe cmp
+bgain drive 0 v = {chain} * v(env)
+rfirst drive first 100k
+cfirst first 0 {pole/100k}
+bbuffer buffer 0 v = v(first)
+rsecond buffer lpf_p 20k
+csecond lpf_p 0 1p
 vn lpf_n 0 0
-bcmp cmp 0 v = 0.6 * (1 + tanh((v(lpf_p) - v(lpf_n) + planted) / 10u))
+
+* Latch the sign of the ladder plus the planted offset at each strobe
+bsign sign 0 v = (v(lpf_p) - v(lpf_n) + {planted}) > 0 ? 1.2 : 0
+abridge [sign strobe] [dsign dstrobe] stub_in
+alatch dsign dstrobe NULL NULL dq dqb stub_latch
+aout [dq] [cmp] stub_out
+.model stub_in adc_bridge in_low=0.6 in_high=0.6
+.model stub_latch d_dff
+.model stub_out dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
 .ends
-xcore env cmp stub_core
+xcore env strobe cmp stub_core
 
 .control
 save v(vdd) v(cmp) v(env) v(xcore.lpf_p) v(xcore.lpf_n)
-let ramp_start = 1.2e-6
-let hold_end = 2.3e-6
-tran 1n 3.1u 0 1n
+tran 1n $&stop 0 1n
 .endc
 
 .include $ROOT/tb/offset_trip.spice
