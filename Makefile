@@ -4,8 +4,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/eisprobe.toml
 CORNERS := typical slow_cold fast_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard tb/blocks/*.sp)))
+MISMATCH_JOBS ?= 3
 
-.PHONY: all tools rtl demo check signoff tests pending blocks clean
+.PHONY: all tools rtl demo check signoff tests pending blocks mismatch clean
 
 all: rtl
 
@@ -57,6 +58,21 @@ blocks: rtl
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner > build/blocks/$$bench.$$corner.log 2>&1 || \
 	    { echo "  $$bench at $$corner failed, see build/blocks/$$bench.$$corner.log"; status=1; }; \
 	done; done; exit $$status
+
+# Offset bench over 30 fixed seeds at every corner, outside CI
+# A corner whose row fails still goes into the table, which lists every sample.
+mismatch: tools
+	@test -x /usr/bin/time || { echo "missing tool: /usr/bin/time"; exit 1; }
+	@mkdir -p build/mismatch
+	@for corner in $(CORNERS); do \
+	  echo "offset mismatch at $$corner"; \
+	  /usr/bin/time -f "%U %S" -o build/mismatch/$$corner.cpu \
+	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 || \
+	    echo "  the offset row failed at $$corner, see build/mismatch/$$corner.log"; \
+	done
+	python3 tb/mismatch_table.py $(foreach corner,$(CORNERS),$(corner)=build/mismatch/$(corner)) \
+	  --output doc/results/mismatch.rst --command "make mismatch"
 
 clean:
 	rm -rf build
