@@ -7,10 +7,10 @@ let ladder = v(xcore.lpf_p) - v(xcore.lpf_n)
 let leg = ramp_top - ramp_start
 
 * Find each leg's trip as the ladder sees it
-* The ladder turns up to a quarter leg after the pin, so each window starts and ends a
-* quarter leg late. The latch must start the window on one side, cross once and hold,
-* so a stuck or chattering decision gives no figure. The times are preset, because a
-* failed measure leaves them unchanged.
+* The ladder lags the pin, so a trip may come up to a quarter leg after the pin has
+* turned, and each window runs a quarter leg late. The latch must start the window on
+* one side, cross once and hold, so a stuck or chattering decision gives no figure. The
+* times are preset, because a failed measure leaves them unchanged.
 let up_from = ramp_start + leg / 4
 let up_to = ramp_top + leg / 4
 let down_to = ramp_end + leg / 4

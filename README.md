@@ -93,6 +93,35 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 `signoff/pending`, with its reason. That list also holds every part of the specification
 not yet built.
 
+## Offset bench
+
+The offset bench (`tb/offset.sp`) runs the sequencer's auto-zero and release from sources
+timed in clock cycles, holds the DAC at code 0 and strobes the latch every cycle. The
+phase lengths in `tb/offset_ramp.spice` must equal those in `rtl/eis_seq.sv`, and the
+readout tests check that they do. After release an in-phase tone leads in from zero for a
+quarter leg, ramps up for one leg of 0.4 us and down for another, and then turns up again.
+The peak is set from the chain gain expected at the corner's temperature.
+
+The readout (`tb/offset_trip.spice`) takes the trip of each leg as the one point where the
+latch changes its decision and then holds it. Because the chain enters both legs already
+following a ramp, the two trips lag alike, and their mean at the pin, referred to the
+comparator through the chain gain, is the offset. The gain is the ladder's slope over the
+middle half of each leg, delayed by the lag that the two trip times give. A trip outside
+its window, a latch that is stuck or chatters, or a ladder that does not follow the ramp
+gives no `offset_mv`, which fails the row. Each sample also prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| `chain_gain` | ladder slope over pin slope in mid-leg |
+| `lag_ns`, `lag_mv` | delay of the trips behind the pin, in time and referred to the comparator |
+| `resolution_mv` | change at the comparator input between two strobes |
+| `offset_mv` | mean trip referred to the comparator input |
+
+Note that the mean of the two trips moves in steps of half `resolution_mv`, about 0.3 mV.
+
+`make mismatch` repeats the bench over the row's 30 fixed seeds at every corner and
+writes `doc/results/mismatch.rst`, samples without a figure included.
+
 ## Files
 
 | Path | Contents |
