@@ -226,7 +226,7 @@ def test_offset_both_signs(work):
 
 
 def test_offset_slow_chain(work):
-    """A chain lagging by 170 ns still reads a 1.7 mV offset, and prints that lag."""
+    """A slower chain, with poles at 150 and 20 ns, still reads -1.7 mV and prints its lag."""
     found = offset_case(work, planted="-1.7m", pole="150n")
     value, lag = found.get("offset_mv", []), found.get("lag_ns", [])
     assert len(value) == 1 and close(value[0], -1.7, 0.35), value
@@ -242,7 +242,7 @@ def test_offset_chain_gain(work):
 
 
 def test_offset_trip_outside_leg(work):
-    """A chain that lags by most of a leg trips outside its window and gives no figure."""
+    """A chain that lags by more than half a leg trips outside the ladder's legs, so no figure."""
     found = offset_case(work, pole="1u")
     assert "offset_mv" not in found, found
 
