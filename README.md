@@ -65,7 +65,7 @@ control enters its block through the block's own inverter. The sequencer holds c
 select line is high.
 
 A conversion takes 87 cycles of the 50 MHz clock after en rises: 2 to synchronise, 32 of
-auto-zero with the RF input shorted (the first 16 with the ladder bypassed), 2 to release
+auto-zero with the RF input shorted (the first 24 with the ladder bypassed), 2 to release
 az1, az2 and rf_short in that order, 32 to settle, 18 to search (trial, wait and strobe
 for each bit) and 1 to register the code. The macro powers down again once valid rises.
 
@@ -81,6 +81,7 @@ command `signoff` must be installed too, because the project's checks are its ru
 | `make check` | what CI runs: builds everything, runs `signoff run signoff/eisprobe.toml` and `signoff run signoff/eis_front.toml` whole, runs the project's own tests and prints `signoff/pending` |
 | `make blocks` | runs the block benches at every corner, into `build/blocks/` |
 | `make layout` | draws eis_mixer and eis_ifamp into `build/gds/` and renews their snapshots in `doc/` (needs KLayout) |
+| `make mismatch` | runs the offset bench over 30 fixed mismatch seeds at every corner, outside CI, and writes `doc/results/mismatch.rst` |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
@@ -141,6 +142,35 @@ down to 2.12 GHz at fast_hot once extracted. Benches of the drawn cells may prob
 the nets labelled in the top cell: fp, fn, tail, g1 and g2 in the mixer, and mid_p,
 mid_n, tail1 and tail2 in the IF amplifier.
 
+## Offset bench
+
+The offset bench (`tb/offset.sp`) runs the sequencer's auto-zero and release from sources
+timed in clock cycles, holds the DAC at code 0 and strobes the latch every cycle. The
+phase lengths in `tb/offset_ramp.spice` must equal those in `rtl/eis_seq.sv`, and the
+readout tests check that they do. After release an in-phase tone leads in from zero for a
+quarter leg, ramps up for one leg of 0.4 us and down for another, and then turns up again.
+The peak is set from the chain gain expected at the corner's temperature.
+
+The readout (`tb/offset_trip.spice`) takes the trip of each leg as the one point where the
+latch changes its decision and then holds it. Because the chain enters both legs already
+following a ramp, the two trips lag alike, and their mean at the pin, referred to the
+comparator through the chain gain, is the offset. The gain is the ladder's slope over the
+middle half of each leg, delayed by the lag that the two trip times give. A trip outside
+its window, a latch that is stuck or chatters, or a ladder that does not follow the ramp
+gives no `offset_mv`, which fails the row. Each sample also prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| `chain_gain` | ladder slope over pin slope in mid-leg |
+| `lag_ns`, `lag_mv` | delay of the trips behind the pin, in time and referred to the comparator |
+| `resolution_mv` | change at the comparator input between two strobes |
+| `offset_mv` | mean trip referred to the comparator input |
+
+Note that the mean of the two trips moves in steps of half `resolution_mv`, about 0.3 mV.
+
+`make mismatch` repeats the bench over the row's 30 fixed seeds at every corner and
+writes `doc/results/mismatch.rst`, samples without a figure included.
+
 ## Files
 
 | Path | Contents |
@@ -150,5 +180,5 @@ mid_n, tail1 and tail2 in the IF amplifier.
 | `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/` |
 | `signoff/` | the configuration, the copied limits and the pending list |
 | `layout/` | the drawing script of the front end and its snapshot script |
-| `doc/` | design review table, design notes and the layout snapshots |
+| `doc/` | design review table, design notes, the layout snapshots and recorded results in `doc/results/` |
 | `tests/` | readout tests, their cases and the planted faults |
