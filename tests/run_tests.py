@@ -2,6 +2,7 @@
 """Bench readout tests"""
 
 import pathlib
+import re
 import shutil
 import statistics
 import subprocess
