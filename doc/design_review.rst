@@ -124,3 +124,122 @@ Second review
      - serious
      - Each transconductor carries about twice the quad's current.
      - Block bench ``mixer_gain`` at every corner, and the ``transfer_step`` row.
+
+Review of the first cut
+-----------------------
+
+The first cut was run whole, read as netlists and waveforms, and run at the crossings of
+the specification's ranges and with 30 mismatch samples at slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR1
+     - At ss, 1.08 V and -40 C with bcs passives the conversion deck found no initial
+       operating point, because the bridges drove every control low at time zero and the
+       comparator gates and the DAC output had no DC path.
+     - serious
+     - The wrapper sends the bits that reset high inverted and the rig restores them, so
+       every chain deck starts from the reset state (pd high, code 0 selected). No
+       simulator option stands in.
+     - ``make crossings``, whose ``ss_fast_passives`` corner is this case.
+   * - FR2
+     - The code for no tone is 0, so an off-tone that pulled the level down would also
+       read 0 and pass.
+     - serious
+     - The off-tone's shift is read around a -52 dBm in-phase pedestal, and the on-tone
+       shift of -60 dBm from no tone is kept.
+     - The ``offtone`` bench (``pedestal_code`` and both shifts printed) and its readout
+       tests with shifts of both signs.
+   * - FR3
+     - The offset bench's 30 samples took about 100 of CI's 128 core-minutes, which does
+       not fit a 2-core machine.
+     - serious
+     - At most 2 core-minutes a sample (see PR3), and a table of each bench's measured
+       cost.
+     - The cost table in the design notes, and the CI time of each landing.
+   * - FR4
+     - At fast_hot the ramp spanned only about ±1.7 mV at the comparator, and 2 of 30
+       samples never tripped down.
+     - serious
+     - The ramp is sized from the chain gain expected at the run's temperature, so that
+       ±3 mV trips both ways after the lag.
+     - ``make mismatch`` at slow_cold and fast_hot, where each sample prints its gain,
+       lag and resolution.
+   * - FR5
+     - At slow_cold the offset reached -2.60 to +2.71 mV at 3 sigma, because auto-zero
+       ended before the chain had settled from power-down.
+     - serious
+     - The RF gate-bias replica runs at 40 uA, so vg_rf and the RF gates settle after
+       power-down, and the ladder stays bypassed for 24 of the 32 auto-zero cycles. The
+       conversion keeps its 87 cycles.
+     - ``make mismatch`` at typical, slow_cold and fast_hot, and the ``offset_az`` row.
+
+Review of the remaining plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR1
+     - Extraction does not merge gate fingers, so the chain grows from 298 to about 546
+       MOS and every slot costs more.
+     - serious
+     - A table of each bench's measured cost on the extracted netlist, faults counted as
+       reruns, kept within 180 core-minutes.
+     - The cost table in the design notes.
+   * - PR2
+     - A fault that moves the model and the transistors alike cannot fail the model row.
+     - serious
+     - The model bench prints both p20 figures, and the circuit fault names the row that
+       it really fails.
+     - Pending with the model and its fault.
+   * - PR3
+     - A shortened offset bench takes the chain gain from unsettled ramp ends and reads
+       the offset about 20% low.
+     - serious
+     - The gain comes from the ladder's slope over the middle of each leg, a trip outside
+       its leg gives no figure, and the lag and resolution are printed.
+     - The readout tests, with a lagging chain and a trip outside a leg.
+   * - PR4
+     - The sequencer's kit cells multiply the powerdown deck's cost.
+     - serious
+     - At most 2 core-minutes a run, averaged over 20 clock cycles, saving only the
+       supply.
+     - Pending with the flow's netlist in the powerdown deck.
+   * - PR5
+     - p20 was not defined within a code's width.
+     - minor
+     - p20 is the least input power that reads 20 or more, found to 0.1 dB, in both.
+     - Pending with the model bench.
+   * - PR6
+     - The flow's cap was in minutes, not core-minutes.
+     - minor
+     - At most 15 core-minutes with NUM_CORES set.
+     - Pending with the flow.
+   * - PR7
+     - A circuit fault in a drawn cell's schematic moves no chain row once the cell is
+       extracted.
+     - minor
+     - Circuit faults go in cells that stay schematic or in ``eis_core``.
+     - The ``ibias_switch_polarity`` fault (``eis_bias``, schematic). The model's fault is
+       pending with the model.
+   * - PR8
+     - A bench that probes an inner net of a drawn cell crashes under a layout fault.
+     - minor
+     - The drawn front end's benches probe only ports or nets labelled in the top cell
+       (fp, fn, tail, g1 and g2 in the mixer, mid_p, mid_n, tail1 and tail2 in the IF
+       amplifier).
+     - The ``quad_gate_phase`` layout fault of ``signoff/eis_front.toml``, caught by LVS.
