@@ -104,6 +104,33 @@ Loop-gain probe
    drain is not a low impedance against the gate capacitance. The az_loop bench uses double
    injection (voltage and current).
 
+Offset after auto-zero
+----------------------
+
+Slow gate bias after power-down
+   At slow_cold 30 samples of the offset bench gave -2.60 to +2.71 mV at 3 sigma. In the
+   worst sample (seed 21, no tone) the ladder moved 1.6 mV after az1 opened, because vg_rf
+   and the RF gates settled with a time constant near 96 ns through the 10 uA replica and
+   the mixer's rhigh and 1 pF. A replica at 40 uA cut the drift to 0.47 mV, and bypassing
+   the ladder for 24 of the 32 auto-zero cycles (16 before) cut it to about 0.02 mV. The
+   three corners then read within ±1.75 mV at 3 sigma (schematic, ``make mismatch``).
+
+Lag as long as a ramp leg
+   The ladder lags the pin by 140 to 170 ns. In a shortened ramp with a step at release the
+   two trips lagged unequally, and a slope taken at the leg's ends read the gain 10 to 50%
+   wrong. The tone now leads in from zero for a quarter leg, and the slope is taken over
+   the middle half of each leg, moved by the lag found from the two trips.
+
+Slope window too narrow
+   A quarter-leg slope window read offsets up to 6% high on the readout's stand-in chain.
+   The middle half of the leg reads within 1 to 2%.
+
+Time step and the change of self-mixing
+   Against gear at 0.05 ns (typical, seed 3), gear at 0.1 ns read the ladder 0.39 mV high
+   after release, gear at 0.125 ns 0.64 mV high and trapezoidal at 0.125 ns 0.25 mV high.
+   The offset bench steps trapezoidally at 0.125 ns, which is also cheaper. The 0.25 mV was
+   seen on one seed only.
+
 Drawn front end
 ---------------
 
