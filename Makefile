@@ -84,7 +84,7 @@ crossings: rtl layout
 
 # Offset bench over 30 fixed seeds at every corner, outside CI
 # A corner whose row fails still goes into the table, which lists every sample.
-mismatch: tools layout
+mismatch: rtl layout
 	@test -x /usr/bin/time || { echo "missing tool: /usr/bin/time"; exit 1; }
 	@mkdir -p build/mismatch
 	@for corner in $(CORNERS); do \
