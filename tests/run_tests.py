@@ -390,13 +390,16 @@ def test_crossing_table(work):
               "valid_time_us = 1.737\n")
     write_log(work, "conversion", "hot", "code_m55 = 18\ncode_m52 = 25\ncode_step_3db = 7\n"
               "valid_time_us = 1.737\n")
-    write_log(work, "az_loop", "cold", "pm_deg = 93.8\ngain1 = 9\npm_deg = 101.2\ngain2 = 8\n")
+    write_log(work, "az_loop", "cold", "pm_deg = 93.8\ngain1 = 9\npm_deg = 101.2\ngain2 = 8\n"
+              "gain2 = 8.00001\n")
     table, missing = crossing_table(work, ["cold", "hot"], "test")
     rows = table.splitlines()
     step = rows.index("   * - step, codes")
     assert rows[step + 1:step + 3] == ["     - 9", "     - 7"], rows[step:step + 3]
     margin = rows.index("   * - phase margin, deg")
     assert rows[margin + 1:margin + 3] == ["     - 93.8 to 101.2", "     - no run"], rows[margin:margin + 3]
+    second = rows.index("   * - second stage gain")
+    assert rows[second + 1] == "     - 8", rows[second + 1]
     assert missing > 0, missing
 
 
