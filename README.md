@@ -72,7 +72,8 @@ for each bit) and 1 to register the code. The macro powers down again once valid
 ## Set-up
 
 You need the machine's own tools on PATH: ngspice 45 with its Icarus bridge (ivlng),
-Icarus Verilog, Python 3, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. The sign-off
+Icarus Verilog, KLayout, Magic, Netgen, Python 3, GNU make and the IHP SG13G2 kit under
+`PDK_ROOT`. The sign-off
 command `signoff` must be installed too, because the project's checks are its runs.
 
 | Command | What it does |
@@ -82,6 +83,7 @@ command `signoff` must be installed too, because the project's checks are its ru
 | `make blocks` | runs the block benches at every corner, into `build/blocks/` |
 | `make layout` | draws eis_mixer and eis_ifamp into `build/gds/` and renews their snapshots in `doc/` (needs KLayout) |
 | `make mismatch` | runs the offset bench over 30 fixed mismatch seeds at every corner, outside CI, and writes `doc/results/mismatch.rst` |
+| `make crossings` | runs each block's shortest bench and the conversion deck at four crossings of the supply, temperature and process ranges, outside CI, and writes `doc/results/crossings.rst` |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
