@@ -19,24 +19,24 @@ sample that gave no figure is counted and named, and it fails the row.
      - No figure
    * - typical
      - 30 of 30
-     - -0.02
-     - 0.34
-     - -1.06 to +1.01
-     - -0.74 (seed 20)
+     - +0.04
+     - 0.28
+     - -0.80 to +0.87
+     - +0.69 (seed 17)
      - none
    * - slow_cold
      - 30 of 30
-     - +0.01
-     - 0.37
-     - -1.09 to +1.11
-     - -0.72 (seed 20)
+     - -0.00
+     - 0.21
+     - -0.64 to +0.64
+     - -0.62 (seed 4)
      - none
    * - fast_hot
      - 30 of 30
-     - -0.09
-     - 0.55
-     - -1.75 to +1.57
-     - -1.47 (seed 21)
+     - -0.04
+     - 0.49
+     - -1.50 to +1.42
+     - -1.34 (seed 4)
      - none
 
 The bench also prints, for each sample, the chain gain that it read from the ladder's
@@ -53,17 +53,17 @@ the user and system time of the run divided by its samples.
      - Resolution (mV)
      - Cost (core-minutes a sample)
    * - typical
-     - 45.0
-     - 4.91
-     - 0.69
-     - 1.85
+     - 43.2
+     - 4.76
+     - 0.67
+     - 1.78
    * - slow_cold
-     - 63.9
-     - 5.33
-     - 0.66
-     - 1.41
+     - 61.7
+     - 5.16
+     - 0.64
+     - 1.72
    * - fast_hot
-     - 26.3
-     - 4.49
-     - 0.73
-     - 1.22
+     - 25.2
+     - 4.34
+     - 0.70
+     - 1.77
