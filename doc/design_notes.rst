@@ -187,6 +187,67 @@ Drain straps off level or off grid
    fingers in the IF amplifier put a strap's centre on a 2.5 nm point and broke the via
    rules, so strap heights are rounded to 10 nm.
 
+CI cost
+-------
+
+The table gives each bench's cost in the clean-clone run of ``.ci/run`` on 2026-12-22
+(19.7 minutes on 8 cores, 6638 s user and 17 s system, so 111 core-minutes). Every chain
+row runs with eis_mixer and eis_ifamp extracted. A run's cost is the time from its deck
+to the end of its log, one ngspice thread each on a machine with no other load, so it
+stands for its core time. The fault reruns its row at every corner of that row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Each
+   * - conversion (two slots)
+     - 3
+     - 15.4
+     - 2.6 a slot
+   * - transfer (five slots)
+     - 1
+     - 12.1
+     - 2.4 a slot
+   * - faint (two slots)
+     - 3
+     - 13.9
+     - 2.3 a slot
+   * - offtone (four slots)
+     - 1
+     - 9.1
+     - 2.3 a slot
+   * - offset (30 samples)
+     - 30
+     - 53.8
+     - 1.8 a sample
+   * - powerdown
+     - 3
+     - 2.5
+     - 0.8
+   * - ``ibias_switch_polarity`` fault (powerdown again)
+     - 3
+     - about 2.5
+     - 0.8
+   * - az_loop
+     - 3
+     - under 0.1
+     -
+   * - drawn front end: mixer_gain, ifamp_gain, DRC, LVS, extraction, its fault
+     - 6
+     - about 3
+     - 0.5 for mixer_gain
+   * - sequencer, drawing, readout tests
+     - 1
+     - about 1
+     -
+
+A slot on the extracted front end costs about 2.5 core-minutes at typical, against 3.0 on
+the schematic before the finger change, and an offset sample 1.8. At 2 cores the same run
+would take about 56 minutes, inside CI's 120.
+
 Testbenches
 -----------
 
