@@ -244,9 +244,9 @@ stands for its core time. The fault reruns its row at every corner of that row.
      - about 1
      -
 
-A slot on the extracted front end costs about 2.5 core-minutes at typical, against 3.0 on
-the schematic before the finger change, and an offset sample 1.8. At 2 cores the same run
-would take about 56 minutes, inside CI's 120.
+A conversion slot costs about 2.5 core-minutes at typical and an offset sample 1.8, both
+inside their budgets of 3 and 2. At 2 cores the same run would take about 56 minutes,
+inside CI's 120.
 
 Testbenches
 -----------
