@@ -165,13 +165,13 @@ Long gate buses
 
 One finger a device in the extracted netlist
    Magic keeps every gate finger as a device, so the drawn cells first had 227 and 90
-   devices and one extracted conversion slot cost 4.5 core-minutes against 3.0 on the
-   schematic. The wide devices now use wider fingers, with every mirror and replica group
+   devices, and one extracted conversion slot cost 4.5 core-minutes against 3.0 on the
+   schematic (both at typical on a loaded machine). The wide devices now use wider fingers, with every mirror and replica group
    kept on one finger size: the transconductors are 16 fingers of 2 um, the quad 4 fingers
    of 4 um, the fold sources 7 fingers of 5 um and the IF tails 6 and 17 copies of their
    diode's one finger. The cells now extract to 146 and 54 devices, and a slot costs about
-   3.8 core-minutes (conversion deck at typical). The mirror ratios fix the tails' finger
-   counts, so fewer devices would need larger reference currents.
+   2.5 core-minutes (see CI cost below). The mirror ratios fix the tails' finger counts, so
+   fewer devices would need larger reference currents.
 
 Folded-node pole under 2 GHz
    Wider fingers alone only lifted the pole to 2.01 GHz at fast_hot, because the drain
