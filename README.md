@@ -22,27 +22,44 @@ The analog macro `eis_core` (SPICE, six leaf cells in `spice/`) and the sequence
 
 ## Results
 
-The figures below come from one `signoff run signoff/eisprobe.toml` in a clean clone on
-2026-12-21 (verdict SIGNOFF OPEN, 28 minutes on 8 cores). Every figure is from the
-schematic, since the chain's configuration does not take the drawn cells yet. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss,
-1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives).
+The figures below come from the clean-clone run of `.ci/run` on 2026-12-22, which ran
+`signoff run signoff/eisprobe.toml` (verdict SIGNOFF OPEN) and `signoff run
+signoff/eis_front.toml` (SIGNOFF PASS) whole, in 19.7 minutes and 111 core-minutes on 8
+cores. In every chain row eis_mixer and eis_ifamp are extracted from their drawn layouts,
+and eis_bias, eis_lpf, eis_dac and eis_comp are schematics. Corners are typical (tt,
+1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C,
+bcs passives).
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| code step from -55 to -52 dBm | at least 4 codes | 8 (21 to 29) | 10 (24 to 34) | 7 (18 to 25) |
-| least step over -58 to -46 dBm in 3 dB steps | at least 4 codes | 7 (codes 14, 21, 29, 42, 59) | | |
+| code step from -55 to -52 dBm | at least 4 codes | 8 (20 to 28) | 10 (23 to 33) | 7 (17 to 24) |
+| least step over -58 to -46 dBm in 3 dB steps | at least 4 codes | 6 (codes 14, 20, 28, 40, 56) | | |
 | enable to valid code | at most 2 us | 1.737 | 1.737 | 1.737 |
-| offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -1.40 to +1.34 | | |
-| -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 11 | | |
-| active power, bias current included | at most 2.5 mW | 0.951 | | |
-| power-down current at 125 C and 1.32 V | at most 5 uA | 0.33 | 0.11 | 1.23 |
+| offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.80 to +0.87 | | |
+| -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 11 (shift 0 at pedestal 28) | | |
+| active power, bias current included | at most 2.5 mW | 0.986 | | |
+| power-down current at 125 C and 1.32 V | at most 5 uA | 0.33 | 0.10 | 1.22 |
 | phase margin of the auto-zero loops | at least 60 deg | 105.7 | 93.8 | 108.4 |
-| code step from -65 to -62 dBm (stretch) | at least 1 code | 3 | 4 | 3 |
+| code step from -65 to -62 dBm (stretch) | at least 1 code | 2 (6 to 8) | 3 (7 to 10) | 2 (5 to 7) |
+| mixer conversion gain, drawn front end | at least 11 dB | 14.15 | 15.56 | 12.33 |
+| IF gain at 100 kHz, drawn front end | 16 to 24 dB | 19.95 | 22.81 | 16.28 |
 
 The model, the sequencer's logic bench and its OpenROAD flow are not built yet, so their
 rows stand in `signoff/pending`. The active power covers the macro and the bias current
 into ibias. The sequencer runs in Icarus through d_cosim and draws nothing in these
-benches, and the power-down figure covers `eis_core` alone for the same reason.
+benches, and the power-down figure covers `eis_core` alone for the same reason. The
+planted faults were both caught: `ibias_switch_polarity` failed the power-down row and
+`quad_gate_phase` failed LVS.
+
+Two recorded runs outside CI back the corners, both with the front end extracted.
+`make mismatch` ran the offset bench's 30 samples at every corner
+([doc/results/mismatch.rst](doc/results/mismatch.rst)): the 3 sigma range is -0.80 to +0.87
+mV at typical, -0.64 to +0.64 mV at slow_cold and -1.50 to +1.42 mV at fast_hot.
+`make crossings` ran each block's shortest bench and the conversion deck at four crossings of
+the ranges ([doc/results/crossings.rst](doc/results/crossings.rst)). Every block works there
+and the conversion steps 6 to 9 codes from -55 to -52 dBm. The IF amplifier's gain falls to
+15.64 dB at ff, 1.08 V and 125 C with bcs passives, under the drawn front end's 16 dB, and
+stands in `signoff/pending`.
 
 ## Ports
 
@@ -124,12 +141,13 @@ below, and a mirror's ratio is its finger count over its diode's.
 simulates the two rows of the drawn front end on the extracted netlists. It plants
 `tests/faults/quad_gate_phase.patch`, which gives one quad device the wrong reference
 phase, and LVS must catch it. The gains, areas and wiring capacitances below come from
-that run (SIGNOFF PASS, 1.2 minutes and 3.1 core-minutes with `-j 3`), and the pole from
-`signoff sim signoff/eis_front.toml mixer_phase`. Every figure is from the extracted layouts.
+that configuration's run in the clean-clone CI run named under Results (SIGNOFF PASS),
+and the pole from `signoff sim signoff/eis_front.toml mixer_phase --corner
+typical,slow_cold,fast_hot` on the same commit. Every figure is from the extracted layouts.
 
 | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| mixer conversion gain (`mixer_gain`), dB | at least 11 | 14.15 | 15.57 | 12.35 |
+| mixer conversion gain (`mixer_gain`), dB | at least 11 | 14.15 | 15.56 | 12.33 |
 | IF gain at 100 kHz (`ifamp_gain`), dB | 16 to 24 | 19.95 | 22.81 | 16.28 |
 | mixer folded-node pole (`mixer_phase`), GHz | above 2 | 2.28 | 2.41 | 2.12 |
 
@@ -138,11 +156,16 @@ that run (SIGNOFF PASS, 1.2 minutes and 3.1 core-minutes with `-j 3`), and the p
 | eis_mixer | 33471 | 647 | 146 |
 | eis_ifamp | 10247 | 243 | 54 |
 
-The pole is not a row of that configuration. On the schematic it reads 2.62, 2.75 and
-2.46 GHz. About 17 fF of wiring and finger-to-finger metal on each folded node takes it
-down to 2.12 GHz at fast_hot once extracted. Benches of the drawn cells may probe only ports and
-the nets labelled in the top cell: fp, fn, tail, g1 and g2 in the mixer, and mid_p,
+The pole is not a row of that configuration. On the schematic (the same command with
+`--schematic`) it reads 2.62, 2.75 and 2.46 GHz, and about 17 fF of wiring and
+finger-to-finger metal on each folded node takes it down to 2.12 GHz at fast_hot once
+extracted. Benches of the drawn cells may probe only ports and the nets labelled in the
+top cell: fp, fn, tail, g1 and g2 in the mixer, and mid_p,
 mid_n, tail1 and tail2 in the IF amplifier.
+
+![eis_mixer layout](doc/eis_mixer.png)
+
+![eis_ifamp layout](doc/eis_ifamp.png)
 
 ## Offset bench
 
