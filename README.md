@@ -106,9 +106,11 @@ command `signoff` must be installed too, because the project's checks are its ru
 
 ## Sign-off
 
-`signoff run signoff/eisprobe.toml` is the project's sign-off. It simulates every bench at
-the typical, slow_cold and fast_hot corners, runs the offset bench over 30 mismatch samples
-and plants the faults listed in the configuration. Its last line is the verdict. Only
+The project's sign-off is `signoff run` on its two configurations. `signoff/eisprobe.toml`
+simulates every chain bench at the typical, slow_cold and fast_hot corners with the drawn
+cells extracted, runs the offset bench over 30 mismatch samples and plants the faults
+listed in it. `signoff/eis_front.toml` checks the drawn cells (see below). The last line of
+each run is its verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, with its reason. That list also holds every part of the specification
 not yet built.
