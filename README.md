@@ -110,10 +110,9 @@ The project's sign-off is `signoff run` on its two configurations. `signoff/eisp
 simulates every chain bench at the typical, slow_cold and fast_hot corners with the drawn
 cells extracted, runs the offset bench over 30 mismatch samples and plants the faults
 listed in it. `signoff/eis_front.toml` checks the drawn cells (see below). The last line of
-each run is its verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, with its reason. That list also holds every part of the specification
-not yet built.
+each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, with its reason. That list also holds
+every part of the specification not yet built.
 
 ## Drawn front end
 
