@@ -203,7 +203,7 @@ writes `doc/results/mismatch.rst`, samples without a figure included.
 |---|---|
 | `spice/` | one leaf cell a file, and `eis_core.spice`, which wires them |
 | `rtl/` | the sequencer |
-| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/` |
+| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the crossing corners and the scripts that table recorded runs |
 | `signoff/` | the configuration, the copied limits and the pending list |
 | `layout/` | the drawing script of the front end and its snapshot script |
 | `doc/` | design review table, design notes, the layout snapshots and recorded results in `doc/results/` |
