@@ -218,7 +218,9 @@ Review of the remaining plan
      - serious
      - At most 2 core-minutes a run, averaged over 20 clock cycles, saving only the
        supply.
-     - Pending with the flow's netlist in the powerdown deck.
+     - The powerdown deck already reads 20 clock cycles after a 0.3 us settle (0.8
+       core-minutes a run in the CI run of the cost table). The sequencer's cells in it
+       are pending with the flow's netlist.
    * - PR5
      - p20 was not defined within a code's width.
      - minor
