@@ -6,15 +6,15 @@ import csv
 import datetime
 import math
 import pathlib
-import re
 import statistics
 import sys
+
+from records import figure_lines
 
 SAMPLES = 30
 FIGURE = "offset_mv"
 ROW = "offset_az"
 EXTRAS = ("chain_gain", "lag_mv", "resolution_mv")
-NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class TableError(Exception):
@@ -26,17 +26,16 @@ def read_log(path):
     if not path.is_file():
         raise TableError(f"missing sample log {path}")
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = NUMBER.match(line)
-        if not match or match.group(1) not in (FIGURE, *EXTRAS):
+    for name, text in figure_lines(path.read_text(errors="replace")):
+        if name not in (FIGURE, *EXTRAS):
             continue
         try:
-            value = float(match.group(2))
+            value = float(text)
         except ValueError:
-            raise TableError(f"unreadable {match.group(1)} in {path}: {match.group(2)!r}") from None
+            raise TableError(f"unreadable {name} in {path}: {text!r}") from None
         if not math.isfinite(value):
-            raise TableError(f"{match.group(1)} is not finite in {path}")
-        found.setdefault(match.group(1), []).append(value)
+            raise TableError(f"{name} is not finite in {path}")
+        found.setdefault(name, []).append(value)
     for name, values in found.items():
         if len(values) > 1:
             raise TableError(f"{name} printed {len(values)} times in {path}")

@@ -3,6 +3,7 @@
 
 import argparse
 import datetime
+import math
 import pathlib
 import re
 import sys
@@ -29,16 +30,27 @@ CROSSING_FIGURES = {
                    ("code_step_3db", "step, codes"), ("valid_time_us", "enable to valid, us")],
 }
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-def figures(text):
-    """Collect every 'name = number' line of a run log, in order."""
-    found = {}
+def figure_lines(text):
+    """Yield the name and the text of the value of every 'name = value' line, in order."""
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match:
-            found.setdefault(match.group(1), []).append(float(match.group(2)))
+            yield match.group(1), match.group(2)
+
+
+def figures(text):
+    """Collect every 'name = number' line of a run log, skipping values that are no finite number."""
+    found = {}
+    for name, value in figure_lines(text):
+        try:
+            number = float(value)
+        except ValueError:
+            continue
+        if math.isfinite(number):
+            found.setdefault(name, []).append(number)
     return found
 
 
