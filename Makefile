@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/eisprobe.toml
 CORNERS := typical slow_cold fast_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard tb/blocks/*.sp)))
-MISMATCH_JOBS ?= 3
+RECORD_JOBS ?= 4
 
 .PHONY: all tools rtl layout demo check signoff tests pending blocks crossings mismatch clean
 
@@ -78,7 +78,7 @@ CROSSING_RUN := $(SIGNOFF) sim tb/crossings.toml $(CROSSING_BENCHES) --corner $(
 
 crossings: rtl layout
 	@mkdir -p doc/results
-	-$(CROSSING_RUN) -j 4 --out build/crossings > build/crossings.log 2>&1
+	-$(CROSSING_RUN) -j $(RECORD_JOBS) --out build/crossings > build/crossings.log 2>&1
 	python3 tb/records.py build/crossings $(CROSSINGS) --command "make crossings" \
 	  --config tb/crossings.toml > doc/results/crossings.rst
 
@@ -90,7 +90,7 @@ mismatch: rtl layout
 	@for corner in $(CORNERS); do \
 	  echo "offset mismatch at $$corner"; \
 	  /usr/bin/time -f "%U %S" -o build/mismatch/$$corner.cpu \
-	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 -j $(MISMATCH_JOBS) \
+	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 -j $(RECORD_JOBS) \
 	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 || \
 	    echo "  the offset row failed at $$corner, see build/mismatch/$$corner.log"; \
 	done
