@@ -298,6 +298,20 @@ Coarser time step
    schematic, on a loaded machine), because more steps were rejected. The chain decks keep
    0.1 ns.
 
+Cells outside a configuration
+   The drawn front end's configuration lists only eis_mixer and eis_ifamp, so its decks
+   stopped on an unknown eis_bias and eis_lpf. Those decks now include both from
+   ``spice/``, and the chain's configuration drops the copies, since it lists the cells.
+
+A point measure on a scalar
+   Reading the IF gain at 100 kHz from a one-point AC run failed with "indexing a scalar".
+   The gain is now a ``meas ac`` on a three-point sweep around 100 kHz.
+
+The rig needs the sequencer's image
+   The offset deck runs no sequencer, but it includes the rig, whose d_cosim model names
+   ``build/seq/eis_seq.vvp``, and signoff refused every sample while that file was missing.
+   ``make mismatch`` now builds the sequencer first.
+
 Failed measures leave no mark
    A failed measure keeps the value that its vector had before. Every time that a readout
    depends on is preset to an impossible value and checked before any figure is printed,
