@@ -190,8 +190,10 @@ Drain straps off level or off grid
 CI cost
 -------
 
-The table gives each bench's cost in the clean-clone run of ``.ci/run`` on 2026-12-22
-(19.7 minutes on 8 cores, 6638 s user and 17 s system, so 111 core-minutes). Every chain
+The table gives each bench's cost in a clean-clone run of ``.ci/run`` on 2026-12-22
+(19.7 minutes on 8 cores, 6638 s user and 17 s system, so 111 core-minutes). The last
+clean-clone run, on the same circuits and benches, took 22.2 minutes and 123
+core-minutes. Every chain
 row runs with eis_mixer and eis_ifamp extracted. A run's cost is the time from its deck
 to the end of its log, one ngspice thread each on a machine with no other load, so it
 stands for its core time. The fault reruns its row at every corner of that row.
@@ -245,8 +247,8 @@ stands for its core time. The fault reruns its row at every corner of that row.
      -
 
 A conversion slot costs about 2.5 core-minutes at typical and an offset sample 1.8, both
-inside their budgets of 3 and 2. At 2 cores the same run would take about 56 minutes,
-inside CI's 120.
+inside their budgets of 3 and 2. At 2 cores the same run would take about an hour, inside
+CI's 120 minutes.
 
 Testbenches
 -----------

@@ -22,10 +22,10 @@ The analog macro `eis_core` (SPICE, six leaf cells in `spice/`) and the sequence
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on 2026-12-22, which ran
+The figures below come from the last clean-clone run of `.ci/run` on 2026-12-22, which ran
 `signoff run signoff/eisprobe.toml` (verdict SIGNOFF OPEN) and `signoff run
-signoff/eis_front.toml` (SIGNOFF PASS) whole, in 19.7 minutes and 111 core-minutes on 8
-cores. In every chain row eis_mixer and eis_ifamp are extracted from their drawn layouts,
+signoff/eis_front.toml` (SIGNOFF PASS) whole, in 22.2 minutes and 123 core-minutes on 8
+cores. An earlier clean-clone run of the same circuits gave the same figures. In every chain row eis_mixer and eis_ifamp are extracted from their drawn layouts,
 and eis_bias, eis_lpf, eis_dac and eis_comp are schematics. Corners are typical (tt,
 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C,
 bcs passives).
