@@ -5,8 +5,10 @@ CONFIG := signoff/eisprobe.toml
 CORNERS := typical slow_cold fast_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard tb/blocks/*.sp)))
 RECORD_JOBS ?= 4
+comma := ,
+space := $(empty) $(empty)
 
-.PHONY: all tools rtl layout demo check signoff tests pending blocks crossings mismatch clean
+.PHONY: all tools rtl layout demo check signoff tests pending blocks crossings mismatch phase noise clean
 
 all: rtl
 
@@ -39,7 +41,8 @@ layout:
 
 # Convert -55 and -52 dBm at the typical corner
 demo: rtl layout
-	$(SIGNOFF) sim $(CONFIG) conversion --corner typical
+	$(SIGNOFF) sim $(CONFIG) conversion --corner typical --out build/demo
+	@python3 tb/records.py build/demo typical --table demo --command "make demo"
 
 # Run what CI runs
 check: rtl
@@ -96,6 +99,26 @@ mismatch: rtl layout
 	done
 	python3 tb/mismatch_table.py $(foreach corner,$(CORNERS),$(corner)=build/mismatch/$(corner)) \
 	  --output doc/results/mismatch.rst --command "make mismatch"
+
+# Code against the reference phase at typical, outside CI
+RECORDED := tb/recorded.toml
+
+phase: rtl layout
+	@mkdir -p doc/results
+	-$(SIGNOFF) sim $(RECORDED) phase_a phase_b phase_c --corner typical -j $(RECORD_JOBS) \
+	  --out build/phase > build/phase.log 2>&1
+	python3 tb/records.py build/phase typical --table phase --command "make phase" \
+	  > doc/results/phase.rst
+
+# Noise estimate from .noise at every corner, outside CI
+# The quad's gates are driven inside the cell, which only the schematic names.
+noise:
+	@mkdir -p doc/results
+	-$(SIGNOFF) sim $(RECORDED) noise mixer_gain ifamp_gain dac_steps --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  --schematic -j $(RECORD_JOBS) --out build/noise > build/noise.log 2>&1
+	python3 tb/records.py build/noise $(subst $(space),$(comma),$(CORNERS)) --table noise \
+	  --command "make noise" > doc/results/noise.rst
+
 
 clean:
 	rm -rf build

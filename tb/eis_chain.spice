@@ -17,6 +17,7 @@ xbias vdd ibias eis_bias_rig
 xtone rf_in ref_p ref_n eis_tone_rig slot={slot}
 + on1={peak(on1)} on2={peak(on2)} on3={peak(on3)} on4={peak(on4)} on5={peak(on5)}
 + off1={peak(off1)} off2={peak(off2)} off3={peak(off3)} off4={peak(off4)} off5={peak(off5)}
++ ph1={ph1} ph2={ph2} ph3={ph3} ph4={ph4} ph5={ph5}
 xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
 + row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 cmp eis_core
 
@@ -26,5 +27,8 @@ xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
 * Levels in dBm per slot, on 400 MHz and on the off-tone; -200 is no tone
 .param on1=-200 on2=-200 on3=-200 on4=-200 on5=-200
 .param off1=-200 off2=-200 off3=-200 off4=-200 off5=-200
+
+* Spur phase per slot against the reference, in degrees
+.param ph1=0 ph2=0 ph3=0 ph4=0 ph5=0
 
 .include $ROOT/tb/eis_measure.spice

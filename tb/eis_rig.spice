@@ -57,11 +57,16 @@ xsource ibias gate vdd vdd sg13_lv_pmos w=4u l=2u
 * the pin. A level holds for one slot and moves in 1 ns while enable is low.
 .subckt eis_tone_rig rf_in ref_p ref_n slot=1.84u
 + on1=0 on2=0 on3=0 on4=0 on5=0 off1=0 off2=0 off3=0 off4=0 off5=0 off_freq=420e6
++ ph1=0 ph2=0 ph3=0 ph4=0 ph5=0
 venv_on env_on 0 pwl(0 {on1} {slot-1n} {on1} {slot} {on2} {2*slot-1n} {on2} {2*slot} {on3}
 + {3*slot-1n} {on3} {3*slot} {on4} {4*slot-1n} {on4} {4*slot} {on5})
 venv_off env_off 0 pwl(0 {off1} {slot-1n} {off1} {slot} {off2} {2*slot-1n} {off2} {2*slot} {off3}
 + {3*slot-1n} {off3} {3*slot} {off4} {4*slot-1n} {off4} {4*slot} {off5})
-brf rf_src 0 v = 2 * (v(env_on) * sin(2*pi*400e6*time) + v(env_off) * sin(2*pi*off_freq*time))
+* The spur's phase against the reference, in degrees, follows the slots the same way.
+vphase phase 0 pwl(0 {ph1} {slot-1n} {ph1} {slot} {ph2} {2*slot-1n} {ph2} {2*slot} {ph3}
++ {3*slot-1n} {ph3} {3*slot} {ph4} {4*slot-1n} {ph4} {4*slot} {ph5})
+brf rf_src 0 v = 2 * (v(env_on) * sin(2*pi*400e6*time + pi/180*v(phase))
++ + v(env_off) * sin(2*pi*off_freq*time))
 rsource rf_src rf_in 50
 rterm rf_in 0 50
 vrefp refp_src 0 sin(0 0.3 400e6 0 0 0)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Bench readout tests"""
 
+import math
 import pathlib
 import re
 import shutil
@@ -12,7 +13,9 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
-from records import CROSSING_FIGURES, corner_legend, crossing_table, figures  # noqa: E402
+from records import (CROSSING_FIGURES, corner_legend, crossing_table, demo_summary, figures,  # noqa: E402
+                     noise_table,
+                     phase_peak, phase_points, phase_table)
 
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tb"))
@@ -430,6 +433,104 @@ def test_crossing_legend(work):
     except KeyError:
         return
     raise AssertionError("an unknown corner gave a legend")
+
+
+def noise_logs(work, corner, code_noise_uv, ratio=1.0, full_scale="88.96", skip=()):
+    """Write the four logs of one corner of the noise estimate."""
+    logs = {"noise": f"rppd_noise_ratio = {ratio}\ncode_noise_uv = {code_noise_uv}\n"
+                     "after_quad_uv = 900\nahead_of_quad_uv = 500\n",
+            "mixer_gain": "conversion_gain_db = 14\n",
+            "ifamp_gain": "gain_db = 20\n",
+            "dac_steps": f"full_scale_mv = {full_scale}\n"}
+    for bench, text in logs.items():
+        if bench not in skip:
+            write_log(work, bench, corner, text)
+
+
+def test_noise_known(work):
+    """One code of noise at 34 dB reads 1 code rms and -81.1 dBm."""
+    noise_logs(work, "cold", 1390)
+    noise_logs(work, "hot", 2780)
+    table, noisiest = noise_table(work, ["cold", "hot"], "test")
+    rows = table.splitlines()
+    codes = rows.index("   * - code noise, codes rms")
+    assert rows[codes + 1:codes + 3] == ["     - 1.00", "     - 2.00"], rows[codes:codes + 3]
+    dbm = rows.index("   * - referred to the input, dBm")
+    assert rows[dbm + 1] == "     - -81.1", rows[dbm + 1]
+    assert noisiest == "hot", noisiest
+
+
+def test_noise_noisiest_either_order(work):
+    """The noisiest corner is found whichever comes first."""
+    noise_logs(work, "cold", 2780)
+    noise_logs(work, "hot", 1390)
+    _, noisiest = noise_table(work, ["hot", "cold"], "test")
+    assert noisiest == "cold", noisiest
+
+
+def expect_failure(action):
+    try:
+        action()
+    except ValueError:
+        return
+    raise AssertionError("a bad input gave a table")
+
+
+def test_noise_silent_resistors(work):
+    """A run whose rppd makes no noise is refused."""
+    noise_logs(work, "cold", 1390, ratio=0.0)
+    expect_failure(lambda: noise_table(work, ["cold"], "test"))
+
+
+def test_noise_missing_and_garbled(work):
+    """A missing log or a figure that is not a number fails."""
+    noise_logs(work, "cold", 1390, skip=("dac_steps",))
+    expect_failure(lambda: noise_table(work, ["cold"], "test"))
+    noise_logs(work, "warm", 1390, full_scale="8x9")
+    expect_failure(lambda: noise_table(work, ["warm"], "test"))
+
+
+def phase_logs(work, peak, amplitude=40):
+    """Write three sweep logs of codes from a cosine that peaks at a known phase."""
+    groups = {"phase_a": [-90, -75, -60, -45, -30], "phase_b": [-15, 0, 15, 30, 45],
+              "phase_c": [60, 75, 90]}
+    for bench, phases in groups.items():
+        lines = []
+        for phase in phases:
+            code = max(0, round(amplitude * math.cos(math.radians(phase - peak))))
+            lines += [f"phase_deg = {phase}", f"phase_code = {code}"]
+        write_log(work, bench, "typical", "\n".join(lines) + "\n")
+
+
+def test_phase_peak_both_signs(work):
+    """A peak at +8 or -8 degrees is found within 2 degrees, with its sign."""
+    for peak in (8, -8):
+        phase_logs(work, peak)
+        found, amplitude = phase_peak(phase_points(work, ["phase_a", "phase_b", "phase_c"], "typical"))
+        assert abs(found - peak) < 2, (peak, found)
+        assert abs(amplitude - 40) < 2, amplitude
+    table, _ = phase_table(work, ["phase_a", "phase_b", "phase_c"], "typical", "test")
+    assert "   * - -90" in table.splitlines(), table
+
+
+def test_phase_missing_and_garbled(work):
+    """A missing run or a slot without its code fails."""
+    phase_logs(work, 0)
+    expect_failure(lambda: phase_points(work, ["phase_a", "phase_d"], "typical"))
+    write_log(work, "phase_c", "typical", "phase_deg = 60\nphase_code = 20\nphase_deg = 75\n")
+    expect_failure(lambda: phase_points(work, ["phase_c"], "typical"))
+
+
+def test_demo_summary(work):
+    """The summary names both codes and their step, and refuses a step that does not add up."""
+    write_log(work, "conversion", "typical", "code = 20\ncode = 28\ncode_m55 = 20\ncode_m52 = 28\n"
+              "code_step_3db = 8\n")
+    text = demo_summary(work, "typical")
+    assert "reads code 20" in text and "reads code 28" in text and "step of 8 codes" in text, text
+    write_log(work, "conversion", "typical", "code_m55 = 20\ncode_m52 = 28\ncode_step_3db = -8\n")
+    expect_failure(lambda: demo_summary(work, "typical"))
+    write_log(work, "conversion", "typical", "code_m55 = 20\ncode_step_3db = 8\n")
+    expect_failure(lambda: demo_summary(work, "typical"))
 
 
 def main():
