@@ -6,7 +6,7 @@ CORNERS := typical slow_cold fast_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard tb/blocks/*.sp)))
 RECORD_JOBS ?= 4
 
-.PHONY: all tools rtl layout demo check signoff tests pending blocks crossings mismatch clean
+.PHONY: all tools rtl logic layout demo check signoff tests pending blocks crossings mismatch clean
 
 all: rtl
 
@@ -27,6 +27,10 @@ rtl: build/seq/eis_seq.vvp
 build/seq/eis_seq.vvp: rtl/eis_seq.sv tb/eis_seq_cosim.sv | tools
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# Run the sequencer's logic bench and reset test in Icarus
+logic:
+	@python3 tb/logic/run_logic.py
 
 # Draw the front end into build/gds and take its snapshots
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
