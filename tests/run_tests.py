@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Bench readout tests"""
 
+import contextlib
+import io
 import pathlib
 import re
 import shutil
@@ -17,6 +19,8 @@ from records import CROSSING_FIGURES, corner_legend, crossing_table, figures  # 
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tb"))
 import mismatch_table as MISMATCH  # noqa: E402
+sys.path.insert(0, str(ROOT / "tb" / "logic"))
+import run_logic as LOGIC  # noqa: E402
 SLOT = 1.84e-6
 VDD = 1.2
 
@@ -430,6 +434,114 @@ def test_crossing_legend(work):
     except KeyError:
         return
     raise AssertionError("an unknown corner gave a legend")
+
+
+def logic_count(text, name="failures"):
+    """Read a count as the logic runner does, or None where it refuses the text."""
+    try:
+        return LOGIC.read_count(text, name)
+    except LOGIC.BenchError:
+        return None
+
+
+def logic_sources(work, rtl_text=None):
+    """The model and the sequencer, or a changed copy of the sequencer."""
+    rtl = ROOT / "rtl" / "eis_seq.sv"
+    if rtl_text is not None:
+        rtl = work / "eis_seq.sv"
+        rtl.write_text(rtl_text)
+    return [rtl, ROOT / "model" / "eis_model.sv"]
+
+
+def small_bench(work, body):
+    """Write a bench that does only what the body says."""
+    path = work / "small_bench.sv"
+    path.write_text(f"`timescale 1ns / 1ps\nmodule small_bench;\n{body}\nendmodule\n")
+    return path
+
+
+def test_logic_count_read(work):
+    assert logic_count("checks = 40\nfailures = 0\n") == 0
+    assert logic_count("check failed in case: pd\n  failures = 12\n") == 12
+    assert logic_count("reset_unknowns = 3\n", "reset_unknowns") == 3
+
+
+def test_logic_count_missing(work):
+    """A bench that printed no count, or another count, never reads as zero."""
+    for text in ("", "checks = 40\n", "reset_unknowns = 0\n", "failures: 0\n"):
+        assert logic_count(text) is None, text
+
+
+def test_logic_count_garbled(work):
+    """A count that is not one whole number on one line is refused."""
+    for text in ("failures = x3\n", "failures = 1.5\n", "failures = -1\n", "failures =\n",
+                 "failures = 0 0\n", "failures = 0\nfailures = 0\n", "failures = nan\n"):
+        assert logic_count(text) is None, text
+
+
+def test_logic_bench_ends_early(work):
+    """A bench that stops before its count, or stops with an error after it, gives no count."""
+    early = small_bench(work, "initial begin #5 $finish; end")
+    fatal = small_bench(work, 'initial begin $display("failures = 0"); $fatal(1); end')
+    for bench in (early, fatal):
+        try:
+            LOGIC.run_bench(bench, "failures", [], work)
+        except LOGIC.BenchError:
+            continue
+        raise AssertionError(f"{bench.read_text()} gave a count")
+
+
+def test_logic_bench_hangs(work):
+    """A bench that never advances time is stopped and gives no count."""
+    bench = small_bench(work, "logic toggle = 0;\ninitial forever toggle = ~toggle;")
+    try:
+        LOGIC.run_bench(bench, "failures", [], work, limit=3)
+    except LOGIC.BenchError:
+        return
+    raise AssertionError("a bench that hangs gave a count")
+
+
+def test_logic_broken_rtl(work):
+    """An RTL that does not compile prints no figure and fails the runner."""
+    text = (ROOT / "rtl" / "eis_seq.sv").read_text().replace("endmodule", "")
+    sources = logic_sources(work, text)
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        status = LOGIC.main(["--rtl", str(sources[0]), "--work", str(work / "build")])
+    assert status != 0, status
+    assert figures(printed.getvalue()) == {}, printed.getvalue()
+
+
+def test_logic_clean(work):
+    """The sequencer passes every check and has no unknown output after reset."""
+    for bench, name in LOGIC.BENCHES:
+        count, output = LOGIC.run_bench(ROOT / bench, name, logic_sources(work), work)
+        assert count == 0, (bench, count, output[-2000:])
+
+
+def test_logic_fault_caught(work):
+    """The planted release-order slip fails the logic bench."""
+    copy = work / "project"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "eis_seq.sv", copy / "rtl")
+    patch = ROOT / "tests" / "faults" / "az_release_order.patch"
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    sources = [copy / "rtl" / "eis_seq.sv", ROOT / "model" / "eis_model.sv"]
+    count, output = LOGIC.run_bench(ROOT / "tb" / "logic" / "eis_seq_tb.sv", "failures",
+                                    sources, work)
+    assert count > 0 and "az2 falls" in output, (count, output[-2000:])
+
+
+def test_logic_reset_sees_unknown(work):
+    """A flop left out of the reset shows as unknown outputs."""
+    text = (ROOT / "rtl" / "eis_seq.sv").read_text()
+    assert text.count("valid     <= 1'b0;") == 1
+    sources = logic_sources(work, text.replace("valid     <= 1'b0;", ""))
+    count, output = LOGIC.run_bench(ROOT / "tb" / "logic" / "eis_seq_reset.sv",
+                                    "reset_unknowns", sources, work)
+    assert count > 0 and "unknown with en low after reset: valid" in output, (count, output)
 
 
 def main():
