@@ -89,7 +89,8 @@ First review
        an asynchronous reset release could cut the first auto-zero short.
      - minor
      - Enable low for at least three cycles, and reset released through a synchroniser.
-     - The logic bench, pending.
+     - The logic bench (``make logic``), which releases rst_n 1, 10 and 19 ns after a clock
+       edge with en high and holds en low for exactly three cycles between conversions.
    * - DR12
      - With fold and tail currents in a ratio near 2.5, a 2% mirror error moves the mixer's
        output common mode by about 35 mV.

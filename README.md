@@ -44,8 +44,9 @@ bcs passives).
 | mixer conversion gain, drawn front end | at least 11 dB | 14.15 | 15.56 | 12.33 |
 | IF gain at 100 kHz, drawn front end | 16 to 24 dB | 19.95 | 22.81 | 16.28 |
 
-The model, the sequencer's logic bench and its OpenROAD flow are not built yet, so their
-rows stand in `signoff/pending`. The active power covers the macro and the bias current
+The model's agreement row and the sequencer's OpenROAD flow are not built yet, so their
+rows stand in `signoff/pending`. The two logic rows were added after this run, and their
+figures are given under Logic bench. The active power covers the macro and the bias current
 into ibias. The sequencer runs in Icarus through d_cosim and draws nothing in these
 benches, and the power-down figure covers `eis_core` alone for the same reason. The
 planted faults were both caught: `ibias_switch_polarity` failed the power-down row and
@@ -97,6 +98,7 @@ command `signoff` must be installed too, because the project's checks are its ru
 |---|---|
 | `make demo` | builds the sequencer and converts a -55 dBm and a -52 dBm tone at the typical corner, printing both codes (`code_m55`, `code_m52`) |
 | `make check` | what CI runs: builds everything, runs `signoff run signoff/eisprobe.toml` and `signoff run signoff/eis_front.toml` whole, runs the project's own tests and prints `signoff/pending` |
+| `make logic` | runs the sequencer's logic bench and reset test in Icarus with the model, in seconds, printing `failures` and `reset_unknowns` |
 | `make blocks` | runs the block benches at every corner, into `build/blocks/` |
 | `make layout` | draws eis_mixer and eis_ifamp into `build/gds/` and renews their snapshots in `doc/` (needs KLayout) |
 | `make mismatch` | runs the offset bench over 30 fixed mismatch seeds at every corner, outside CI, and writes `doc/results/mismatch.rst` |
@@ -197,13 +199,69 @@ Note that the mean of the two trips moves in steps of half `resolution_mv`, abou
 `make mismatch` repeats the bench over the row's 30 fixed seeds at every corner and
 writes `doc/results/mismatch.rst`, samples without a figure included.
 
+## Logic bench
+
+The `logic` bench of `signoff/eisprobe.toml` runs `make logic`, which compiles
+`rtl/eis_seq.sv` with the real-number model `model/eis_model.sv` in Icarus and runs two
+benches in a few seconds. The self-checking bench (`tb/logic/eis_seq_tb.sv`) prints one
+line for each failed check and then `failures`, the number of failed checks. The reset test
+(`tb/logic/eis_seq_reset.sv`) prints `reset_unknowns`. Both rows hold at zero, and no
+corner bears on them.
+
+The bench runs 28 whole conversions and cuts 9 short with en or rst_n. Each is traced
+with one sample a clock cycle and checked as follows.
+
+| Check | Passes when |
+|---|---|
+| phase lengths | pd falls after 2 cycles of synchroniser, auto-zero lasts 32 cycles with the ladder bypassed in the first 24, release takes 2, the first trial comes 32 cycles after rf_short falls, the search takes 18, and valid rises in cycle 87 |
+| release order | az1, az2 and rf_short fall in that order, on three successive edges, and never rise again |
+| bypass | high in the first 24 cycles of auto-zero and nowhere else |
+| strobes | six strobes, each high for one cycle, in the third cycle of each bit |
+| selects | row and col are one-hot at every strobe and select code 0 outside the search |
+| search | each trial sets the next bit on the comparator's earlier decisions, and the registered code equals those decisions |
+| code | the code agrees with the model (see below) |
+| valid | valid, a stable code, pd high and code 0 selected are held until en falls, and everything clears within 1 ns of en falling |
+| enable | en low for exactly three cycles starts a clean conversion, and en dropped in the synchroniser, auto-zero, release, settling, the first strobe or the last strobe clears the outputs with no valid |
+| reset | rst_n asserted during a conversion clears the outputs, and released 1, 10 or 19 ns after a clock edge with en high it starts a conversion whose phases keep their full length |
+
+The expected code is taken from the model's own equations and parameters: the in-phase
+level at the comparator over one code, rounded down and limited to 0 to 63. Where that
+level lies within a margin of a threshold, either code next to it passes. The margin is
+0.02 of a code plus the share of the level that the model's two ladder poles leave
+unsettled at the first strobe (about 0.05 of a code at full scale with the default
+parameters). The tones include codes 0 and 63, a tone above full scale, a level on a
+threshold, codes 21 and 42 (alternating bits) and two tones whose in-phase product is
+negative (180 and 100 degrees).
+
+The chip asserts rst_n from power-up, before its inputs are defined, so the reset test
+starts rst_n and en unknown and drives both low at 1 ns. It releases rst_n between clock
+edges with en low and then raises en. It samples every output bit twice a cycle, and
+`reset_unknowns` is the number of bits found unknown with en low plus the number found
+unknown in the 100 cycles after en rises. Note that a testbench which declares rst_n and en
+low at time zero gives the clear no falling edge in Icarus, so every flop stays unknown.
+The chip's clear acts on its level, and the RTL is unchanged.
+
+`tb/logic/run_logic.py` prints the two figures only when both benches compiled, ran to
+their end with status 0 and printed their count once, as a whole number. Each bench stops
+itself with a non-zero status after a fixed number of cycles, so a bench that hangs gives
+no figure.
+
+| Figure | Value | Run |
+|---|---|---|
+| `failures` | 0 of 6301 checks | `signoff sim signoff/eisprobe.toml logic --corner typical`, RTL and model |
+| `reset_unknowns` | 0 | the same run |
+| `failures` with `tests/faults/az_release_order.patch` applied | 140 | `make logic` on a patched copy |
+
+The planted fault releases az2 one cycle ahead of az1. The model's code does not change,
+and the release-order checks catch it.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, and `eis_core.spice`, which wires them |
 | `rtl/` | the sequencer |
-| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the crossing corners and the scripts that table recorded runs |
+| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the logic bench and reset test in `tb/logic/`, the crossing corners and the scripts that table recorded runs |
 | `signoff/` | the configuration, the copied limits and the pending list |
 | `layout/` | the drawing script of the front end and its snapshot script |
 | `doc/` | design review table, design notes, the layout snapshots and recorded results in `doc/results/` |
