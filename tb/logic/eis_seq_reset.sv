@@ -63,7 +63,7 @@ module eis_seq_reset;
     end
   end
 
-  // Output bits, most significant first, and their names
+  // Gather the output bits and name each
   wire [OUTPUT_BITS-1:0] outputs = {pd, rf_short, az1, az2, bypass, strobe, row, col, code, valid};
 
   function automatic string bit_name(input int index);
@@ -79,7 +79,7 @@ module eis_seq_reset;
     return "valid";
   endfunction
 
-  // Mark every output bit that is unknown now
+  // Mark the unknown output bits
   logic [OUTPUT_BITS-1:0] unknown_en_low  = '0;
   logic [OUTPUT_BITS-1:0] unknown_en_high = '0;
 

@@ -91,7 +91,7 @@ module eis_seq_tb;
     end
   endtask
 
-  // Selected DAC code, or -1 unless row and col are both one-hot
+  // Decode the selected DAC code, -1 unless row and col are each one-hot
   function automatic int select_code(input logic [7:0] rows, input logic [7:0] cols);
     int row_index = -1;
     int col_index = -1;
@@ -115,7 +115,7 @@ module eis_seq_tb;
     check(valid === 1'b0, $sformatf("valid is %b %s, expected 0", valid, when));
   endtask
 
-  // Expected code from the model's own equations and parameters
+  // Compute the comparator level from the model's own equations and parameters
   function automatic real comparator_mv(input real peak, input real phase);
     real mixer_gain, ifamp_gain, lag_rad;
     mixer_gain = 10.0 ** (model.MIXER_GAIN_DB / 20.0);
@@ -129,7 +129,7 @@ module eis_seq_tb;
     return model.DAC_FULL_SCALE_MV / 64.0;
   endfunction
 
-  // Peak at the pin that puts the in-phase level at a position in codes
+  // Find the peak at the pin that puts the level at a position in codes
   function automatic real peak_at(input real position);
     return peak_for_mv(position * code_mv());
   endfunction
@@ -138,7 +138,7 @@ module eis_seq_tb;
     return (level_mv - model.OFFSET_MV) / (comparator_mv(1.0, 0.0) - model.OFFSET_MV);
   endfunction
 
-  // Share of a step still unsettled at the first strobe, from the ladder's two poles
+  // Estimate the share of a step left unsettled at the first strobe
   function automatic real settle_residual();
     real time_ns, tau1, tau2;
     time_ns = (SETTLE_CYCLES + 2) * CLOCK_NS;
@@ -155,14 +155,14 @@ module eis_seq_tb;
     return $floor(position);
   endfunction
 
-  // Trace of one conversion, one sample a cycle after each rising clock edge
-  trace_t     trace_pd, trace_rf_short, trace_az1, trace_az2, trace_bypass, trace_strobe;
-  trace_t     trace_valid, trace_cmp;
-  logic [7:0] trace_row  [1:TRACE_LIMIT];
-  logic [7:0] trace_col  [1:TRACE_LIMIT];
-  logic [5:0] trace_code [1:TRACE_LIMIT];
+  // Keep one sample a cycle of each output
+  trace_t      trace_pd, trace_rf_short, trace_az1, trace_az2, trace_bypass, trace_strobe;
+  trace_t      trace_valid, trace_cmp;
+  logic [7:0]  trace_row     [1:TRACE_LIMIT];
+  logic [7:0]  trace_col     [1:TRACE_LIMIT];
+  logic [5:0]  trace_code    [1:TRACE_LIMIT];
   logic [28:0] trace_outputs [1:TRACE_LIMIT];
-  int         trace_length;
+  int          trace_length;
 
   // Test for unknown bits through a function argument
   // Icarus 13 gives $isunknown of an array word with a variable index as 1 whatever it holds.
@@ -190,7 +190,7 @@ module eis_seq_tb;
     return count;
   endfunction
 
-  // Record a cycle a sample until valid has been held, en is dropped or the trace is full
+  // Record until valid has been held, en is dropped or the trace is full
   task automatic record(input int hold_cycles, input int drop_cycle);
     int  held = 0;
     bit  done = 0;
@@ -363,7 +363,7 @@ module eis_seq_tb;
     #(fall_time + low_cycles * CLOCK_NS - $realtime);
   endtask
 
-  // Set the tone and the codes that the model should give
+  // Set the tone and the codes that the model allows
   int code_low, code_high;
 
   task automatic set_tone(input real peak, input real phase);
