@@ -248,9 +248,9 @@ no figure.
 
 | Figure | Value | Run |
 |---|---|---|
-| `failures` | 0 of 6301 checks | `signoff sim signoff/eisprobe.toml logic --corner typical`, RTL and model |
+| `failures` | 0 of 6301 checks | `signoff sim signoff/eisprobe.toml logic --corner typical` on commit ee21422, RTL and model |
 | `reset_unknowns` | 0 | the same run |
-| `failures` with `tests/faults/az_release_order.patch` applied | 140 | `make logic` on a patched copy |
+| `failures` with `tests/faults/az_release_order.patch` applied | 140 | `make logic` on a patched copy of the same commit |
 
 The planted fault releases az2 one cycle ahead of az1. The model's code does not change,
 and the release-order checks catch it.
