@@ -8,7 +8,7 @@ RECORD_JOBS ?= 4
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all tools rtl layout demo check signoff tests pending blocks crossings mismatch phase noise clean
+.PHONY: all tools rtl logic layout demo check signoff tests pending blocks crossings mismatch phase noise clean
 
 all: rtl
 
@@ -29,6 +29,10 @@ rtl: build/seq/eis_seq.vvp
 build/seq/eis_seq.vvp: rtl/eis_seq.sv tb/eis_seq_cosim.sv | tools
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# Run the sequencer's logic bench and reset test in Icarus
+logic:
+	@python3 tb/logic/run_logic.py
 
 # Draw the front end into build/gds and take its snapshots
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
