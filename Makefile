@@ -8,7 +8,7 @@ RECORD_JOBS ?= 4
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all tools rtl logic layout demo check signoff tests pending blocks crossings mismatch phase noise clean
+.PHONY: all tools rtl logic layout demo check signoff tests pending blocks crossings mismatch phase noise plots clean
 
 all: rtl
 
@@ -123,6 +123,26 @@ noise:
 	python3 tb/records.py build/noise $(subst $(space),$(comma),$(CORNERS)) --table noise \
 	  --command "make noise" > doc/results/noise.rst
 
+
+# Datasheet plots from the last signoff run, make phase and two more model corners
+# matplotlib comes into a virtual environment of its own, because the machine's Python
+# has none.
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib==3.11.2
+
+plots: rtl $(PLOT_PYTHON)
+	@test -f build/signoff/eisprobe/spec/model/typical/run.log || \
+	  { echo "missing run: the plots read the chain from make check's signoff run"; exit 1; }
+	@test -f build/phase/spec/phase_a/typical/run.log || \
+	  { echo "missing run: the phase plot reads make phase"; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model --corner slow_cold,fast_hot -j $(RECORD_JOBS) --out build/plots \
+	  > build/plots.log 2>&1
+	$(SIGNOFF) sim $(RECORDED) waveform --corner typical --out build/waveform > build/waveform.log 2>&1
+	$(PLOT_PYTHON) tb/plots.py --signoff build/signoff/eisprobe --model build/plots \
+	  --phase build/phase --waveform build/waveform --work build/plots/images --into doc/plots
 
 clean:
 	rm -rf build
