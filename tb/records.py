@@ -181,7 +181,7 @@ def phase_points(out, benches, corner):
     points = []
     for bench in benches:
         found = run_figures(out, bench, corner)
-        phases, codes = found.get("phase_deg", []), found.get("phase_code", [])
+        phases, codes = found.get("phase_deg", []), found.get("code", [])
         if not phases or len(phases) != len(codes):
             raise ValueError(f"{bench} at {corner}: {len(phases)} phases against {len(codes)} codes")
         points += zip(phases, codes)

@@ -502,7 +502,7 @@ def phase_logs(work, peak, amplitude=40):
         lines = []
         for phase in phases:
             code = max(0, round(amplitude * math.cos(math.radians(phase - peak))))
-            lines += [f"phase_deg = {phase}", f"phase_code = {code}"]
+            lines += [f"code = {code}", f"phase_deg = {phase}"]
         write_log(work, bench, "typical", "\n".join(lines) + "\n")
 
 
@@ -521,7 +521,7 @@ def test_phase_missing_and_garbled(work):
     """A missing run or a slot without its code fails."""
     phase_logs(work, 0)
     expect_failure(lambda: phase_points(work, ["phase_a", "phase_d"], "typical"))
-    write_log(work, "phase_c", "typical", "phase_deg = 60\nphase_code = 20\nphase_deg = 75\n")
+    write_log(work, "phase_c", "typical", "code = 20\nphase_deg = 60\nphase_deg = 75\n")
     expect_failure(lambda: phase_points(work, ["phase_c"], "typical"))
 
 
