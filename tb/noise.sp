@@ -30,17 +30,14 @@ xldc ib_dac 0 0 rhigh w=2u l=66u b=0
 
 * Hold the quad in one switched state
 * ngspice has no periodic noise analysis, so the quad is frozen at the reference's peak
-* (about 0.25 V at its gates). Noise after the quad passes as it is. Noise ahead of the
-* quad reaches baseband from around 400 MHz once the quad switches, so it is taken there.
+* (about 0.25 V at its gates). tb/records.py then keeps the noise of the quad and what follows
+* it as it is, and takes the noise of every source ahead of the quad near 400 MHz, where the
+* switching quad brings it down from.
 blop xmixer.lop 0 v = v(vg_lo) - 0.25
 blon xmixer.lon 0 v = v(vg_lo) + 0.25
 
 * Test current across the folded nodes, silent and without bias
 ifold xmixer.fp xmixer.fn dc 0 ac 1
-
-* Shunts that short the folded nodes for the noise after the quad
-cshunt_p xmixer.fp 0 1e-18
-cshunt_n xmixer.fn 0 1e-18
 
 * A lone rppd load for the noise check, and the temperature for kT
 icheck 0 check dc 10u ac 1
@@ -59,47 +56,19 @@ setplot previous
 let rppd_noise_ratio = onoise_spectrum[1] / sqrt(4 * 1.380649e-23 * op1.kelvin * op1.r_check)
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 
-* Read the folded-node impedance and the transimpedance to the ladder
-* Each noise analysis leaves two plots and an AC one before it, so this AC plot is ac2, the
-* folded-node noise is noise3 and the ladder's noise is noise5.
+* Read the transimpedance from the folded nodes to the ladder
 ac dec 20 1k 1g
-let z_fold = mag(v(xmixer.fp) - v(xmixer.fn))
 let h_ladder = mag(v(lpf_p) - v(lpf_n))
+wrdata h_ladder.txt h_ladder
 
-* Take the noise current across the folded nodes near 400 MHz
-* Point 112 of the grid lies at 398 MHz.
-noise v(xmixer.fp, xmixer.fn) vrf dec 20 1k 1g
+* Write each source's noise at the ladder in the frozen state
+noise v(lpf_p, lpf_n) vrf dec 20 1k 1g 1
 setplot previous
-let s_fold = (onoise_spectrum / ac2.z_fold)^2
-let s_fold_rf = s_fold[112]
-
-* Take the noise after the quad with the folded nodes shorted
-alter cshunt_p = 1
-alter cshunt_n = 1
-noise v(lpf_p, lpf_n) vrf dec 20 1k 1g
-setplot previous
-let s_after = onoise_spectrum^2
-
-* Add the folded-node noise from around 400 MHz, as the switching quad brings it down
-let s_ladder = s_after + ac2.h_ladder^2 * noise3.s_fold_rf
-
-* Weight by auto-zero's difference of two samples 1 us apart
-* The comparator sees the ladder at its last strobe less the ladder when auto-zero ended,
-* which passes 4 sin^2(pi f T) of the noise and so doubles the white part.
+set filetype=ascii
+write noise_spectra.raw
 let cds = 4 * sin(pi * frequency * 1e-6)^2
-let total = integ(s_ladder * cds)
-let total_after = integ(s_after * cds)
-let total_fold = integ(ac2.h_ladder^2 * noise3.s_fold_rf * cds)
-let top = length(total) - 1
-let code_noise_uv = sqrt(total[top]) * 1e6
-let after_quad_uv = sqrt(total_after[top]) * 1e6
-let ahead_of_quad_uv = sqrt(total_fold[top]) * 1e6
-let fold_noise_pa = sqrt(noise3.s_fold_rf) * 1e12
-let fold_noise_low_pa = sqrt(noise3.s_fold[40]) * 1e12
-echo "code_noise_uv = $&code_noise_uv"
-echo "after_quad_uv = $&after_quad_uv"
-echo "ahead_of_quad_uv = $&ahead_of_quad_uv"
-echo "fold_noise_pa = $&fold_noise_pa"
-echo "fold_noise_100k_pa = $&fold_noise_low_pa"
+let total = integ(onoise_spectrum^2 * cds)
+let frozen_noise_uv = sqrt(total[length(total) - 1]) * 1e6
+echo "frozen_noise_uv = $&frozen_noise_uv"
 .endc
 .end

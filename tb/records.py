@@ -125,6 +125,114 @@ def one_figure(found, name, where):
     return values[0]
 
 
+# Noise sources ahead of the quad: the RF port, its switch and coupling, the transconductors,
+# their tail and bias replicas and the fold sources
+AHEAD_OF_QUAD = {"xsser", "xssha", "xsshb", "xcca1", "xccb1", "xrba", "xrbb", "xm1", "xm2",
+                 "xmnt", "xmnd", "xmndc", "xmnc", "xmnf", "xmqr", "xmpd", "xmf1", "xmf2", "xpdm",
+                 "xpdf", "xpdfp", "xpdfn"}
+RF_PORT = {"onoise_rsource", "onoise_rterm"}
+
+# Auto-zero's two samples lie about 1 us apart, and 398 MHz is the grid point nearest 400 MHz
+SAMPLE_SPACING = 1e-6
+REFERENCE_HZ = 400e6
+
+
+def read_raw(path):
+    """Read an ngspice ASCII raw file of real vectors into a dictionary of lists."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"no raw file: {path}")
+    text = path.read_text(errors="replace")
+    if "Values:\n" not in text:
+        raise ValueError(f"{path}: no values")
+    head, body = text.split("Values:\n", 1)
+    names, inside = [], False
+    for line in head.splitlines():
+        if line.startswith("Variables:"):
+            inside = True
+        elif inside:
+            fields = line.split("\t")
+            if len(fields) < 3:
+                raise ValueError(f"{path}: garbled variable line {line!r}")
+            names.append(fields[2])
+    try:
+        values = [float(line.split("\t")[-1]) for line in body.splitlines() if line.strip()]
+    except ValueError as error:
+        raise ValueError(f"{path}: garbled value ({error})") from None
+    if not names or len(values) % len(names):
+        raise ValueError(f"{path}: {len(values)} values for {len(names)} vectors")
+    points = len(values) // len(names)
+    return {name: values[index::len(names)] for index, name in enumerate(names)}, points
+
+
+def read_columns(path):
+    """Read wrdata's scale and value columns."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"no data file: {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        try:
+            rows.append((float(fields[0]), float(fields[1])))
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}: garbled line {line!r}") from None
+    return rows
+
+
+def is_ahead_of_quad(name):
+    parts = name.split(".")
+    return name in RF_PORT or (len(parts) > 2 and parts[1] == "xmixer" and parts[2] in AHEAD_OF_QUAD)
+
+
+def switched_noise(run):
+    """Estimate the noise at the comparator from a frozen-quad run's per-source spectra.
+
+    Sources after the quad are kept at baseband. Sources ahead of it are taken at the grid
+    point nearest 400 MHz and brought to baseband through the transimpedance from the
+    folded nodes to the ladder, as a hard-switched quad does. Both are weighted by
+    auto-zero's difference of two samples and integrated.
+    """
+    spectra, points = read_raw(pathlib.Path(run) / "noise_spectra.raw")
+    transfer = read_columns(pathlib.Path(run) / "h_ladder.txt")
+    frequency = spectra.get("frequency")
+    if frequency is None or len(transfer) != points:
+        raise ValueError(f"{run}: {len(transfer)} transfer points for {points} noise points")
+    if any(abs(row[0] / hz - 1) > 1e-6 for row, hz in zip(transfer, frequency)):
+        raise ValueError(f"{run}: the transfer and the noise are on different grids")
+
+    # Take each source's own total, not its parts
+    names = [name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in names if not any(name.startswith(other + "_") for other in names)]
+    reference = min(range(points), key=lambda index: abs(frequency[index] - REFERENCE_HZ))
+    ahead = [name for name in totals if is_ahead_of_quad(name)]
+    if not ahead:
+        raise ValueError(f"{run}: no source ahead of the quad")
+
+    # Check that the sources add up to the total
+    for index in range(points):
+        added = sum(spectra[name][index] ** 2 for name in totals)
+        if abs(added - spectra["onoise_spectrum"][index] ** 2) > 0.01 * added:
+            raise ValueError(f"{run}: sources do not add up at {frequency[index]:.3g} Hz")
+
+    # Refer the sources ahead of the quad to the folded nodes near 400 MHz
+    folded = sum(spectra[name][reference] ** 2 for name in ahead) / transfer[reference][1] ** 2
+    after_quad, moved = [], []
+    for index in range(points):
+        after_quad.append(sum(spectra[name][index] ** 2 for name in totals if name not in ahead))
+        moved.append(transfer[index][1] ** 2 * folded)
+
+    def integrated(density):
+        weighted = [value * 4 * math.sin(math.pi * hz * SAMPLE_SPACING) ** 2
+                    for value, hz in zip(density, frequency)]
+        return sum((weighted[index] + weighted[index + 1]) / 2 * (frequency[index + 1] - frequency[index])
+                   for index in range(points - 1))
+
+    after, ahead_total = integrated(after_quad), integrated(moved)
+    return {"code_noise": math.sqrt(after + ahead_total), "after_quad": math.sqrt(after),
+            "ahead_of_quad": math.sqrt(ahead_total)}
+
+
 def noise_estimate(out, corner):
     """Refer one corner's noise at the comparator to the code and to the input."""
     noise = run_figures(out, "noise", corner)
@@ -134,19 +242,19 @@ def noise_estimate(out, corner):
     # Refuse a run whose poly resistors are silent
     if not 0.9 <= ratio <= 1.1:
         raise ValueError(f"{where}: rppd gives {ratio:.3g} of its thermal noise")
-    code_noise = one_figure(noise, "code_noise_uv", where) * 1e-6
+    estimate = switched_noise(pathlib.Path(out) / "spec" / "noise" / corner)
     mixer_db = one_figure(run_figures(out, "mixer_gain", corner), "conversion_gain_db", f"mixer_gain at {corner}")
     ifamp_db = one_figure(run_figures(out, "ifamp_gain", corner), "gain_db", f"ifamp_gain at {corner}")
     full_scale = one_figure(run_figures(out, "dac_steps", corner), "full_scale_mv", f"dac_steps at {corner}")
 
     # Divide by the in-phase gain to the ladder, then express the peak as dBm into 50 ohm
     lsb = full_scale * 1e-3 / 64
-    peak = code_noise / 10 ** ((mixer_db + ifamp_db) / 20)
-    return {"code_noise_mv": code_noise * 1e3,
-            "after_quad_mv": one_figure(noise, "after_quad_uv", where) * 1e-3,
-            "ahead_of_quad_mv": one_figure(noise, "ahead_of_quad_uv", where) * 1e-3,
+    peak = estimate["code_noise"] / 10 ** ((mixer_db + ifamp_db) / 20)
+    return {"code_noise_mv": estimate["code_noise"] * 1e3,
+            "after_quad_mv": estimate["after_quad"] * 1e3,
+            "ahead_of_quad_mv": estimate["ahead_of_quad"] * 1e3,
             "lsb_mv": lsb * 1e3,
-            "codes_rms": code_noise / lsb,
+            "codes_rms": estimate["code_noise"] / lsb,
             "input_dbm": 10 * math.log10(peak ** 2 / 0.1),
             "rppd_noise_ratio": ratio}
 
@@ -166,8 +274,10 @@ def noise_table(out, corners, command):
              f"Generated by ``tb/records.py`` from ``{command}`` on "
              f"{datetime.date.today().isoformat()}, on the schematics of every cell. ngspice has no "
              "periodic noise analysis, so these figures are an estimate from ``.noise`` with the "
-             "quad frozen in one switched state (``tb/noise.sp``). The noisiest corner is "
-             f"{noisiest}.", "",
+             "quad frozen in one switched state (``tb/noise.sp``). Sources from the quad onwards "
+             "count at baseband, and sources ahead of the quad count at 400 MHz, from where the "
+             "switching quad brings them down. Both are weighted by auto-zero's difference of two "
+             f"samples 1 us apart. The noisiest corner is {noisiest}.", "",
              ".. list-table:: noise", "   :header-rows: 1", "", "   * - Figure"]
     lines += [f"     - {corner}" for corner in corners]
     for key, about, style in rows:

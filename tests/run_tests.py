@@ -439,10 +439,41 @@ def test_crossing_legend(work):
     raise AssertionError("an unknown corner gave a legend")
 
 
-def noise_logs(work, corner, code_noise_uv, ratio=1.0, full_scale="88.96", skip=()):
-    """Write the four logs of one corner of the noise estimate."""
-    logs = {"noise": f"rppd_noise_ratio = {ratio}\ncode_noise_uv = {code_noise_uv}\n"
-                     "after_quad_uv = 900\nahead_of_quad_uv = 500\n",
+def noise_logs(work, corner, after_mv, ahead_mv, ratio=1.0, full_scale="88.96", skip=(), spoil=None):
+    """Write the logs and spectra of one corner of the noise estimate.
+
+    The grid is 0.5, 1.5 and 400 MHz, where auto-zero's weight is 4, 4 and 0, so a flat
+    density S up to 1.5 MHz that falls to zero at 400 MHz integrates to 801e6 S.
+    """
+    folded = 801e6
+    after = after_mv * 1e-3 / math.sqrt(folded)
+    ahead = ahead_mv * 1e-3 / math.sqrt(folded)
+    flicker = 1e-3
+    vectors = {"frequency": [0.5e6, 1.5e6, 400e6],
+               "onoise_n.xifamp.xin1p.nsg13_lv_pmos": [after, after, 0.0],
+               "onoise_n.xifamp.xin1p.nsg13_lv_pmos_idid": [after, after, 0.0],
+               "onoise_n.xmixer.xm1.nsg13_lv_nmos": [flicker, flicker, ahead],
+               "onoise_n.xmixer.xm1.nsg13_lv_nmos_flicker": [flicker, flicker, 0.0]}
+    vectors["onoise_spectrum"] = [math.hypot(vectors["onoise_n.xifamp.xin1p.nsg13_lv_pmos"][index],
+                                             vectors["onoise_n.xmixer.xm1.nsg13_lv_nmos"][index])
+                                  for index in range(3)]
+    if spoil == "sum":
+        vectors["onoise_spectrum"][0] *= 2
+    names = list(vectors)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", f"No. Variables: {len(names)}",
+             "No. Points: 3", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(3):
+        for index, name in enumerate(names):
+            value = vectors[name][point]
+            lines.append(f" {point}\t{value:.15e}" if index == 0 else f"\t{value:.15e}")
+    run = work / "spec" / "noise" / corner
+    run.mkdir(parents=True, exist_ok=True)
+    if spoil != "raw":
+        (run / "noise_spectra.raw").write_text("\n".join(lines) + "\n")
+    (run / "h_ladder.txt").write_text("".join(f" {hz:.10e}  1.0 \n" for hz in vectors["frequency"]))
+    logs = {"noise": f"rppd_noise_ratio = {ratio}\nfrozen_noise_uv = 5000\n",
             "mixer_gain": "conversion_gain_db = 14\n",
             "ifamp_gain": "gain_db = 20\n",
             "dac_steps": f"full_scale_mv = {full_scale}\n"}
@@ -452,22 +483,26 @@ def noise_logs(work, corner, code_noise_uv, ratio=1.0, full_scale="88.96", skip=
 
 
 def test_noise_known(work):
-    """One code of noise at 34 dB reads 1 code rms and -81.1 dBm."""
-    noise_logs(work, "cold", 1390)
-    noise_logs(work, "hot", 2780)
+    """One code of noise at 34 dB reads 1 code rms and -81.1 dBm, and each part keeps its place."""
+    noise_logs(work, "cold", 0.834, 1.112)
+    noise_logs(work, "hot", 1.668, 2.224)
     table, noisiest = noise_table(work, ["cold", "hot"], "test")
     rows = table.splitlines()
     codes = rows.index("   * - code noise, codes rms")
     assert rows[codes + 1:codes + 3] == ["     - 1.00", "     - 2.00"], rows[codes:codes + 3]
     dbm = rows.index("   * - referred to the input, dBm")
     assert rows[dbm + 1] == "     - -81.1", rows[dbm + 1]
+    ahead = rows.index("   * - from ahead of the quad, mV rms")
+    assert rows[ahead + 1] == "     - 1.11", rows[ahead + 1]
+    after = rows.index("   * - from the quad onwards, mV rms")
+    assert rows[after + 1] == "     - 0.83", rows[after + 1]
     assert noisiest == "hot", noisiest
 
 
 def test_noise_noisiest_either_order(work):
     """The noisiest corner is found whichever comes first."""
-    noise_logs(work, "cold", 2780)
-    noise_logs(work, "hot", 1390)
+    noise_logs(work, "cold", 1.668, 2.224)
+    noise_logs(work, "hot", 0.834, 1.112)
     _, noisiest = noise_table(work, ["hot", "cold"], "test")
     assert noisiest == "cold", noisiest
 
@@ -482,16 +517,20 @@ def expect_failure(action):
 
 def test_noise_silent_resistors(work):
     """A run whose rppd makes no noise is refused."""
-    noise_logs(work, "cold", 1390, ratio=0.0)
+    noise_logs(work, "cold", 0.834, 1.112, ratio=0.0)
     expect_failure(lambda: noise_table(work, ["cold"], "test"))
 
 
 def test_noise_missing_and_garbled(work):
-    """A missing log or a figure that is not a number fails."""
-    noise_logs(work, "cold", 1390, skip=("dac_steps",))
+    """A missing log or spectrum, a figure that is not a number, or parts that do not add up fail."""
+    noise_logs(work, "cold", 0.834, 1.112, skip=("dac_steps",))
     expect_failure(lambda: noise_table(work, ["cold"], "test"))
-    noise_logs(work, "warm", 1390, full_scale="8x9")
+    noise_logs(work, "warm", 0.834, 1.112, full_scale="8x9")
     expect_failure(lambda: noise_table(work, ["warm"], "test"))
+    noise_logs(work, "hot", 0.834, 1.112, spoil="raw")
+    expect_failure(lambda: noise_table(work, ["hot"], "test"))
+    noise_logs(work, "mild", 0.834, 1.112, spoil="sum")
+    expect_failure(lambda: noise_table(work, ["mild"], "test"))
 
 
 def phase_logs(work, peak, amplitude=40):
