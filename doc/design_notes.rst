@@ -187,6 +187,41 @@ Drain straps off level or off grid
    fingers in the IF amplifier put a strap's centre on a 2.5 nm point and broke the via
    rules, so strap heights are rounded to 10 nm.
 
+Recorded runs
+-------------
+
+Gate bias noise counted at baseband
+   The first noise estimate froze the quad in one switched state and integrated the whole
+   ladder noise from 100 kHz. It read 4.1 mV rms at the ladder at typical (schematic), most
+   of it the RF gate bias resistors' noise, which reaches the gates in full below the 8 MHz
+   corner of their coupling capacitors. A switching quad moves that noise away from
+   baseband. The estimate now takes each source's own spectrum, keeps the sources from the
+   quad onwards at baseband and takes the sources ahead of the quad near 400 MHz.
+
+Shorted folded nodes
+   A second try took the noise after the quad with the folded nodes shorted to ground and
+   read 1.9 mV rms. The short made each quad device a common-gate stage from a grounded
+   source, so its flicker noise reached the load in full, where the fold sources' high
+   impedance degenerates it. The per-source split above replaced it. The IF amplifier and
+   ladder alone, driven from two 5 kohm rppd resistors, give 0.41 mV rms.
+
+Plots named in order
+   A noise analysis leaves its own plots, so the ladder noise of the second analysis was not
+   where the deck looked, and a vector of another plot can be read only as PLOT.NAME. The
+   deck reads the plots by the names that ngspice gives them in order (``ac2``).
+
+Phase readout printed the slot number
+   ``echo "phase_code = $&code_$k"`` expanded ``$&code_`` and then ``$k``, so every slot
+   printed its own number as its code. The phase decks now print only each slot's phase,
+   and the table pairs it with the readout's own ``code`` line.
+
+Peak code off zero phase
+   ``make phase`` at typical peaks at +18.4 degrees (fitted), where the architecture
+   expected it near 0. The spur's path through the input switch, the coupling capacitor and
+   the folded node lags the reference's path to the quad gates by that much at 400 MHz. The
+   code at 0 degrees is 40, against 42 at the peak. No change was made to the circuit. The
+   datasheet gives the lag, and the model carries it as ``MIXER_LAG_DEG``.
+
 CI cost
 -------
 
