@@ -32,7 +32,7 @@ First review
      - Stages near 0.5 uA a square with about 0.5 V of drop (gain at least 6 at every
        corner) and a StrongARM sized for 5 mV sigma.
      - The ``offset_az`` row, and ``gain1`` and ``gain2`` printed by the ``az_loop`` bench at
-       every corner. The 125 C mismatch run is pending.
+       every corner. ``make mismatch`` at fast_hot (125 C) gives -1.50 to +1.42 mV at 3 sigma.
    * - DR3
      - Reading the preamplifier at codes 0 and 1 leaves out the latch, so a 20 mV latch
        offset would pass.
@@ -61,7 +61,8 @@ First review
        and 2 GHz, so up to 6 dB and 45 degrees are lost at 400 MHz.
      - serious
      - The folded-node pole stays above 2 GHz at every corner.
-     - Block bench ``mixer_phase`` at every corner. The reference phase sweep is pending.
+     - Block bench ``mixer_phase`` at every corner, and ``make phase`` at typical, whose
+       codes peak at +18.4 degrees with 0.4 dB lost at 0 degrees (``doc/results/phase.rst``).
    * - DR7
      - NMOS switches on nodes near 0.6 V have 0.38 to 0.48 V of drive at 1.08 V.
      - minor
