@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Bench readout tests"""
 
+import contextlib
+import io
 import pathlib
 import re
 import shutil
@@ -17,6 +19,8 @@ from records import CROSSING_FIGURES, corner_legend, crossing_table, figures  # 
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tb"))
 import mismatch_table as MISMATCH  # noqa: E402
+sys.path.insert(0, str(ROOT / "flow"))
+import run_flow as FLOW  # noqa: E402
 SLOT = 1.84e-6
 VDD = 1.2
 
@@ -430,6 +434,105 @@ def test_crossing_legend(work):
     except KeyError:
         return
     raise AssertionError("an unknown corner gave a legend")
+
+
+FLOW_STAGE = pathlib.Path("ihp-sg13g2") / "eis_seq" / "base"
+
+
+def flow_work(work, slacks, final=0, drc_case=None):
+    """Lay out an ORFS work folder with the typed-in reports and the given figures."""
+    report = (CASES / "flow_finish.rpt").read_text()
+    for name, value in slacks.items():
+        report = report.replace(f"{{{name}}}", value)
+    folders = {kind: work / kind / FLOW_STAGE for kind in ("results", "reports", "logs")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    (folders["results"] / "6_final.v").write_text("module eis_seq ();\nendmodule\n")
+    (folders["reports"] / "6_finish.rpt").write_text(report)
+    (folders["logs"] / "5_2_route.log").write_text((CASES / "flow_route.log").read_text().replace("{final}", str(final)))
+    drc = (CASES / drc_case).read_text() if drc_case else ""
+    (folders["reports"] / "5_route_drc.rpt").write_text(drc)
+    return folders
+
+
+def flow_figures(work):
+    """Run the flow script on reports alone and return its status and printed figures."""
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        status = FLOW.main(["--work", str(work), "--reports-only"])
+    return status, figures(output.getvalue())
+
+
+KNOWN_SLACKS = {"worst_setup": "8.38", "slow_setup": "8.38", "fast_setup": "9.10",
+                "slow_hold": "0.17", "fast_hold": "0.10"}
+
+
+def test_flow_known_reports(work):
+    """Known slacks come back, and the reg-to-reg section's -3.00 is not taken for setup."""
+    flow_work(work, KNOWN_SLACKS)
+    status, found = flow_figures(work)
+    assert status == 0, status
+    assert found.get("setup_slack_ns") == [8.38], found
+    assert found.get("hold_slack_ns") == [0.1], found
+    assert found.get("route_violations") == [0], found
+
+
+def test_flow_route_violations(work):
+    """Two violations left after the last iteration read 2, not the earlier iteration's 1."""
+    flow_work(work, KNOWN_SLACKS, final=2, drc_case="flow_drc.rpt")
+    status, found = flow_figures(work)
+    assert status == 0 and found.get("route_violations") == [2], (status, found)
+
+
+def test_flow_worst_corner(work):
+    """The worst slack is taken whichever corner holds it, for setup and hold alike."""
+    cases = [
+        ({"worst_setup": "-0.25", "slow_setup": "-0.25", "fast_setup": "1.50",
+          "slow_hold": "0.05", "fast_hold": "0.30"}, -0.25, 0.05),
+        ({"worst_setup": "-0.40", "slow_setup": "1.20", "fast_setup": "-0.40",
+          "slow_hold": "0.35", "fast_hold": "-0.02"}, -0.40, -0.02),
+    ]
+    for index, (slacks, setup, hold) in enumerate(cases):
+        flow_work(work / str(index), slacks)
+        status, found = flow_figures(work / str(index))
+        assert status == 0, (slacks, status)
+        assert found.get("setup_slack_ns") == [setup], (slacks, found)
+        assert found.get("hold_slack_ns") == [hold], (slacks, found)
+
+
+def test_flow_missing_reports(work):
+    """A missing report, log or netlist fails and prints no figure."""
+    for missing in ("reports/6_finish.rpt", "logs/5_2_route.log", "reports/5_route_drc.rpt",
+                    "results/6_final.v"):
+        kind, name = missing.split("/")
+        case = work / name
+        folders = flow_work(case, KNOWN_SLACKS)
+        (folders[kind] / name).unlink()
+        status, found = flow_figures(case)
+        assert status != 0 and not found, (missing, status, found)
+
+
+def test_flow_garbled_reports(work):
+    """An unreadable slack, a path without its corner, a lost section or a count that
+    disagrees with its list fails rather than reading as zero."""
+    garbles = [
+        ("6_finish.rpt", "  0.10   slack (MET)", "  0.1O   slack (MET)"),
+        ("6_finish.rpt", "Corner: fast\n\nFanout", "\nFanout"),
+        ("6_finish.rpt", "Corner: slow", "Corner: nokit"),
+        ("6_finish.rpt", "worst slack max 8.38", "worst slack max 0.00"),
+        ("6_finish.rpt", "finish report_checks -path_delay min\n", "finish report_checks -path_delay\n"),
+        ("5_2_route.log", "Number of violations = 0.", "Number of violations = none."),
+        ("5_route_drc.rpt", "", "violation type: Metal Spacing\n"),
+    ]
+    for index, (name, old, new) in enumerate(garbles):
+        case = work / str(index)
+        folders = flow_work(case, KNOWN_SLACKS)
+        path = next(folder / name for folder in folders.values() if (folder / name).exists())
+        text = path.read_text()
+        assert old in text, (name, old)
+        path.write_text(text.replace(old, new, 1) if old else new)
+        status, found = flow_figures(case)
+        assert status != 0 and not found, (name, new, status, found)
 
 
 def main():
