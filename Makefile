@@ -6,7 +6,7 @@ CORNERS := typical slow_cold fast_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard tb/blocks/*.sp)))
 RECORD_JOBS ?= 4
 
-.PHONY: all tools rtl layout demo check signoff tests pending blocks crossings mismatch clean
+.PHONY: all tools rtl flow cells layout demo check signoff tests pending blocks crossings mismatch clean
 
 all: rtl
 
@@ -27,6 +27,19 @@ rtl: build/seq/eis_seq.vvp
 build/seq/eis_seq.vvp: rtl/eis_seq.sv tb/eis_seq_cosim.sv | tools
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# Take the sequencer through the stock OpenROAD flow into build/flow
+# The bench calls the same script again, and the flow's own make then finds every stage up
+# to date, so the flow runs once a checkout.
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/eis_seq/base/6_final.v
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+flow: tools
+	python3 flow/run_flow.py
+
+# Convert the routed netlist into kit cells for the powerdown deck
+cells: flow
+	python3 flow/netlist_spice.py $(FLOW_NETLIST) $(STDCELL_SPICE) --output build/seq/eis_seq_cells.spice
 
 # Draw the front end into build/gds and take its snapshots
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -49,7 +62,7 @@ check: rtl
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-signoff: rtl layout
+signoff: rtl cells layout
 	@status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run signoff/eis_front.toml || status=1; \

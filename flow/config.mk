@@ -24,6 +24,12 @@ export PLACE_DENSITY = 0.6
 # Clock tree within the cells' fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# Build the tree behind the clock gate only
+# Buffers on clk ahead of the gate would toggle through power-down and draw several
+# microamps, so clk drives the latch and the AND directly.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gclk \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE)
 export HOLD_SLACK_MARGIN = 0.1
 
 # Tracks on the cells' grid, and lighter global routing

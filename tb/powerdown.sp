@@ -2,13 +2,16 @@ eisprobe power-down current
 
 .include $ROOT/tb/eis_rig.spice
 .include $ROOT/spice/eis_core.spice
+.include $ROOT/build/seq/eis_seq_cells.spice
 
 * Enable stays low after the reset, while the clock and the reference keep running
+* The sequencer is the routed netlist in the kit's cells, on the macro's own supply, so its
+* leakage and its ungated clock pins count in idd_ua.
 vdd vdd 0 {vdd}
 xclock vdd clk rst_n en eis_clock_rig en_at=1 slot=2
-xseq vdd clk rst_n en cmp pd rf_short az1 az2 bypass strobe
+xseq vdd 0 clk rst_n en cmp pd rf_short az1 az2 bypass strobe
 + row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7
-+ code0 code1 code2 code3 code4 code5 valid eis_seq_rig
++ code0 code1 code2 code3 code4 code5 valid eis_seq_cells
 xbias vdd ibias eis_bias_rig
 xtone rf_in ref_p ref_n eis_tone_rig on1=1m
 xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
@@ -19,7 +22,7 @@ xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
 
 .control
 save v(vdd) v(pd) i(vdd)
-tran 0.1n 0.7u 0 0.1n
+tran 0.1n 0.5u 0 0.25n
 .endc
 
 .include $ROOT/tb/powerdown_read.spice

@@ -378,7 +378,7 @@ def test_powerdown_current(work):
 
 def test_powerdown_pd_falls(work):
     """The reading is void when pd falls during it."""
-    log = run_plain("powerdown_known.sp", work, {"{pd_fall}": "0.5u", "{pd_end}": "0.501u"})
+    log = run_plain("powerdown_known.sp", work, {"{pd_fall}": "0.3u", "{pd_end}": "0.301u"})
     assert "idd_ua" not in figures(log)
 
 

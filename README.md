@@ -97,6 +97,7 @@ command `signoff` must be installed too, because the project's checks are its ru
 |---|---|
 | `make demo` | builds the sequencer and converts a -55 dBm and a -52 dBm tone at the typical corner, printing both codes (`code_m55`, `code_m52`) |
 | `make check` | what CI runs: builds everything, runs `signoff run signoff/eisprobe.toml` and `signoff run signoff/eis_front.toml` whole, runs the project's own tests and prints `signoff/pending` |
+| `make flow` | takes the sequencer through the stock OpenROAD flow (`$FLOW_HOME`, `NUM_CORES` cores, 2 by default) into `build/flow/` and prints its worst setup and hold slack over the slow and fast corners and its routing violations |
 | `make blocks` | runs the block benches at every corner, into `build/blocks/` |
 | `make layout` | draws eis_mixer and eis_ifamp into `build/gds/` and renews their snapshots in `doc/` (needs KLayout) |
 | `make mismatch` | runs the offset bench over 30 fixed mismatch seeds at every corner, outside CI, and writes `doc/results/mismatch.rst` |
