@@ -79,6 +79,7 @@ def convert(verilog, library, name):
 
     lines = [f"* {name} from {verilog.name}, written by flow/netlist_spice.py", ""]
     lines.append(f".subckt {name} " + " ".join(PORTS))
+    reached = set()
     for index, (cell, instance, pins) in enumerate(instances, start=1):
         nodes = []
         for pin in cells[cell][0]:
@@ -94,7 +95,13 @@ def convert(verilog, library, name):
                 nodes.append(spice_net(net))
         label = re.sub(r"[^A-Za-z0-9_]", "_", instance)
         lines.append(f"x{index}_{label} " + " ".join(nodes) + f" {cell}")
+        reached.update(nodes)
     lines.append(".ends")
+
+    # Check that every pin of the subcircuit reaches a cell
+    unreached = [port for port in PORTS if port not in reached]
+    if unreached:
+        raise NetlistError(f"ports that reach no cell: {' '.join(unreached)}")
     lines.append("")
     for cell in used:
         lines.append(cells[cell][1])
