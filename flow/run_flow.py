@@ -55,7 +55,12 @@ def path_slacks(lines, title):
                 raise ReportError(f"unreadable slack in '{title}': {line.strip()}")
             if not corner:
                 raise ReportError(f"a slack in '{title}' has no corner")
-            paths.append((corner, float(match.group(1))))
+            slack = float(match.group(1))
+
+            # Keep a violated path negative when the report rounds it to -0.00
+            if match.group(2) == "VIOLATED" and slack >= 0:
+                slack = -0.01
+            paths.append((corner, slack))
             corner = None
     if corner is not None:
         raise ReportError(f"the last path in '{title}' has no slack")

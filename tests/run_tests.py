@@ -500,6 +500,16 @@ def test_flow_worst_corner(work):
         assert found.get("hold_slack_ns") == [hold], (slacks, found)
 
 
+def test_flow_rounded_violation(work):
+    """A hold path that violates by less than the report's last digit still reads negative."""
+    slacks = dict(KNOWN_SLACKS, fast_hold="-0.00")
+    folders = flow_work(work, slacks)
+    report = folders["reports"] / "6_finish.rpt"
+    report.write_text(report.read_text().replace("-0.00   slack (MET)", "-0.00   slack (VIOLATED)"))
+    status, found = flow_figures(work)
+    assert status == 0 and found.get("hold_slack_ns", [0])[0] < 0, (status, found)
+
+
 def test_flow_missing_reports(work):
     """A missing report, log or netlist fails and prints no figure."""
     for missing in ("reports/6_finish.rpt", "logs/5_2_route.log", "reports/5_route_drc.rpt",
