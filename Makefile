@@ -8,7 +8,7 @@ RECORD_JOBS ?= 4
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all tools rtl logic layout demo check signoff tests pending blocks crossings mismatch phase noise plots clean
+.PHONY: all tools rtl logic flow cells layout demo check signoff tests pending blocks crossings mismatch phase noise plots clean
 
 all: rtl
 
@@ -34,6 +34,19 @@ build/seq/eis_seq.vvp: rtl/eis_seq.sv tb/eis_seq_cosim.sv | tools
 logic:
 	@python3 tb/logic/run_logic.py
 
+# Take the sequencer through the stock OpenROAD flow into build/flow
+# The bench calls the same script again, and the flow's own make then finds every stage up
+# to date, so the flow runs once a checkout.
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/eis_seq/base/6_final.v
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+flow: tools
+	python3 flow/run_flow.py
+
+# Convert the routed netlist into kit cells for the powerdown deck
+cells: flow
+	python3 flow/netlist_spice.py $(FLOW_NETLIST) $(STDCELL_SPICE) --output build/seq/eis_seq_cells.spice
+
 # Draw the front end into build/gds and take its snapshots
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -56,7 +69,7 @@ check: rtl
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-signoff: rtl layout
+signoff: rtl cells layout
 	@status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run signoff/eis_front.toml || status=1; \
