@@ -32,6 +32,11 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gclk \
   -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE)
 export HOLD_SLACK_MARGIN = 0.1
 
+# Leave the ports unbuffered
+# Every cell leaks about 20 nA or more at ff and 125 C, and the power-down current counts
+# them all. The ports reach only the macro's own inverters and the chip's next cells.
+export DONT_BUFFER_PORTS = 1
+
 # Tracks on the cells' grid, and lighter global routing
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

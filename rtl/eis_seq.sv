@@ -19,26 +19,21 @@ module eis_seq (
   output logic       valid
 );
 
-  typedef enum logic [2:0] {
-    IDLE,
-    AZ_BYPASS,
-    AZ_HOLD,
-    RELEASE,
-    SETTLE,
-    SEARCH,
-    DONE
-  } phase_t;
-
   // Phase lengths in clock cycles
   localparam int AZ_BYPASS_CYCLES = 24;
   localparam int AZ_HOLD_CYCLES   = 8;
   localparam int RELEASE_CYCLES   = 2;
   localparam int SETTLE_CYCLES    = 32;
+  localparam int BITS             = 6;
+  localparam int BIT_CYCLES       = 3;
 
-  // Search step within one bit
-  localparam logic [1:0] STEP_TRIAL  = 2'd0;
-  localparam logic [1:0] STEP_WAIT   = 2'd1;
-  localparam logic [1:0] STEP_STROBE = 2'd2;
+  // Cycle of each edge after the start, counted from 0
+  localparam int BYPASS_END  = AZ_BYPASS_CYCLES;
+  localparam int AZ1_END     = BYPASS_END + AZ_HOLD_CYCLES;
+  localparam int AZ2_END     = AZ1_END + 1;
+  localparam int SHORT_END   = AZ1_END + RELEASE_CYCLES;
+  localparam int SEARCH_START = SHORT_END + SETTLE_CYCLES;
+  localparam int LAST_EDGE   = SEARCH_START + BITS * BIT_CYCLES;
 
   logic       run_n;
   logic       gate_open;
@@ -46,13 +41,12 @@ module eis_seq (
   logic [1:0] start_sync;
   logic       ready;
 
-  phase_t     phase, phase_next;
-  logic [4:0] count, count_next;
-  logic [2:0] bit_index, bit_index_next;
-  logic [1:0] step, step_next;
-  logic [5:0] trial, trial_next;
-  logic [5:0] code_next;
-  logic       valid_next;
+  logic [6:0] cycle;
+  logic       running;
+  logic       searching;
+  logic [5:0] trial;
+  logic [2:0] bit_offset;
+  logic       decide;
 
   // Clear everything while disabled or in reset
   assign run_n = rst_n & en;
@@ -74,122 +68,67 @@ module eis_seq (
 
   assign ready = start_sync[1];
 
-  // Last count of each timed phase
-  function automatic logic [4:0] last_count(input phase_t timed);
-    case (timed)
-      AZ_BYPASS: last_count = 5'(AZ_BYPASS_CYCLES - 1);
-      AZ_HOLD:   last_count = 5'(AZ_HOLD_CYCLES - 1);
-      RELEASE:   last_count = 5'(RELEASE_CYCLES - 1);
-      SETTLE:    last_count = 5'(SETTLE_CYCLES - 1);
-      default:   last_count = 5'd0;
-    endcase
-  endfunction
+  // Count the edges of one conversion, and stop after the last
+  // cycle holds the number of the next edge, so every output below is registered from the
+  // edge it belongs to. The sequencer keeps so few flops because their leakage sets the
+  // macro's power-down current at 125 C.
+  assign running = ready && (cycle <= 7'(LAST_EDGE));
 
-  // Phase that follows a timed phase
-  function automatic phase_t following(input phase_t timed);
-    case (timed)
-      AZ_BYPASS: following = AZ_HOLD;
-      AZ_HOLD:   following = RELEASE;
-      RELEASE:   following = SETTLE;
-      default:   following = SEARCH;
-    endcase
-  endfunction
-
-  // Next phase, counters and trial code
-  always_comb begin
-    phase_next     = phase;
-    count_next     = count;
-    bit_index_next = bit_index;
-    step_next      = step;
-    trial_next     = trial;
-    code_next      = code;
-    valid_next     = valid;
-
-    case (phase)
-      IDLE: begin
-        if (ready) begin
-          phase_next = AZ_BYPASS;
-          count_next = last_count(AZ_BYPASS);
-        end
-      end
-
-      AZ_BYPASS, AZ_HOLD, RELEASE, SETTLE: begin
-        if (count != 0) begin
-          count_next = count - 1'b1;
-        end else begin
-          phase_next = following(phase);
-          count_next = last_count(following(phase));
-          if (phase == SETTLE) begin
-            bit_index_next = 3'd5;
-            step_next      = STEP_TRIAL;
-            trial_next     = 6'b100000;
-          end
-        end
-      end
-
-      SEARCH: begin
-        case (step)
-          STEP_TRIAL: step_next = STEP_WAIT;
-          STEP_WAIT:  step_next = STEP_STROBE;
-          default: begin
-            // Keep the trial bit only when the signal lies above the threshold
-            if (!cmp) trial_next[bit_index] = 1'b0;
-
-            if (bit_index == 3'd0) begin
-              phase_next = DONE;
-              code_next  = trial_next;
-              valid_next = 1'b1;
-              trial_next = 6'd0;
-            end else begin
-              bit_index_next             = bit_index - 1'b1;
-              trial_next[bit_index - 1'b1] = 1'b1;
-              step_next                  = STEP_TRIAL;
-            end
-          end
-        endcase
-      end
-
-      default: ;
-    endcase
+  always_ff @(posedge gclk or negedge run_n) begin
+    if (!run_n)       cycle <= 7'd0;
+    else if (running) cycle <= cycle + 1'b1;
   end
 
-  // Register state and every analog control
-  // All controls come straight from flops, so the analog blocks never see a decode glitch.
+  // Find the edges that decide a bit, the third of each bit's three
+  assign bit_offset = 3'((cycle - 7'(SEARCH_START)) % BIT_CYCLES);
+  assign decide     = running && (cycle > 7'(SEARCH_START)) && (bit_offset == 3'd0);
+
+  // Set the MSB trial, then keep or clear each bit and try the next
+  // A bit is kept only when the signal lies above its threshold.
   always_ff @(posedge gclk or negedge run_n) begin
     if (!run_n) begin
-      phase     <= IDLE;
-      count     <= 5'd0;
-      bit_index <= 3'd0;
-      step      <= STEP_TRIAL;
-      trial     <= 6'd0;
-      code      <= 6'd0;
-      valid     <= 1'b0;
+      trial <= 6'd0;
+    end else if (running && cycle == 7'(SEARCH_START)) begin
+      trial <= 6'b100000;
+    end else if (decide) begin
+      for (int index = 0; index < BITS; index++) begin
+        if (cycle == 7'(SEARCH_START + BIT_CYCLES * (BITS - index))) begin
+          trial[index] <= cmp;
+          if (index > 0) trial[index - 1] <= 1'b1;
+        end
+      end
+    end
+  end
+
+  // Register every analog control from the edge count
+  // The controls come straight from flops, so the analog blocks never see a decode glitch.
+  always_ff @(posedge gclk or negedge run_n) begin
+    if (!run_n) begin
       pd        <= 1'b1;
       rf_short  <= 1'b0;
       az1       <= 1'b0;
       az2       <= 1'b0;
       bypass    <= 1'b0;
       strobe    <= 1'b0;
-      row       <= 8'd1;
-      col       <= 8'd1;
+      searching <= 1'b0;
+      valid     <= 1'b0;
     end else begin
-      phase     <= phase_next;
-      count     <= count_next;
-      bit_index <= bit_index_next;
-      step      <= step_next;
-      trial     <= trial_next;
-      code      <= code_next;
-      valid     <= valid_next;
-      pd        <= (phase_next == IDLE) || (phase_next == DONE);
-      rf_short  <= (phase_next == AZ_BYPASS) || (phase_next == AZ_HOLD) || (phase_next == RELEASE);
-      az1       <= (phase_next == AZ_BYPASS) || (phase_next == AZ_HOLD);
-      az2       <= (phase_next == AZ_BYPASS) || (phase_next == AZ_HOLD)
-                   || ((phase_next == RELEASE) && (count_next == 5'(RELEASE_CYCLES - 1)));
-      bypass    <= (phase_next == AZ_BYPASS);
-      strobe    <= (phase_next == SEARCH) && (step_next == STEP_STROBE);
-      row       <= 8'd1 << trial_next[5:3];
-      col       <= 8'd1 << trial_next[2:0];
+      pd        <= !(running && cycle < 7'(LAST_EDGE));
+      rf_short  <= running && cycle < 7'(SHORT_END);
+      az1       <= running && cycle < 7'(AZ1_END);
+      az2       <= running && cycle < 7'(AZ2_END);
+      bypass    <= running && cycle < 7'(BYPASS_END);
+      strobe    <= running && (cycle > 7'(SEARCH_START)) && (bit_offset == 3'd2);
+      searching <= running && (cycle >= 7'(SEARCH_START)) && (cycle < 7'(LAST_EDGE));
+      valid     <= valid || (running && cycle == 7'(LAST_EDGE));
     end
   end
+
+  // Select the trial during the search and code 0 otherwise
+  // trial and searching change together at most once a bit, two cycles ahead of the strobe,
+  // so a short glitch on the selects has settled long before the comparator decides.
+  assign row  = searching ? 8'd1 << trial[5:3] : 8'd1;
+  assign col  = searching ? 8'd1 << trial[2:0] : 8'd1;
+  assign code = valid ? trial : 6'd0;
 
 endmodule
