@@ -40,7 +40,10 @@ logic:
 FLOW_NETLIST := build/flow/results/ihp-sg13g2/eis_seq/base/6_final.v
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+# Start afresh after a change of flow/, whose settings the flow's own make does not track
 flow: tools
+	@if [ -f build/flow/flow.log ] && [ -n "$$(find flow -newer build/flow/flow.log)" ]; then \
+	  echo "the flow's settings changed, starting the flow afresh"; rm -rf build/flow; fi
 	python3 flow/run_flow.py
 
 # Convert the routed netlist into kit cells for the powerdown deck

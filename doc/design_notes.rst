@@ -187,6 +187,60 @@ Drain straps off level or off grid
    fingers in the IF amplifier put a strap's centre on a 2.5 nm point and broke the via
    rules, so strap heights are rounded to 10 nm.
 
+Sequencer, flow and power-down
+------------------------------
+
+Figures in this section are from ``signoff sim signoff/eisprobe.toml powerdown`` with the
+routed sequencer's kit cells at transistor level, eis_mixer and eis_ifamp extracted and the
+other cells as schematics, at 125 C and 1.32 V as the row takes them.
+
+Flops unknown from time zero
+   A logic testbench that declared rst_n and en low at time zero gave the sequencer's
+   asynchronous clear no falling edge that Icarus saw, so every flop stayed unknown until en
+   first rose. On the chip the power-on reset holds rst_n low before any input is defined,
+   so the testbenches start rst_n and en unknown and drive them low at 1 ns. The RTL did not
+   change.
+
+Icarus misreads unknown bits in an array
+   ``$isunknown`` on an array element picked by a loop variable always returned 1 in Icarus
+   13, which gave 2515 false failures in the first logic run. The bench passes the element
+   through a function argument first.
+
+Clock tree ahead of the gate
+   The flow's first tree put eight buffers on clk ahead of the clock gate, and they toggled
+   through power-down: 18.6 uA at typical. The tree is now built behind the gate only, so clk
+   drives just the latch and the AND. Typical fell to 2.76 uA.
+
+Power-down current at fast_hot
+   With the tree behind the gate the row read 10.96 uA at fast_hot against 5 uA, and the
+   cells alone leaked 9.12 uA at the operating point. A single-cell run at ff, 125 C and
+   1.32 V puts a ``sg13g2_dfrbpq_1`` at 100 nA, a ``sg13g2_buf_1`` at 21 nA and a
+   ``sg13g2_buf_4`` at 73 nA. The first sequencer had 55 flops and 48 port buffers among its
+   317 cells. It was rewritten around one edge counter, with the same ports, cycle for cycle
+   the same outputs, and every analog control still from a flop, and its ports are left
+   unbuffered. That gives 23 flops in 198 cells and 6.23 uA at fast_hot. An area-oriented
+   try on top of that (the search flag taken from the trial, smaller clock buffers, less hold
+   margin) came out at 222 cells whose single-cell leakages add up to 4.86 uA, against
+   4.71 uA for the 198 cells, so it was dropped without a power-down run. The three attempts and
+   what is left are listed below the cost table.
+
+Slow power-down runs
+   The first power-down run with the sequencer's 3,750 devices ran past 10 minutes, about
+   28 ms a solver step. A 0.25 ns step limit (0.4% off the 0.1 ns figure), a 0.1 us settle
+   and the tree behind the gate brought it to 4.3 core-minutes, and the smaller sequencer to
+   3.2. Both are over the 2 core-minutes of the budget, which stands in ``signoff/pending``.
+
+Missing build products in the power-down deck
+   The deck still includes the rig, whose d_cosim model names the sequencer's Icarus image,
+   so it stopped while ``build/seq/eis_seq.vvp`` and ``build/gds`` were missing. ``make
+   signoff`` builds both before ``signoff run``.
+
+Stale flow after a change of its settings
+   The flow's own make tracks the RTL but not ``flow/config.mk``, so a changed setting
+   resumed from stale stages and stopped in clock-tree synthesis on a net that the new
+   synthesis had renamed. ``make flow`` now starts afresh when anything in ``flow/`` is newer
+   than the last run's log.
+
 Recorded runs
 -------------
 
