@@ -1,0 +1,76 @@
+// eis_model conversion top
+
+`timescale 1ns / 1ps
+
+module eis_model_top #(
+  parameter real MIXER_GAIN_DB     = 14.0,
+  parameter real MIXER_LAG_DEG     = 0.0,
+  parameter real IFAMP_GAIN_DB     = 20.0,
+  parameter real LADDER_POLE1_MHZ  = 5.0,
+  parameter real LADDER_POLE2_MHZ  = 1.8,
+  parameter real DAC_FULL_SCALE_MV = 89.0,
+  parameter real DAC_CODE0_MV      = 0.0,
+  parameter int  TIMEOUT_CYCLES    = 200
+);
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       en;
+  logic       cmp;
+  logic       pd, rf_short, az1, az2, bypass, strobe, valid;
+  logic [7:0] row, col;
+  logic [5:0] code;
+  real        level_dbm, rf_peak_v;
+  int         cycles;
+
+  eis_seq sequencer (
+    .clk, .rst_n, .en, .cmp, .pd, .rf_short, .az1, .az2, .bypass, .strobe,
+    .row, .col, .code, .valid
+  );
+
+  eis_model #(
+    .MIXER_GAIN_DB     (MIXER_GAIN_DB),
+    .MIXER_LAG_DEG     (MIXER_LAG_DEG),
+    .IFAMP_GAIN_DB     (IFAMP_GAIN_DB),
+    .LADDER_POLE1_MHZ  (LADDER_POLE1_MHZ),
+    .LADDER_POLE2_MHZ  (LADDER_POLE2_MHZ),
+    .DAC_FULL_SCALE_MV (DAC_FULL_SCALE_MV),
+    .DAC_CODE0_MV      (DAC_CODE0_MV)
+  ) chain (
+    .rf_peak_v, .rf_phase_deg (0.0), .pd, .rf_short, .az1, .az2, .bypass, .strobe,
+    .row, .col, .cmp
+  );
+
+  always #10 clk = ~clk;
+
+  initial begin
+    // Take the level in dBm into 50 ohm and set the peak at the pin
+    if (!$value$plusargs("level_dbm=%f", level_dbm)) begin
+      $display("error: no +level_dbm given");
+      $fatal(1);
+    end
+    rf_peak_v = $sqrt(0.1 * 10.0 ** (level_dbm / 10.0));
+
+    // Assert reset after time zero, so the flops see its edge
+    #1 rst_n = 1'b0;
+    en = 1'b0;
+
+    // Release reset, then enable as the chain rig does
+    #4 rst_n = 1'b1;
+    #20 en = 1'b1;
+
+    // Wait a bounded number of cycles for valid
+    cycles = 0;
+    while (valid !== 1'b1 && cycles < TIMEOUT_CYCLES) begin
+      @(posedge clk);
+      cycles++;
+    end
+    if (valid !== 1'b1 || $isunknown(code)) begin
+      $display("error: no valid code after %0d cycles", cycles);
+      $fatal(1);
+    end
+    $display("code = %0d", code);
+    $finish;
+  end
+
+endmodule
