@@ -3,14 +3,14 @@
 `timescale 1ns / 1ps
 
 module eis_model #(
-  // Block figures at one corner, named after the bench figures that set them
-  parameter real MIXER_GAIN_DB     = 14.0,   // mixer_gain.conversion_gain_db, spur in phase
-  parameter real MIXER_LAG_DEG     = 0.0,    // mixer_phase.total_lag_deg at 400 MHz
-  parameter real IFAMP_GAIN_DB     = 20.0,   // ifamp_gain.gain_db
-  parameter real LADDER_POLE1_MHZ  = 5.0,    // first pole of amplifier output and ladder
-  parameter real LADDER_POLE2_MHZ  = 1.8,    // second pole
-  parameter real DAC_FULL_SCALE_MV = 89.0,   // dac_steps.full_scale_mv, 64 codes
-  parameter real DAC_CODE0_MV      = 0.0,    // dac_steps.code0_mv
+  // Block figures at one corner, named after the model bench's figures that set them
+  parameter real MIXER_GAIN_DB     = 14.0,   // model.mixer_gain_db, spur in phase
+  parameter real MIXER_LAG_DEG     = 0.0,    // model.mixer_lag_deg at 400 MHz
+  parameter real IFAMP_GAIN_DB     = 20.0,   // model.ifamp_gain_db, through the ladder at 1 kHz
+  parameter real LADDER_POLE1_MHZ  = 5.0,    // model.ladder_pole1_mhz, amplifier output
+  parameter real LADDER_POLE2_MHZ  = 1.8,    // model.ladder_pole2_mhz, ladder
+  parameter real DAC_FULL_SCALE_MV = 89.0,   // model.dac_full_scale_mv, 64 codes, fed by eis_bias
+  parameter real DAC_CODE0_MV      = 0.0,    // model.dac_code0_mv
   parameter real OFFSET_MV         = 0.0,    // left after auto-zero, at the comparator input
   parameter real RAW_OFFSET_MV     = 0.0,    // at the ladder output before auto-zero
   parameter real STEP_NS           = 1.0
