@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Bench readout tests"""
 
+import math
 import pathlib
 import re
 import shutil
@@ -17,6 +18,7 @@ from records import CROSSING_FIGURES, corner_legend, crossing_table, figures  # 
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tb"))
 import mismatch_table as MISMATCH  # noqa: E402
+import model_bench as MODEL  # noqa: E402
 SLOT = 1.84e-6
 VDD = 1.2
 
@@ -430,6 +432,130 @@ def test_crossing_legend(work):
     except KeyError:
         return
     raise AssertionError("an unknown corner gave a legend")
+
+
+def staircase(threshold_dbm, full_scale=63):
+    """A chain whose code is 20 times its peak over the peak at the threshold, floored and clipped."""
+    def convert(level):
+        ratio = 10 ** ((level - threshold_dbm) / 20)
+        return max(0, min(full_scale, math.floor(MODEL.TARGET_CODE * ratio)))
+    return convert
+
+
+def search_fails(convert, seed, limit):
+    try:
+        found = MODEL.find_p20(convert, seed, limit)
+    except MODEL.BenchError as error:
+        return str(error)
+    raise AssertionError(f"a p20 of {found[0] / 10} dBm was reported")
+
+
+def test_model_search_known_threshold(work):
+    """A threshold at -53.27 dBm puts the least level on the 0.1 dB grid at -53.2 dBm."""
+    for seed in (-532, -550, -450, -750):
+        p20, readings = MODEL.find_p20(staircase(-53.27), seed, MODEL.CHAIN_CONVERSIONS)
+        assert p20 == -532, (seed, p20, readings)
+        assert readings[p20] >= 20 and readings.get(p20 - 1, 0) < 20, readings
+    p20, readings = MODEL.find_p20(staircase(-53.27), -533, MODEL.CHAIN_CONVERSIONS)
+    assert p20 == -532 and len(readings) == 2, readings
+
+
+def test_model_search_both_orders(work):
+    """The bracket does not depend on the order in which levels were read."""
+    levels = [(-560, 17), (-552, 19), (-551, 19), (-550, 20), (-540, 22)]
+    for order in (levels, levels[::-1]):
+        assert MODEL.bracket(dict(order)) == (-551, -550), order
+    assert MODEL.bracket({-560: 17, -552: 19}) == (-552, None)
+    assert MODEL.bracket({-540: 22, -550: 20}) == (None, -550)
+
+
+def test_model_search_non_monotonic(work):
+    """A code that falls back above the threshold gives no p20, in either reading order."""
+    def folded(level):
+        return 19 if level < -54.95 else 5
+    error = search_fails(folded, -550, MODEL.CHAIN_CONVERSIONS)
+    assert "falls" in error, error
+    for order in (((-550, 19), (-549, 5)), ((-549, 5), (-550, 19))):
+        try:
+            MODEL.bracket(dict(order))
+        except MODEL.BenchError:
+            continue
+        raise AssertionError(f"a falling code was accepted in the order {order}")
+
+
+def test_model_search_off_range(work):
+    """A chain that never reaches code 20, or is there at the floor, gives no p20."""
+    assert "no " in search_fails(staircase(-20.0), -550, 40)
+    assert "every level" in search_fails(staircase(-95.0), -550, 40)
+    search_fails(lambda level: 15, -550, MODEL.MODEL_CONVERSIONS)
+    search_fails(lambda level: 63, -550, MODEL.MODEL_CONVERSIONS)
+
+
+def test_model_search_limit(work):
+    """A search that has not closed within its count of conversions fails."""
+    error = search_fails(staircase(-53.27), -750, 2)
+    assert "within 2 conversions" in error, error
+
+
+def test_model_block_figures(work):
+    known = (CASES / "model_blocks.log").read_text()
+    names = [name for names in MODEL.BLOCK_DECKS.values() for name in names]
+    found = MODEL.read_figures(known, names)
+    assert found["dac_full_scale_mv"] == 92.2694 and found["mixer_lag_deg"] == 8.79661, found
+    assert close(found["dac_code0_mv"], 4.9586e-5, 1e-12), found
+
+
+def test_model_block_log_missing(work):
+    """A missing log, or one that lacks a figure, fails."""
+    names = MODEL.BLOCK_DECKS["ladder"]
+    for text in (None, "", (CASES / "model_blocks.log").read_text().replace("ladder_pole2_mhz", "pole")):
+        path = work / "run.log"
+        if text is not None:
+            path.write_text(text)
+        try:
+            MODEL.read_log(path, names)
+        except MODEL.BenchError:
+            continue
+        raise AssertionError(f"read figures from {text!r}")
+
+
+def test_model_block_log_garbled(work):
+    """A value that is no finite number, or a figure printed twice, fails."""
+    known = (CASES / "model_blocks.log").read_text()
+    names = MODEL.BLOCK_DECKS["mixer"]
+    for garbled in ("mixer_gain_db = 14.1.2", "mixer_gain_db = nan", "mixer_gain_db = ",
+                    "mixer_gain_db = 14.1112\nmixer_gain_db = 14.2"):
+        text = known.replace("mixer_gain_db = 14.1112", garbled)
+        try:
+            MODEL.read_figures(text, names)
+        except MODEL.BenchError:
+            continue
+        raise AssertionError(f"read figures from {garbled!r}")
+
+
+def test_model_code_readout(work):
+    """One code a conversion, an integer from 0 to 63, and none from a slot without valid."""
+    assert MODEL.read_code("slot 1\ncode = 20\nvalid_time_us = 1.737\n") == 20
+    for text in ("slot 1 gave no valid code\n", "code = 20\ncode = 21\n", "code = 64\n", "code = 2x\n",
+                 "valid_time_us = 1.737\n"):
+        try:
+            MODEL.read_code(text)
+        except MODEL.BenchError:
+            continue
+        raise AssertionError(f"read a code from {text!r}")
+
+
+def test_model_conversion_in_icarus(work):
+    """34 dB of gain and 89.68 mV of full scale put the threshold at -55.05 dBm, so p20 is -55.0 dBm."""
+    class Corner:
+        folder = work
+    figures = {"mixer_gain_db": 14.0, "mixer_lag_deg": 9.0, "ifamp_gain_db": 20.0, "ladder_pole1_mhz": 16.0,
+               "ladder_pole2_mhz": 1.5, "dac_full_scale_mv": 89.68, "dac_code0_mv": 0.05}
+    image = MODEL.build_model(Corner, figures)
+    convert = MODEL.model_converter(image)
+    p20, readings = MODEL.find_p20(convert, MODEL.model_seed(figures), MODEL.MODEL_CONVERSIONS)
+    assert p20 == -550 and readings[-550] == 20 and readings[-551] == 19, readings
+    assert convert(-90.0) == 0 and convert(-20.0) == 63
 
 
 def main():
