@@ -121,30 +121,31 @@ def bracket(readings):
     return (max(below) if below else None), (min(above) if above else None)
 
 
+def threshold_range(readings):
+    """Levels where the target code can begin, if each code is proportional to the peak."""
+    lowest, highest = -math.inf, math.inf
+    for level, code in readings.items():
+        if code < 63:
+            lowest = max(lowest, level + 200.0 * math.log10(TARGET_CODE / (code + 1)))
+        if code > 0:
+            highest = min(highest, level + 200.0 * math.log10(TARGET_CODE / code))
+    return lowest, highest
+
+
 def next_level(readings, low, high):
     """Pick the next level from the readings that bound the target code."""
-    if len(readings) == 1:
-        # Step once from a seed that reads next to the target, since the seed is expected close
-        (seed, code), = readings.items()
-        if code == TARGET_CODE:
-            return max(seed - STEP_TENTHS, FLOOR_TENTHS)
-        if code == TARGET_CODE - 1:
-            return min(seed + STEP_TENTHS, CEILING_TENTHS)
-
-    if low is not None and high is not None:
-        # Interpolate the code over the peak, taking each code as the middle of its step
-        low_code, high_code = readings[low] + 0.5, readings[high] + 0.5
-        share = (TARGET_CODE - low_code) / (high_code - low_code)
-        guess = tenths_of(peak_v(low) + share * (peak_v(high) - peak_v(low)))
-        return min(max(guess, low + STEP_TENTHS), high - STEP_TENTHS)
-
-    # Scale the nearest reading's peak by its code, taken as the middle of its step
-    nearest = high if low is None else low
-    guess = nearest + round(200.0 * math.log10(TARGET_CODE / (readings[nearest] + 0.5)))
-    if low is None:
-        guess = min(guess, high - STEP_TENTHS)
+    lowest, highest = threshold_range(readings)
+    if math.isfinite(lowest) and math.isfinite(highest) and lowest <= highest:
+        guess = round((lowest + highest) / 2)
     else:
+        # Scale the nearest reading's peak by its code, taken as the middle of its step
+        # This covers a code of 0 or 63, and readings that no proportional chain gives.
+        nearest = high if low is None else low
+        guess = nearest + round(200.0 * math.log10(TARGET_CODE / (readings[nearest] + 0.5)))
+    if low is not None:
         guess = max(guess, low + STEP_TENTHS)
+    if high is not None:
+        guess = min(guess, high - STEP_TENTHS)
     return min(max(guess, FLOOR_TENTHS), CEILING_TENTHS)
 
 

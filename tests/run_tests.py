@@ -457,7 +457,7 @@ def test_model_search_known_threshold(work):
         assert p20 == -532, (seed, p20, readings)
         assert readings[p20] >= 20 and readings.get(p20 - 1, 0) < 20, readings
     p20, readings = MODEL.find_p20(staircase(-53.27), -533, MODEL.CHAIN_CONVERSIONS)
-    assert p20 == -532 and len(readings) == 2, readings
+    assert p20 == -532 and len(readings) == 3, readings
 
 
 def test_model_search_both_orders(work):

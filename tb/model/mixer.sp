@@ -14,8 +14,8 @@ vrefn srcn 0 sin(0 -0.3 400meg)
 rrefp srcp ref_p 50
 rrefn srcn ref_n 50
 
-* -45 dBm tone, sign flipped at 160 ns, and a small-signal source for the lag
-brf srcrf 0 v = 3.556m*sin(2*3.14159265359*400e6*time)*(time < 160n ? 1 : -1)
+* -45 dBm tone, sign flipped at 200 ns, and a small-signal source for the lag
+brf srcrf 0 v = 3.556m*sin(2*3.14159265359*400e6*time)*(time < 200n ? 1 : -1)
 vrfac srcac srcrf dc 0 ac 2
 rsrc srcac rf_in 50
 rterm rf_in 0 50
@@ -42,11 +42,10 @@ let mixer_lag_deg = -180/pi*ph(total)
 echo "mixer_lag_deg = $&mixer_lag_deg"
 
 * read the gain from the two signs of the tone
-* Each half lasts over seven output time constants, so the average is settled.
-tran 25p 320n 0 25p
+tran 25p 400n 0 25p
 let vdiff = v(out_p) - v(out_n)
-meas tran out_pos avg vdiff from=135n to=160n
-meas tran out_neg avg vdiff from=295n to=320n
+meas tran out_pos avg vdiff from=175n to=200n
+meas tran out_neg avg vdiff from=375n to=400n
 let gain_v = (out_pos - out_neg)/(2*1.778e-3)
 let mixer_gain_db = 20*log10(abs(gain_v))
 echo "mixer_gain_db = $&mixer_gain_db"
