@@ -205,7 +205,8 @@ Review of the remaining plan
      - serious
      - The model bench prints both p20 figures, and the circuit fault names the row that
        it really fails.
-     - Pending with the model and its fault.
+     - The ``dac_bias_crossed`` fault, a wiring slip in ``eis_core`` that the model's block
+       decks cannot see, which fails ``model_p20``.
    * - PR3
      - A shortened offset bench takes the chain gain from unsettled ramp ends and reads
        the offset about 20% low.
@@ -225,7 +226,7 @@ Review of the remaining plan
      - p20 was not defined within a code's width.
      - minor
      - p20 is the least input power that reads 20 or more, found to 0.1 dB, in both.
-     - Pending with the model bench.
+     - The ``model`` bench, and the readout tests of its search.
    * - PR6
      - The flow's cap was in minutes, not core-minutes.
      - minor
@@ -236,8 +237,8 @@ Review of the remaining plan
        extracted.
      - minor
      - Circuit faults go in cells that stay schematic or in ``eis_core``.
-     - The ``ibias_switch_polarity`` fault (``eis_bias``, schematic). The model's fault is
-       pending with the model.
+     - The ``ibias_switch_polarity`` fault (``eis_bias``, schematic) and the
+       ``dac_bias_crossed`` fault (``eis_core``).
    * - PR8
      - A bench that probes an inner net of a drawn cell crashes under a layout fault.
      - minor
