@@ -187,6 +187,38 @@ Drain straps off level or off grid
    fingers in the IF amplifier put a strap's centre on a 2.5 nm point and broke the via
    rules, so strap heights are rounded to 10 nm.
 
+Model
+-----
+
+Figures in this section are from the model bench (``signoff sim signoff/eisprobe.toml model
+--corner NAME``), with eis_mixer and eis_ifamp extracted in its decks and chain slots.
+
+Icarus top never left reset
+   The first conversion top set reset low in its declaration, so the sequencer's
+   asynchronous reset saw no falling edge at time zero and every phase stayed unknown.
+   The top now asserts reset 1 ns in and releases it at 5 ns, as the rig does.
+
+DAC full scale from an ideal mirror
+   ``dac_steps`` feeds the string from its own 4 uA mirror and reads 88.99 mV of full scale
+   at typical, while eis_bias gives the string 4.19 uA and 92.27 mV, 0.32 dB more. The
+   model's DAC deck feeds the string from eis_bias, as the chain does.
+
+Vectors lost between operating points
+   The DAC deck's second ``op`` opens a new plot, so the code 0 level taken in the first
+   was out of reach. It is kept in a variable between the two.
+
+Mixer gain read too early
+   Halves of 160 ns read the mixer gain 0.04 dB under ``mixer_gain``'s 200 ns, and the
+   model's p20 sat 0.2 dB above the chain's. The deck now uses 200 ns halves, as the block
+   bench does.
+
+Chain search stepping by 0.1 dB
+   The first search stepped 0.1 dB from a seed that read code 20, and the chain, 0.1 to
+   0.3 dB more sensitive than that model at typical, took four slots (14.7 core-minutes on
+   a loaded machine). Each next level is now the middle of the levels that every code read
+   so far allows, with codes taken as proportional to the peak, and the same chain takes
+   three slots.
+
 CI cost
 -------
 
@@ -245,6 +277,20 @@ stands for its core time. The fault reruns its row at every corner of that row.
      - 1
      - about 1
      -
+   * - model (three block decks, three slots)
+     - 1
+     - 13.0
+     - 4.1 a slot, 0.8 for the decks
+   * - ``dac_bias_crossed`` fault (model again, five slots)
+     - 1
+     - 19.0
+     - 3.6 a slot
+
+The two model rows are not from that CI run. They were measured as user and system time of
+``signoff sim signoff/eisprobe.toml model --corner typical``, clean and on a copy with the
+fault's patch, while other work kept about five of the machine's eight cores busy, so a
+slot cost more than the CI run's 2.6 core-minutes. At 2.6 a slot the bench would cost about
+8.5 core-minutes and its fault about 13.7, within the specification's 15 for the bench.
 
 A conversion slot costs about 2.5 core-minutes at typical and an offset sample 1.8, both
 inside their budgets of 3 and 2. At 2 cores the same run would take about an hour, inside
