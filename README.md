@@ -44,8 +44,8 @@ bcs passives).
 | mixer conversion gain, drawn front end | at least 11 dB | 14.15 | 15.56 | 12.33 |
 | IF gain at 100 kHz, drawn front end | 16 to 24 dB | 19.95 | 22.81 | 16.28 |
 
-The model, the sequencer's logic bench and its OpenROAD flow are not built yet, so their
-rows stand in `signoff/pending`. The active power covers the macro and the bias current
+The sequencer's logic bench and its OpenROAD flow are not built yet, so their rows stand
+in `signoff/pending`, and the model's figures are under Model below. The active power covers the macro and the bias current
 into ibias. The sequencer runs in Icarus through d_cosim and draws nothing in these
 benches, and the power-down figure covers `eis_core` alone for the same reason. The
 planted faults were both caught: `ibias_switch_polarity` failed the power-down row and
@@ -197,13 +197,69 @@ Note that the mean of the two trips moves in steps of half `resolution_mv`, abou
 `make mismatch` repeats the bench over the row's 30 fixed seeds at every corner and
 writes `doc/results/mismatch.rst`, samples without a figure included.
 
+## Model
+
+`model/eis_model.sv` is a real-number model of `eis_core` with the same control pins. It
+takes the spur's peak at rf_in (`rf_peak_v`) and its phase, multiplies them by the mixer
+and IF gains, filters the product through two poles, stores the ladder and DAC levels
+while either comparator stage is auto-zeroed, and decides on each strobe. Its parameters
+are block figures at one corner, which the model bench sets from its own short decks in
+`tb/model/`.
+
+| Parameter | Figure | Deck |
+|---|---|---|
+| MIXER_GAIN_DB | `mixer_gain_db` | `mixer.sp`, -45 dBm in phase, sign flipped at 200 ns |
+| MIXER_LAG_DEG | `mixer_lag_deg` | `mixer.sp`, folded node against rf_in at 400 MHz |
+| IFAMP_GAIN_DB | `ifamp_gain_db` | `ladder.sp`, IF amplifier and ladder at 1 kHz |
+| LADDER_POLE1_MHZ, LADDER_POLE2_MHZ | `ladder_pole1_mhz`, `ladder_pole2_mhz` | `ladder.sp`, two real poles fitted at 1 MHz |
+| DAC_FULL_SCALE_MV, DAC_CODE0_MV | `dac_full_scale_mv`, `dac_code0_mv` | `dac.sp`, codes 0 and 63 with the string fed by eis_bias |
+
+The model bench (`tb/model_bench.py`, bench `model`) runs these decks on the corner's
+netlist, converts with the model and `rtl/eis_seq.sv` in Icarus (`tb/model_top.sv`), and
+then converts with the chain in ngspice, one slot a run. p20 is the least input power on a
+0.1 dB grid that reads code 20 or more. Each search guesses its next level from the codes
+read so far, each taken as proportional to the peak, and stops once two levels 0.1 dB
+apart read under 20 and 20 or more. The model's search starts from the level that its
+parameters give and may spend 12 conversions. The chain's search starts from the model's
+p20 and may spend 5 slots, about 13 core-minutes at 2.6 a slot. A code that falls as the
+level rises, a level outside -80 to -30 dBm or a search that does not close gives no
+figure, and the bench then exits non-zero. The row `model_p20` judges `p20_error_db` at
+typical.
+
+The figures below come from `signoff sim signoff/eisprobe.toml model --corner NAME` on
+commit 1116e1d, with eis_mixer and eis_ifamp extracted in every deck and slot. The
+parameters and the model's p20 come from the model, and the chain's p20 from the
+transistors. Each cost is user and system time on a machine that other work kept busy, so
+a slot took 3.6 to 4.2 core-minutes rather than the CI run's 2.6.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| `mixer_gain_db` | 14.15 | 15.56 | 12.33 |
+| `mixer_lag_deg` | 8.80 | 8.77 | 8.79 |
+| `ifamp_gain_db` | 19.96 | 22.83 | 16.29 |
+| `ladder_pole1_mhz` | 16.26 | 13.95 | 19.09 |
+| `ladder_pole2_mhz` | 1.504 | 1.257 | 1.821 |
+| `dac_full_scale_mv` | 92.27 | 121.41 | 59.50 |
+| `p20_model_dbm` (model) | -54.9 | -56.8 | -53.2 |
+| `p20_chain_dbm` (transistors) | -55.0 | -56.4 | -53.6 |
+| `p20_error_db` (at most 1.5 at typical) | 0.1 | 0.4 | 0.4 |
+| chain slots | 3 | 4 | 4 |
+| cost, core-minutes | 13.0 | 15.6 | 17.7 |
+
+The planted fault `tests/faults/dac_bias_crossed.patch` crosses the comparator and DAC
+bias outputs where `eis_core` instances eis_bias. The model's decks wire their own bias,
+so the model keeps its parameters and its p20 of -54.9 dBm at typical. The chain reads
+code 8 there, its p20 rises to -47.1 dBm in five slots, and `p20_error_db` reads 7.8, so
+the row fails (19.0 core-minutes on the same busy machine).
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, and `eis_core.spice`, which wires them |
 | `rtl/` | the sequencer |
-| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the crossing corners and the scripts that table recorded runs |
+| `model/` | the real-number model of `eis_core` |
+| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the model bench with its decks in `tb/model/`, the crossing corners and the scripts that table recorded runs |
 | `signoff/` | the configuration, the copied limits and the pending list |
 | `layout/` | the drawing script of the front end and its snapshot script |
 | `doc/` | design review table, design notes, the layout snapshots and recorded results in `doc/results/` |
