@@ -264,6 +264,15 @@ Plots named in order
    where the deck looked, and a vector of another plot can be read only as PLOT.NAME. The
    deck reads the plots by the names that ngspice gives them in order (``ac2``).
 
+Model lag from a small-signal run
+   The model bench first took the mixer's lag from an AC run of the folded node against
+   rf_in at 400 MHz, 8.8 degrees at typical, while ``make phase`` put the chain's peak at
+   +18.4 degrees, so the model's phase curve sat 10 degrees off the transistors. The AC run
+   misses the switching quad's own delay against the reference. The mixer deck now adds a
+   third 200 ns part with the spur 90 degrees ahead and takes the lag from the quadrature
+   output over the in-phase one: 17.8 degrees at typical (``signoff sim
+   signoff/eisprobe.toml model --corner typical``, mixer extracted).
+
 Phase readout printed the slot number
    ``echo "phase_code = $&code_$k"`` expanded ``$&code_`` and then ``$k``, so every slot
    printed its own number as its code. The phase decks now print only each slot's phase,
@@ -383,6 +392,51 @@ slot cost more than the CI run's 2.6 core-minutes. At 2.6 a slot the bench would
 A conversion slot costs about 2.5 core-minutes at typical and an offset sample 1.8, both
 inside their budgets of 3 and 2. At 2 cores the same run would take about an hour, inside
 CI's 120 minutes.
+
+Attempts on the power-down row
+------------------------------
+
+The row ``powerdown_current`` asks at most 5 uA at 125 C and 1.32 V at every corner, with
+the routed sequencer's kit cells in the deck. Each attempt below is a run of ``signoff sim
+signoff/eisprobe.toml powerdown`` (eis_mixer and eis_ifamp extracted, the other cells and
+the kit cells as schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sequencer
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 1
+     - first RTL, 317 cells, clock tree of the stock flow
+     - 18.6 uA
+     - not run
+     - not run
+   * - 2
+     - first RTL, 317 cells (55 flops), tree behind the clock gate
+     - 2.76 uA
+     - 0.98 uA
+     - 10.96 uA
+   * - 3
+     - one edge counter, 198 cells (23 flops), ports unbuffered
+     - 1.79 uA
+     - 0.81 uA
+     - 6.23 uA
+
+At fast_hot the third attempt splits into about 1.2 uA for eis_core, 0.6 uA for the clock
+that still reaches the gate's latch and AND, and about 4.4 uA of cell leakage, of which the
+23 flops take 2.3 uA at 100 nA each. A sequencer that registers every analog control needs
+at least the two synchroniser flops, seven for the edge count, six for the trial, six for
+the controls and one for valid, so its flops alone leak about 2.2 uA. With eis_core and
+the clock that is already 4 uA before any logic, and the decode and count logic of the
+routed netlist adds about 2 uA. The row is therefore out of reach for a sequencer whose
+cells stay powered in power-down. A header switch that cuts the sequencer's supply while
+en is low, with always-on isolation holding its outputs at the reset levels, would remove
+most of the 4.4 uA, but it changes the architecture (a second supply net, isolation and a
+power-up clear) and needs the same review as the plan. The row stays in
+``signoff/pending`` with its best figure, 6.23 uA at fast_hot.
 
 Testbenches
 -----------

@@ -20,7 +20,7 @@ module eis_model_top #(
   logic       pd, rf_short, az1, az2, bypass, strobe, valid;
   logic [7:0] row, col;
   logic [5:0] code;
-  real        level_dbm, rf_peak_v;
+  real        level_dbm, rf_peak_v, phase_deg;
   int         cycles;
 
   eis_seq sequencer (
@@ -37,7 +37,7 @@ module eis_model_top #(
     .DAC_FULL_SCALE_MV (DAC_FULL_SCALE_MV),
     .DAC_CODE0_MV      (DAC_CODE0_MV)
   ) chain (
-    .rf_peak_v, .rf_phase_deg (0.0), .pd, .rf_short, .az1, .az2, .bypass, .strobe,
+    .rf_peak_v, .rf_phase_deg (phase_deg), .pd, .rf_short, .az1, .az2, .bypass, .strobe,
     .row, .col, .cmp
   );
 
@@ -50,6 +50,9 @@ module eis_model_top #(
       $fatal(1);
     end
     rf_peak_v = $sqrt(0.1 * 10.0 ** (level_dbm / 10.0));
+
+    // Take the spur's phase against the reference, in phase unless given
+    if (!$value$plusargs("phase_deg=%f", phase_deg)) phase_deg = 0.0;
 
     // Assert reset after time zero, so the flops see its edge
     #1 rst_n = 1'b0;
