@@ -5,7 +5,7 @@
 module eis_model #(
   // Block figures at one corner, named after the model bench's figures that set them
   parameter real MIXER_GAIN_DB     = 14.0,   // model.mixer_gain_db, spur in phase
-  parameter real MIXER_LAG_DEG     = 0.0,    // model.mixer_lag_deg at 400 MHz
+  parameter real MIXER_LAG_DEG     = 0.0,    // model.mixer_lag_deg, quadrature over in-phase output
   parameter real IFAMP_GAIN_DB     = 20.0,   // model.ifamp_gain_db, through the ladder at 1 kHz
   parameter real LADDER_POLE1_MHZ  = 5.0,    // model.ladder_pole1_mhz, amplifier output
   parameter real LADDER_POLE2_MHZ  = 1.8,    // model.ladder_pole2_mhz, ladder
