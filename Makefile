@@ -150,7 +150,7 @@ $(PLOT_PYTHON):
 	build/venv/bin/pip install --quiet matplotlib==3.11.2
 
 plots: rtl $(PLOT_PYTHON)
-	@test -f build/signoff/eisprobe/spec/model/typical/run.log || \
+	@test -f build/signoff/eisprobe/spec/model/typical/command.log || \
 	  { echo "missing run: the plots read the chain from make check's signoff run"; exit 1; }
 	@test -f build/phase/spec/phase_a/typical/run.log || \
 	  { echo "missing run: the phase plot reads make phase"; exit 1; }

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
-from records import PHASE_BENCHES, phase_points, run_figures  # noqa: E402
+from records import PHASE_BENCHES, figures, phase_points, run_figures  # noqa: E402
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -46,8 +46,11 @@ def chain_codes(out, corner):
 
 
 def model_parameters(out, corner):
-    """Read the parameters that the model bench set at one corner."""
-    found = run_figures(out, "model", corner)
+    """Read the parameters that the model bench set at one corner, from its command log."""
+    path = pathlib.Path(out) / "spec" / "model" / corner / "command.log"
+    if not path.is_file():
+        raise ValueError(f"no model bench log at {path}")
+    found = figures(path.read_text(errors="replace"))
     values = {}
     for parameter, figure in PARAMETERS.items():
         numbers = found.get(figure, [])
