@@ -319,13 +319,13 @@ Chain search stepping by 0.1 dB
 CI cost
 -------
 
-The table gives each bench's cost in a clean-clone run of ``.ci/run`` on 2026-12-22
-(19.7 minutes on 8 cores, 6638 s user and 17 s system, so 111 core-minutes). The last
-clean-clone run, on the same circuits and benches, took 22.2 minutes and 123
-core-minutes. Every chain
-row runs with eis_mixer and eis_ifamp extracted. A run's cost is the time from its deck
-to the end of its log, one ngspice thread each on a machine with no other load, so it
-stands for its core time. The fault reruns its row at every corner of that row.
+The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit c51263a
+(54.7 minutes on 8 cores, 13773 s user and 70 s system, so 231 core-minutes). That run gave
+the same figures as the last one named in the README, and it failed only because the
+planted ibias fault was not yet listed as pending. Every chain row runs with eis_mixer and
+eis_ifamp extracted. A run's cost is the time from its deck to the end of its log, one
+ngspice thread each, with all eight cores busy. A fault reruns its row at every corner of
+that row.
 
 .. list-table::
    :header-rows: 1
@@ -336,62 +336,65 @@ stands for its core time. The fault reruns its row at every corner of that row.
      - Each
    * - conversion (two slots)
      - 3
-     - 15.4
-     - 2.6 a slot
+     - 25.8
+     - 4.3 a slot
    * - transfer (five slots)
      - 1
-     - 12.1
-     - 2.4 a slot
+     - 21.0
+     - 4.2 a slot
    * - faint (two slots)
      - 3
-     - 13.9
-     - 2.3 a slot
+     - 22.2
+     - 3.7 a slot
    * - offtone (four slots)
      - 1
-     - 9.1
-     - 2.3 a slot
+     - 15.1
+     - 3.8 a slot
    * - offset (30 samples)
      - 30
-     - 53.8
-     - 1.8 a sample
-   * - powerdown
+     - 91.0
+     - 3.0 a sample
+   * - powerdown, with the sequencer's cells
      - 3
-     - 2.5
-     - 0.8
+     - 8.3
+     - 2.8
    * - ``ibias_switch_polarity`` fault (powerdown again)
      - 3
-     - about 2.5
-     - 0.8
-   * - az_loop
-     - 3
+     - 8.1
+     - 2.7
+   * - model (three block decks, three slots)
+     - 1
+     - 12.7
+     - about 3.9 a slot
+   * - ``dac_bias_crossed`` fault (model again, five slots)
+     - 1
+     - 21.4
+     - about 4 a slot
+   * - az_loop, logic and the logic fault
+     - 5
      - under 0.1
+     -
+   * - flow (``make flow``, NUM_CORES 2) and the flow bench
+     - 1
+     - about 2
      -
    * - drawn front end: mixer_gain, ifamp_gain, DRC, LVS, extraction, its fault
      - 6
-     - about 3
-     - 0.5 for mixer_gain
+     - about 2
+     -
    * - sequencer, drawing, readout tests
      - 1
      - about 1
      -
-   * - model (three block decks, three slots)
-     - 1
-     - 13.0
-     - 4.1 a slot, 0.8 for the decks
-   * - ``dac_bias_crossed`` fault (model again, five slots)
-     - 1
-     - 19.0
-     - 3.6 a slot
 
-The two model rows are not from that CI run. They were measured as user and system time of
-``signoff sim signoff/eisprobe.toml model --corner typical``, clean and on a copy with the
-fault's patch, while other work kept about five of the machine's eight cores busy, so a
-slot cost more than the CI run's 2.6 core-minutes. At 2.6 a slot the bench would cost about
-8.5 core-minutes and its fault about 13.7, within the specification's 15 for the bench.
-
-A conversion slot costs about 2.5 core-minutes at typical and an offset sample 1.8, both
-inside their budgets of 3 and 2. At 2 cores the same run would take about an hour, inside
-CI's 120 minutes.
+The run is over the plan's 180 core-minutes, and ``ci_cost`` stands in ``signoff/pending``.
+This machine ran slower than in the previous session. One conversion slot, run alone at
+typical, cost 3.6 core-minutes today, against 2.5 a slot in that session's clean-clone
+run (123 core-minutes), and an offset sample 3.0 against 1.8. The benches added here (the
+model bench and its fault, and the sequencer's cells in the power-down deck and its fault)
+take about 45 core-minutes at today's speed. A slot stays inside the budget of 3
+core-minutes only at the earlier speed. An offset sample, at 3.0, is over its budget of 2.
+At 2 cores the run would take about two hours, at the edge of CI's 120 minutes.
 
 Attempts on the power-down row
 ------------------------------

@@ -47,8 +47,9 @@ First review
      - serious
      - The ibias switch opens in power-down, the bench feeds ibias from a PMOS source on
        vdd and counts it, and the sequencer gates its clock ahead of every flop.
-     - The ``powerdown_current`` row. The sequencer's cells at transistor level in that deck
-       are pending until the flow gives a netlist.
+     - The ``powerdown_current`` row, with the routed sequencer's kit cells at transistor
+       level in the deck. It is met at typical and slow_cold and missed at fast_hot (6.23 uA),
+       where the cells' leakage dominates (design notes, Attempts on the power-down row).
    * - DR5
      - After release a DAC step kicks a 1.9 pF ladder node by about 3 codes, and 1.4 codes
        remain at the strobe.
@@ -119,7 +120,9 @@ Second review
      - One latch-based clock gate driven by en and rst_n sits ahead of every flop, and the
        flops are cleared asynchronously while en is low, so only that latch sees the clock.
        The powerdown deck keeps the clock and the reference running.
-     - The ``powerdown_current`` row. The gate-level sequencer in that deck is pending.
+     - The ``powerdown_current`` row, with the routed sequencer's cells in the deck and the
+       clock running. Only the latch and the AND of the gate see the clock, about 0.6 uA at
+       fast_hot.
    * - SR2
      - With a fold to quad current ratio near 2, each transconductor carries about the
        quad's current, and a 0.3 V load drop gives a conversion gain near 2.6 (8 dB).
@@ -221,9 +224,9 @@ Review of the remaining plan
      - serious
      - At most 2 core-minutes a run, averaged over 20 clock cycles, saving only the
        supply.
-     - The powerdown deck already reads 20 clock cycles after a 0.3 us settle (0.8
-       core-minutes a run in the CI run of the cost table). The sequencer's cells in it
-       are pending with the flow's netlist.
+     - The powerdown deck reads 20 clock cycles after a 0.1 us settle and saves the supply
+       and pd. With the sequencer's 198 cells a run costs about 3.2 core-minutes, over the
+       budget, which stands in ``signoff/pending``.
    * - PR5
      - p20 was not defined within a code's width.
      - minor
@@ -233,7 +236,8 @@ Review of the remaining plan
      - The flow's cap was in minutes, not core-minutes.
      - minor
      - At most 15 core-minutes with NUM_CORES set.
-     - Pending with the flow.
+     - ``make flow`` with NUM_CORES at 2 costs about 2 core-minutes, and the bench finds
+       the flow up to date.
    * - PR7
      - A circuit fault in a drawn cell's schematic moves no chain row once the cell is
        extracted.

@@ -1,0 +1,666 @@
+eisprobe spur detector
+======================
+
+eisprobe measures the strength of one clock-induced spur on the output of an IHP SG13G2
+direct digital synthesizer. Your synthesizer supplies a reference tone at the spur's
+frequency and in phase with it. eisprobe multiplies the spur by the reference, so the
+spur's in-phase amplitude becomes a DC level. That level is amplified, low-pass filtered
+and found by a 6-bit binary search against a resistor-string threshold. Before every
+search the RF input is shorted inside the macro while the reference keeps running, and the
+whole chain's offset, the reference's own self-mixing included, is stored on the
+comparator's input capacitors. A conversion takes 87 cycles of a 50 MHz clock and returns
+a code from 0 to 63, about 64 times the spur's peak over 1.78 mV.
+
+.. code-block:: text
+
+                ref_p/ref_n (400 MHz, in phase)
+                      |
+  rf_in --[input switch]--[folded Gilbert]--[IF amp x2]--[RC ladder]--[comparator]--> cmp
+              ^ rf_short      14 dB          2 x 10 dB     <= 2 MHz       ^   ^ az1 az2 strobe
+              |                                                           |   |
+              +------------------------ eis_seq (SystemVerilog) ---------+   +-- [string DAC] <-- row, col
+                                          clk rst_n en --> code[5:0] valid
+
+The IP comes as two parts that you join at chip level: the analog macro ``eis_core`` (six
+leaf cells in SPICE, with eis_mixer and eis_ifamp drawn) and the sequencer ``eis_seq``
+(synthesisable SystemVerilog, taken through the kit's standard cells). A real-number model
+of the macro, ``model/eis_model.sv``, stands in for the transistors in your own
+simulations.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 26 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - one supply for the macro and the sequencer
+   * - rf_in
+     - input
+     - 0 V DC, high impedance
+     - tap on the synthesizer's 50 ohm output
+   * - ref_p, ref_n
+     - input
+     - 300 mV peak per side
+     - reference tone at the spur's frequency, AC coupled inside the macro
+   * - ibias
+     - input
+     - 10 uA into the pin
+     - bias from your bias generator, blocked in power-down
+   * - clk
+     - input
+     - 50 MHz CMOS
+     - sequencer clock, gated inside while en is low
+   * - rst_n
+     - input
+     - CMOS
+     - reset, asserted asynchronously and released through a synchroniser
+   * - en
+     - input
+     - CMOS
+     - powers the macro and starts one conversion; hold it low for at least 3 cycles
+       between conversions
+   * - code[5:0]
+     - output
+     - CMOS
+     - searched code, 0 to 63
+   * - valid
+     - output
+     - CMOS
+     - code valid, held until en falls
+
+The two parts are joined by pd, rf_short, az1, az2, bypass and strobe, the one-hot
+threshold selects row[7:0] and col[7:0] (code = 8 row + col), and the comparator's
+decision cmp. Each control enters its block through the block's own inverter. Route them
+as ordinary logic nets. The sequencer holds code 0 (row0 and col0 high) in reset and
+power-down, because the string's output floats when no select is high.
+
+Input power is the power in the 50 ohm line at rf_in. A -55 dBm spur is 0.562 mV peak at
+the pin and -45 dBm is 1.778 mV peak.
+
+Operation
+---------
+
+Raise en to start a conversion. The sequencer counts clock cycles, so every time below is
+fixed by the clock and not by a delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Ends at
+     - What happens
+   * - enable synchroniser
+     - 2
+     - 0.04 us
+     - en is taken into the clock domain
+   * - auto-zero, ladder bypassed
+     - 24
+     - 0.52 us
+     - pd falls, rf_short, az1, az2 and bypass rise, code 0 is selected
+   * - auto-zero
+     - 8
+     - 0.68 us
+     - bypass falls
+   * - release
+     - 2
+     - 0.72 us
+     - az1 falls, then az2, then rf_short, one edge each
+   * - settle
+     - 32
+     - 1.36 us
+     - the ladder settles on the spur
+   * - search
+     - 18
+     - 1.72 us
+     - for each bit, MSB first: set the trial, wait, strobe
+   * - valid
+     - 1
+     - 1.74 us
+     - code and valid are registered and pd rises again
+
+The macro powers down as soon as the code is registered, and code and valid stay until en
+falls. Drop en for at least three cycles before the next conversion. Dropping en during a
+conversion ends it at once, with pd high and valid low, and the next rising en starts a
+clean conversion. rst_n clears the sequencer at once and is released through two flops,
+so a release anywhere between clock edges still gives the first auto-zero its full
+length.
+
+``make plots`` draws one conversion of a -52 dBm spur at typical from the ``waveform``
+deck, the code against phase and the code against input power at three corners into
+``doc/plots/``. Its only run here timed out on a fully loaded machine, so those plots are
+not in this release and stand in ``signoff/pending``.
+
+The code is the number of thresholds that the in-phase DC level exceeds. The phase between
+spur and reference matters as the cosine of its difference, so a reference 60 degrees off
+the peak halves the code. The spur's path through the input switch, its coupling capacitor
+and the folded node lags the reference's path to the quad by about 18 degrees at 400 MHz,
+so the code peaks when the spur leads the reference by that much. ``make phase`` at typical
+(eis_mixer and eis_ifamp extracted) fits the peak at +18.4 degrees, and the code at 0
+degrees is 40 against 42 at the peak, 0.4 dB less. If your reference can be advanced, a
+reference that lags the spur by about 18 degrees gains that 0.4 dB.
+
+The sweep's codes are in ``doc/results/phase.rst``.
+
+Gain plan
+---------
+
+Because the wanted signal is DC, the chain is DC coupled from the multiplier to the
+comparator, and one auto-zero with the RF input shorted removes every offset along it.
+That choice sets the gain plan. The whole offset before auto-zero, up to about 150 mV at
+the ladder, must stay inside the IF amplifier's linear range, and the stored offset must
+leave room for the signal. More gain ahead of the comparator would therefore spend output
+swing without helping the offset, which is referred to the comparator's input.
+
+The 1.2 V sg13_lv devices set how the gain can be spread. A resistively loaded PMOS pair
+reaches a gain of about gm/ID times its load drop, and at 1.08 V and -40 C a pair near weak
+inversion has gm/ID of about 14. One 20 dB stage would need a 0.72 V drop and leave its
+pair in triode, so the IF amplifier is two stages of about 10 dB with about 0.25 V of drop
+each. The multiplier's output common mode, its quad current times the rppd load, sits near
+0.3 V so that the first IF pair keeps its tail in saturation, and that caps the multiplier
+near 14 dB. The folded node's pole stays above 2 GHz, so the in-phase loss at 400 MHz is
+small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Gain per volt of input peak
+     - At -45 dBm
+   * - rf_in
+     - 1
+     - 1.78 mV peak
+   * - multiplier output, DC differential
+     - 5 (14 dB)
+     - 8.9 mV
+   * - IF amplifier and ladder output, DC differential
+     - 50 (34 dB)
+     - 89 mV
+   * - string full scale, 64 codes
+     -
+     - 89 mV, 1.39 mV a code
+
+The string is a chain of rhigh units, whose -2300 ppm/K and process spread move the full
+scale against the chain gain across corners. Codes therefore read higher at slow_cold and
+lower at fast_hot for the same spur, as the tables below show.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is the worst and best over the three corners, with the typical corner
+between them. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
+passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives). The source names the run that
+gave the figure and its netlist: "extracted" means eis_mixer and eis_ifamp extracted from
+their layouts with the other cells as schematics, "schematic" means every cell as
+schematic, and "model" means ``model/eis_model.sv``. "CI" is ``signoff run
+signoff/eisprobe.toml`` in the clean-clone run named in the README.
+
+Conversion, spur in phase with the reference at 400 MHz:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 15 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - code at -55 dBm
+     - 17
+     - 20
+     - 23
+     -
+     - CI ``conversion``, extracted
+   * - code at -52 dBm
+     - 24
+     - 28
+     - 33
+     -
+     - CI ``conversion``, extracted
+   * - code step from -55 to -52 dBm, codes
+     - 7
+     - 8
+     - 10
+     - at least 4
+     - CI ``conversion``, extracted
+   * - codes at -58, -55, -52, -49, -46 dBm
+     -
+     - 14, 20, 28, 40, 56
+     -
+     -
+     - CI ``transfer``, typical only, extracted
+   * - least step of those, codes
+     -
+     - 6
+     -
+     - at least 4
+     - CI ``transfer``, extracted
+   * - codes at -65 and -62 dBm
+     - 5, 7
+     - 6, 8
+     - 7, 10
+     -
+     - CI ``faint``, extracted
+   * - code step from -65 to -62 dBm, codes
+     - 2
+     - 2
+     - 3
+     - at least 1 (stretch)
+     - CI ``faint``, extracted
+   * - least input for code 20 (p20), dBm
+     - -56.4
+     - -55.0
+     - -53.6
+     -
+     - ``model`` bench, transistors, extracted
+   * - enable to valid code, us
+     - 1.737
+     - 1.737
+     - 1.737
+     - at most 2
+     - CI ``conversion``, extracted
+   * - phase of the peak code, degrees
+     -
+     - +18.4
+     -
+     -
+     - ``make phase``, extracted
+   * - code shift of -40 dBm at 420 MHz, codes
+     -
+     - 0
+     -
+     -
+     - CI ``offtone``, extracted
+   * - -60 dBm shift less off-tone shift, codes
+     -
+     - 11
+     -
+     - at least 1
+     - CI ``offtone``, extracted
+   * - offset after auto-zero, 3 sigma, mV
+     - -1.50
+     - -0.80, +0.87
+     - +1.42
+     - within 2 at typical
+     - ``make mismatch``, extracted
+   * - code noise, codes rms
+     - 0.70
+     - 0.84
+     - 1.04
+     -
+     - ``make noise``, schematic, estimate
+   * - phase margin of the auto-zero loops, degrees
+     - 93.8
+     - 105.7
+     - 108.4
+     - at least 60
+     - CI ``az_loop``, schematic
+
+Codes rise at slow_cold and fall at fast_hot for the same spur, because the string's
+full scale follows its rhigh units while the chain gain follows the devices. The min and
+max columns above give the code's spread over the corners. If you compare codes against a
+threshold, set the threshold from the p20 row or from the model at the corner you expect.
+
+Blocks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 15 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - multiplier conversion gain, dB
+     - 12.33
+     - 14.15
+     - 15.56
+     - at least 11
+     - CI ``mixer_gain``, eis_front, extracted
+   * - folded-node pole, GHz
+     - 2.12
+     - 2.28
+     - 2.41
+     -
+     - ``mixer_phase``, extracted
+   * - IF gain at 100 kHz, dB
+     - 16.28
+     - 19.95
+     - 22.81
+     - 16 to 24
+     - CI ``ifamp_gain``, eis_front, extracted
+   * - amplifier output pole, MHz
+     - 13.95
+     - 16.26
+     - 19.09
+     -
+     - ``model`` bench, extracted
+   * - ladder pole, MHz
+     - 1.257
+     - 1.504
+     - 1.821
+     -
+     - ``model`` bench, extracted
+   * - string full scale, 64 codes, mV
+     - 59.50
+     - 92.27
+     - 121.41
+     -
+     - ``model`` bench, schematic
+   * - mixer lag at 400 MHz, degrees
+     -
+     - 17.81
+     -
+     -
+     - ``model`` bench, extracted, typical only
+
+Power
+-----
+
+The macro draws its supply from vdd only while en is high and the conversion runs. It
+powers down as soon as the code is registered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Source
+   * - active power, enable to valid, bias included, mW
+     - 0.986
+     - 0.797
+     - 1.182
+     - at most 2.5 at typical
+     - CI ``conversion``, extracted
+   * - sequencer active power, uW
+     -
+     - 36.7 (slow Liberty)
+     - 55.9 (fast Liberty)
+     -
+     - ``make flow``, ``report_power``
+   * - power-down current at 125 C and 1.32 V, uA
+     - 1.79
+     - 0.81
+     - 6.23
+     - at most 5
+     - CI ``powerdown``, extracted, sequencer's kit cells
+
+The sequencer's active power comes from the flow's own ``report_power`` at its slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners with default switching activity, because
+the chain benches run the sequencer in Icarus. The power-down figure counts the macro and
+the routed sequencer's kit cells at transistor level, with the clock and the reference
+running and en low.
+
+At fast_hot the power-down current misses the specification's 5 uA. The sequencer's cells
+leak about 4.4 uA there, 2.3 uA of it in its 23 flops at about 100 nA each, and eis_core
+adds about 1.2 uA. Three attempts, the last of which rebuilt the sequencer around one edge
+counter, brought the figure from 10.96 uA to 6.23 uA. A sequencer whose supply is switched
+off while en is low would meet the row but needs a second supply net, isolation of its
+outputs and a power-up clear, which this release does not have. Plan for up to 6.3 uA in
+power-down at the fast corner and 125 C.
+
+Offset and mismatch
+-------------------
+
+The auto-zero stores the whole chain's offset, so what is left comes from the comparator's
+latch, the charge injection of the auto-zero switches and the change of the reference's
+self-mixing between the shorted and the open input. The table gives the offset referred to
+the comparator input, from the offset bench over 30 fixed mismatch seeds at each corner
+(``make mismatch``, eis_mixer and eis_ifamp extracted, ``doc/results/mismatch.rst``). The
+specification's limit is 2 mV at 3 sigma, at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean, mV
+     - Sigma, mV
+     - 3 sigma range, mV
+     - In codes at 3 sigma
+   * - typical
+     - +0.04
+     - 0.28
+     - -0.80 to +0.87
+     - 0.6
+   * - slow_cold
+     - 0.00
+     - 0.21
+     - -0.64 to +0.64
+     - 0.3
+   * - fast_hot
+     - -0.04
+     - 0.49
+     - -1.50 to +1.42
+     - 1.7
+
+A code is 1.39 mV at the comparator at typical, 1.97 mV at slow_cold and 0.86 mV at
+fast_hot (``dac_steps``, schematic), so the offset is under one code except at fast_hot,
+where the string's full scale is smallest.
+
+Off-tone selectivity
+--------------------
+
+A tone away from the reference frequency becomes a beat, which the multiplier's output
+pole, the IF stages and the ladder attenuate. The ``offtone`` bench at typical converts four
+slots: no tone (code 0), -60 dBm on frequency (code 11), a -52 dBm in-phase pedestal alone
+(code 28) and the pedestal with -40 dBm at 420 MHz added (code 28). A -40 dBm tone 20 MHz
+away therefore moves the code by 0 codes, against 11 codes for -60 dBm on frequency, and
+the specification's margin of at least 1 code is met by 11 (clean-clone CI run,
+eis_mixer and eis_ifamp extracted).
+
+Noise
+-----
+
+The transistors are silent in a transient run, so every code in this datasheet is
+noiseless and the code noise is an estimate from ``.noise`` (``make noise``,
+``doc/results/noise.rst``, every cell as schematic). ngspice has no periodic noise
+analysis, so the quad is frozen in one switched state. The noise of the quad, its loads,
+the IF amplifier and the ladder counts at baseband. The noise of the sources ahead of the
+quad (RF port, input switch, transconductors, fold sources and their bias) counts at 400
+MHz, from where the switching quad brings it down. The auto-zero subtracts two samples about
+1 us apart, which doubles white noise and removes slow drift, and the estimate weights the
+spectrum accordingly. Poly resistors were checked to give their full thermal noise in
+``.noise`` (rppd reads 1.00 of 4kTR).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - noise at the comparator, mV rms
+     - 1.16
+     - 1.38
+     - 0.90
+   * - of which from ahead of the quad, mV rms
+     - 1.00
+     - 1.20
+     - 0.77
+   * - of which from the quad onwards, mV rms
+     - 0.59
+     - 0.68
+     - 0.45
+   * - code noise, codes rms
+     - 0.84
+     - 0.70
+     - 1.04
+   * - referred to the input, dBm
+     - -83.2
+     - -85.9
+     - -80.0
+
+The noisiest corner is fast_hot, where a code is smallest. The input-referred figure is
+the in-phase spur level whose code equals the code noise. The kT/C noise of the
+comparator's capacitors is sampled and is not in the estimate. If you need a steadier
+reading, average several conversions, which reduces the white part of the noise by the
+square root of their number.
+
+Layout
+------
+
+eis_mixer and eis_ifamp are drawn by ``layout/eis_front.py`` with the kit's PCells
+(``make layout``). The transconductor pair is common-centroid with a dummy at each end,
+each switching pair of the quad is interdigitated, and the loads and capacitors of the two
+sides sit side by side, mirrored about the cell's axis. Each input pair of the IF amplifier
+has an n-well of its own, tied to its sources. Both cells pass DRC and LVS in
+``signoff run signoff/eis_front.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area, um2
+     - Wiring capacitance, fF
+     - Extracted devices
+   * - eis_mixer
+     - 33471
+     - 647
+     - 146
+   * - eis_ifamp
+     - 10247
+     - 243
+     - 54
+
+.. image:: eis_mixer.png
+   :alt: eis_mixer layout
+
+.. image:: eis_ifamp.png
+   :alt: eis_ifamp layout
+
+The sequencer goes through the kit's stock OpenROAD flow (``make flow``). Its routed block
+is 14,949 um2, of which its 198 cells take 2,818 um2 at the flow's 35% utilisation. It has no
+setup, hold or routing violation at the slow and fast Liberty corners with a 5% derate at
+50 MHz (the ``flow`` rows in the README's results). Connect its vdd and vss to the macro's
+supply, because the power-down figure assumes one supply for both.
+
+Using the model
+---------------
+
+``model/eis_model.sv`` stands in for ``eis_core`` in your chip-level simulations. It has the
+macro's control pins (pd, rf_short, az1, az2, bypass, strobe, row, col and cmp), so you
+connect it to ``eis_seq`` exactly as the transistors are connected. The RF port and the
+reference are replaced by two real inputs: the spur's peak at rf_in in volts
+(``rf_peak_v``) and its phase against the reference in degrees (``rf_phase_deg``). A -55 dBm
+spur is ``rf_peak_v = 0.562e-3``. The model assumes the reference at its specified level.
+
+The model follows the circuit's equations. The multiplier gives its gain times the peak
+times the cosine of the phase less the mixer's lag, divided by the cosine of that lag, so
+the gain holds at 0 degrees as it was taken. The IF gain follows, and the ladder is two real
+poles stepped every nanosecond, which the bypass shorts. While az1 or az2 is high the
+comparator stores the ladder and the threshold, and on each strobe it compares what has
+moved since. The threshold is the code times the full scale over 64. A select that is not
+one-hot leaves the threshold floating, and the model then decides X. pd clears the
+decision, and rf_short removes the spur.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - typical
+     - slow_cold
+     - fast_hot
+   * - MIXER_GAIN_DB
+     - multiplier gain, spur in phase, per volt of peak
+     - 14.15
+     - 15.56
+     - 12.33
+   * - MIXER_LAG_DEG
+     - lag of the spur's path against the reference's
+     - 17.81
+     - not run
+     - not run
+   * - IFAMP_GAIN_DB
+     - IF amplifier and ladder at DC
+     - 19.96
+     - 22.83
+     - 16.29
+   * - LADDER_POLE1_MHZ, LADDER_POLE2_MHZ
+     - the two poles of amplifier output and ladder
+     - 16.26, 1.504
+     - 13.95, 1.257
+     - 19.09, 1.821
+   * - DAC_FULL_SCALE_MV
+     - string full scale, 64 codes
+     - 92.27
+     - 121.41
+     - 59.50
+   * - OFFSET_MV
+     - offset left after auto-zero, at the comparator input
+     - 0
+     - 0
+     - 0
+   * - RAW_OFFSET_MV
+     - offset at the ladder before auto-zero, which the auto-zero removes
+     - 0
+     - 0
+     - 0
+
+The typical values and p20 come from the model bench in the clean-clone CI run. The slow_cold
+and fast_hot values come from earlier runs of the same bench, which took the lag from a
+small-signal run (8.8 degrees); the lag does not move p20, which is taken in phase. The
+model bench at those corners with the present lag was started by ``make plots`` on a fully
+loaded machine and timed out, so no lag is given there. The values come from the model bench (``signoff sim signoff/eisprobe.toml model --corner
+NAME``), which sets them from short block decks on the corner's netlist with eis_mixer and
+eis_ifamp extracted. Pass them as parameters for the corner you simulate. Set
+``OFFSET_MV`` from the offset table above to see a mismatch case. The bench then finds the
+least input power that reads code 20 or more, to 0.1 dB, in the model and in the
+transistor chain. The specification allows 1.5 dB between them at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - p20, model, dBm
+     - -54.9
+     - -56.8
+     - -53.2
+   * - p20, transistors, dBm
+     - -55.0
+     - -56.4
+     - -53.6
+   * - difference, dB
+     - 0.1
+     - 0.4
+     - 0.4
+
+A typical-corner instance looks like this:
+
+.. code-block:: systemverilog
+
+   eis_model #(
+     .MIXER_GAIN_DB     (14.15),
+     .MIXER_LAG_DEG     (17.81),
+     .IFAMP_GAIN_DB     (19.96),
+     .LADDER_POLE1_MHZ  (16.26),
+     .LADDER_POLE2_MHZ  (1.504),
+     .DAC_FULL_SCALE_MV (92.27)
+   ) detector (
+     .rf_peak_v    (spur_peak_v),
+     .rf_phase_deg (spur_phase_deg),
+     .pd, .rf_short, .az1, .az2, .bypass, .strobe, .row, .col, .cmp
+   );
+
+The model has no noise and no nonlinearity, so it reads the transistors' codes only within
+the noise estimate above, and it is not meant for tones near full scale, where the IF
+amplifier compresses. ``make logic`` runs the sequencer with the model in Icarus through a
+self-checking testbench, which is also a worked example of the connection.

@@ -24,11 +24,12 @@ The analog macro `eis_core` (SPICE, six leaf cells in `spice/`) and the sequence
 
 The figures below come from the last clean-clone run of `.ci/run` on 2026-12-22, which ran
 `signoff run signoff/eisprobe.toml` (verdict SIGNOFF OPEN) and `signoff run
-signoff/eis_front.toml` (SIGNOFF PASS) whole, in 22.2 minutes and 123 core-minutes on 8
-cores. An earlier clean-clone run of the same circuits gave the same figures. In every chain row eis_mixer and eis_ifamp are extracted from their drawn layouts,
-and eis_bias, eis_lpf, eis_dac and eis_comp are schematics. Corners are typical (tt,
-1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C,
-bcs passives).
+signoff/eis_front.toml` (SIGNOFF PASS) whole, in 63.3 minutes and 229 core-minutes on 8
+cores, over the plan's 180 (see `ci_cost` in `signoff/pending`). In every chain row eis_mixer and eis_ifamp are extracted from their drawn layouts,
+and eis_bias, eis_lpf, eis_dac and eis_comp are schematics. The power-down row adds the
+routed sequencer's kit cells at transistor level. Corners are typical (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs
+passives). The [datasheet](doc/datasheet.rst) gives every figure with its run and netlist.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -38,31 +39,33 @@ bcs passives).
 | offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.80 to +0.87 | | |
 | -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 11 (shift 0 at pedestal 28) | | |
 | active power, bias current included | at most 2.5 mW | 0.986 | | |
-| power-down current at 125 C and 1.32 V | at most 5 uA | 0.33 | 0.10 | 1.22 |
+| power-down current at 125 C and 1.32 V, sequencer's cells included | at most 5 uA | 1.79 | 0.81 | **6.23, missed** |
 | phase margin of the auto-zero loops | at least 60 deg | 105.7 | 93.8 | 108.4 |
+| input power for code 20, model against transistors | at most 1.5 dB | 0.1 (-54.9 against -55.0 dBm) | | |
+| failed checks of the logic bench (RTL and model) | 0 | 0 | | |
+| outputs unknown after reset (RTL) | 0 | 0 | | |
+| worst setup slack, slow and fast, 5% derate (flow) | at least 0 ns | 8.92 | | |
+| worst hold slack, slow and fast, 5% derate (flow) | at least 0 ns | 0.09 | | |
+| routing violations (flow) | 0 | 0 | | |
 | code step from -65 to -62 dBm (stretch) | at least 1 code | 2 (6 to 8) | 3 (7 to 10) | 2 (5 to 7) |
 | mixer conversion gain, drawn front end | at least 11 dB | 14.15 | 15.56 | 12.33 |
 | IF gain at 100 kHz, drawn front end | 16 to 24 dB | 19.95 | 22.81 | 16.28 |
 
-The model's agreement row and the sequencer's OpenROAD flow are not built yet, so their
-rows stand in `signoff/pending`. The two logic rows were added after this run, and their
-figures are given under Logic bench. The active power covers the macro and the bias current
-The sequencer's logic bench and its OpenROAD flow are not built yet, so their rows stand
-in `signoff/pending`, and the model's figures are under Model below. The active power covers the macro and the bias current
-into ibias. The sequencer runs in Icarus through d_cosim and draws nothing in these
-benches, and the power-down figure covers `eis_core` alone for the same reason. The
-planted faults were both caught: `ibias_switch_polarity` failed the power-down row and
-`quad_gate_phase` failed LVS.
+One row is missed. The power-down current at fast_hot reads 6.23 uA against 5 uA,
+because the sequencer's kit cells leak about 4.4 uA at ff and 125 C. Three attempts took it
+down from 10.96 uA (design notes, Attempts on the power-down row), and only a sequencer
+whose supply is switched off in power-down would meet it, which changes the architecture.
+The row stands in `signoff/pending` with its best figure, and the verdict is therefore
+SIGNOFF OPEN. Of the four planted faults three were caught: `az_release_order` gave 140 failed checks of the logic bench, `dac_bias_crossed` moved the chain's p20 to -47.1 dBm against the model's -54.9 dBm (7.8 dB), and `quad_gate_phase` failed LVS of the drawn front end. `ibias_switch_polarity` raised the power-down current to 11.90, 10.92 and 16.32 uA, but signoff cannot count it as caught while the row already fails at fast_hot without it, so it stands in `signoff/pending` too.
 
-Two recorded runs outside CI back the corners, both with the front end extracted.
-`make mismatch` ran the offset bench's 30 samples at every corner
-([doc/results/mismatch.rst](doc/results/mismatch.rst)): the 3 sigma range is -0.80 to +0.87
-mV at typical, -0.64 to +0.64 mV at slow_cold and -1.50 to +1.42 mV at fast_hot.
-`make crossings` ran each block's shortest bench and the conversion deck at four crossings of
-the ranges ([doc/results/crossings.rst](doc/results/crossings.rst)). Every block works there
-and the conversion steps 6 to 9 codes from -55 to -52 dBm. The IF amplifier's gain falls to
-15.64 dB at ff, 1.08 V and 125 C with bcs passives, under the drawn front end's 16 dB, and
-stands in `signoff/pending`.
+Recorded runs outside CI back the corners, each with its table in `doc/results/`.
+
+| Run | Result |
+|---|---|
+| `make mismatch` | offset at 3 sigma over 30 seeds: -0.80 to +0.87 mV at typical, -0.64 to +0.64 mV at slow_cold, -1.50 to +1.42 mV at fast_hot (front end extracted) |
+| `make crossings` | every block works at four crossings of the ranges, and the conversion steps 6 to 9 codes from -55 to -52 dBm; the IF gain falls to 15.64 dB at ff, 1.08 V and 125 C with bcs passives, under the drawn front end's 16 dB, and stands in `signoff/pending` |
+| `make phase` | the code at -49 dBm peaks when the spur leads the reference by 18.4 degrees (fit), 0.4 dB above the code at 0 degrees (front end extracted) |
+| `make noise` | estimated code noise 0.84, 0.70 and 1.04 codes rms at typical, slow_cold and fast_hot, -83.2 dBm referred to the input at typical (schematic, from `.noise`) |
 
 ## Ports
 
@@ -92,13 +95,14 @@ for each bit) and 1 to register the code. The macro powers down again once valid
 ## Set-up
 
 You need the machine's own tools on PATH: ngspice 45 with its Icarus bridge (ivlng),
-Icarus Verilog, KLayout, Magic, Netgen, Python 3, GNU make and the IHP SG13G2 kit under
-`PDK_ROOT`. The sign-off
-command `signoff` must be installed too, because the project's checks are its runs.
+Icarus Verilog, KLayout, Magic, Netgen, OpenROAD, Yosys, Python 3, GNU make, the IHP SG13G2
+kit under `PDK_ROOT` and OpenROAD-flow-scripts under `FLOW_HOME`. The sign-off command
+`signoff` must be installed too, because the project's checks are its runs. Only `make
+plots` fetches a package: it installs matplotlib from PyPI into `build/venv`.
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the sequencer and converts a -55 dBm and a -52 dBm tone at the typical corner, printing both codes (`code_m55`, `code_m52`) |
+| `make demo` | builds the sequencer and converts a -55 dBm and a -52 dBm tone at the typical corner, then says in one sentence which codes they read and their step |
 | `make check` | what CI runs: builds everything, runs `signoff run signoff/eisprobe.toml` and `signoff run signoff/eis_front.toml` whole, runs the project's own tests and prints `signoff/pending` |
 | `make logic` | runs the sequencer's logic bench and reset test in Icarus with the model, in seconds, printing `failures` and `reset_unknowns` |
 | `make flow` | takes the sequencer through the stock OpenROAD flow (`$FLOW_HOME`, `NUM_CORES` cores, 2 by default) into `build/flow/` and prints its worst setup and hold slack over the slow and fast corners and its routing violations |
@@ -106,6 +110,9 @@ command `signoff` must be installed too, because the project's checks are its ru
 | `make layout` | draws eis_mixer and eis_ifamp into `build/gds/` and renews their snapshots in `doc/` (needs KLayout) |
 | `make mismatch` | runs the offset bench over 30 fixed mismatch seeds at every corner, outside CI, and writes `doc/results/mismatch.rst` |
 | `make crossings` | runs each block's shortest bench and the conversion deck at four crossings of the supply, temperature and process ranges, outside CI, and writes `doc/results/crossings.rst` |
+| `make phase` | converts a -49 dBm spur at 13 phases from -90 to +90 degrees against the reference at typical, outside CI, and writes `doc/results/phase.rst` |
+| `make noise` | estimates the code noise from `.noise` at every corner, outside CI, and writes `doc/results/noise.rst` |
+| `make plots` | after `make check` and `make phase`, runs the model bench at slow_cold and fast_hot and one conversion waveform, and draws the datasheet's plots into `doc/plots/` |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
@@ -251,9 +258,9 @@ no figure.
 
 | Figure | Value | Run |
 |---|---|---|
-| `failures` | 0 of 6301 checks | `signoff sim signoff/eisprobe.toml logic --corner typical` on commit ee21422, RTL and model |
+| `failures` | 0 of 6301 checks | the `logic` bench of the clean-clone CI run, RTL and model |
 | `reset_unknowns` | 0 | the same run |
-| `failures` with `tests/faults/az_release_order.patch` applied | 140 | `make logic` on a patched copy of the same commit |
+| `failures` with `tests/faults/az_release_order.patch` applied | 140 | the same run's fault check |
 
 The planted fault releases az2 one cycle ahead of az1. The model's code does not change,
 and the release-order checks catch it.
@@ -270,10 +277,15 @@ are block figures at one corner, which the model bench sets from its own short d
 | Parameter | Figure | Deck |
 |---|---|---|
 | MIXER_GAIN_DB | `mixer_gain_db` | `mixer.sp`, -45 dBm in phase, sign flipped at 200 ns |
-| MIXER_LAG_DEG | `mixer_lag_deg` | `mixer.sp`, folded node against rf_in at 400 MHz |
+| MIXER_LAG_DEG | `mixer_lag_deg` | `mixer.sp`, output with the spur 90 degrees ahead over the in-phase output |
 | IFAMP_GAIN_DB | `ifamp_gain_db` | `ladder.sp`, IF amplifier and ladder at 1 kHz |
 | LADDER_POLE1_MHZ, LADDER_POLE2_MHZ | `ladder_pole1_mhz`, `ladder_pole2_mhz` | `ladder.sp`, two real poles fitted at 1 MHz |
 | DAC_FULL_SCALE_MV, DAC_CODE0_MV | `dac_full_scale_mv`, `dac_code0_mv` | `dac.sp`, codes 0 and 63 with the string fed by eis_bias |
+
+The lag is taken from a transient because the switching quad adds its own delay to the
+folded node's, which a small-signal run misses. At typical the small-signal lag read 8.8
+degrees, against 17.8 degrees from the transient and a peak at +18.4 degrees in `make
+phase`.
 
 The model bench (`tb/model_bench.py`, bench `model`) runs these decks on the corner's
 netlist, converts with the model and `rtl/eis_seq.sv` in Icarus (`tb/model_top.sv`), and
@@ -282,21 +294,22 @@ then converts with the chain in ngspice, one slot a run. p20 is the least input 
 read so far, each taken as proportional to the peak, and stops once two levels 0.1 dB
 apart read under 20 and 20 or more. The model's search starts from the level that its
 parameters give and may spend 12 conversions. The chain's search starts from the model's
-p20 and may spend 5 slots, about 13 core-minutes at 2.6 a slot. A code that falls as the
+p20 and may spend 5 slots, about 4 core-minutes each in the clean-clone CI run. A code that falls as the
 level rises, a level outside -80 to -30 dBm or a search that does not close gives no
 figure, and the bench then exits non-zero. The row `model_p20` judges `p20_error_db` at
 typical.
 
-The figures below come from `signoff sim signoff/eisprobe.toml model --corner NAME` on
-commit 1116e1d, with eis_mixer and eis_ifamp extracted in every deck and slot. The
-parameters and the model's p20 come from the model, and the chain's p20 from the
-transistors. Each cost is user and system time on a machine that other work kept busy, so
-a slot took 3.6 to 4.2 core-minutes rather than the CI run's 2.6.
+The typical figures below come from the model bench of the clean-clone CI run. The
+slow_cold and fast_hot figures come from earlier runs of the same bench (`signoff sim
+signoff/eisprobe.toml model --corner NAME`), which took the lag from a small-signal run;
+the lag does not move p20, which is taken in phase. All are with eis_mixer and eis_ifamp
+extracted; the parameters and the model's p20 come from the model, the chain's p20 from
+the transistors.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | `mixer_gain_db` | 14.15 | 15.56 | 12.33 |
-| `mixer_lag_deg` | 8.80 | 8.77 | 8.79 |
+| `mixer_lag_deg` | 17.81 | not run | not run |
 | `ifamp_gain_db` | 19.96 | 22.83 | 16.29 |
 | `ladder_pole1_mhz` | 16.26 | 13.95 | 19.09 |
 | `ladder_pole2_mhz` | 1.504 | 1.257 | 1.821 |
@@ -304,14 +317,42 @@ a slot took 3.6 to 4.2 core-minutes rather than the CI run's 2.6.
 | `p20_model_dbm` (model) | -54.9 | -56.8 | -53.2 |
 | `p20_chain_dbm` (transistors) | -55.0 | -56.4 | -53.6 |
 | `p20_error_db` (at most 1.5 at typical) | 0.1 | 0.4 | 0.4 |
-| chain slots | 3 | 4 | 4 |
-| cost, core-minutes | 13.0 | 15.6 | 17.7 |
+| cost, core-minutes | 12.7 | | |
 
 The planted fault `tests/faults/dac_bias_crossed.patch` crosses the comparator and DAC
 bias outputs where `eis_core` instances eis_bias. The model's decks wire their own bias,
 so the model keeps its parameters and its p20 of -54.9 dBm at typical. The chain reads
 code 8 there, its p20 rises to -47.1 dBm in five slots, and `p20_error_db` reads 7.8, so
-the row fails (19.0 core-minutes on the same busy machine).
+the row fails (clean-clone CI run, 21.4 core-minutes for the five slots).
+
+## Sequencer and flow
+
+`rtl/eis_seq.sv` counts the edges of one conversion in a single 7-bit counter and registers
+every analog control from it, so the macro sees no decode glitch on pd, rf_short, az1, az2,
+bypass or strobe. The DAC selects are decoded from the trial and a registered search flag,
+which change together at most once a bit, two cycles ahead of the strobe. The sequencer has
+23 flops because each leaks about 100 nA at ff and 125 C, and the power-down row counts
+them. One latch and an AND gate ahead of every flop stop the clock while en is low.
+
+`make flow` takes the sequencer through the stock OpenROAD-flow-scripts for ihp-sg13g2
+(`flow/config.mk`, `flow/eis_seq.sdc`, run by `flow/run_flow.py`) at the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate at 50 MHz. The clock tree
+is built behind the gate only, so clk reaches just the latch and the AND, and the ports are
+left unbuffered. `flow/run_flow.py` prints the worst setup and hold slack over both corners
+and the violations after detailed routing, and it fails on a missing or garbled report.
+`make cells` turns the routed netlist (198 cells, 1,748 transistors, fillers and taps left
+out) into a subcircuit of the kit's cells for the power-down deck
+(`flow/netlist_spice.py`).
+
+| Figure | Value | Run |
+|---|---|---|
+| worst setup slack | 8.92 ns | CI, `flow` bench |
+| worst hold slack | 0.09 ns | CI, `flow` bench |
+| routing violations | 0 | CI, `flow` bench |
+| active power, slow corner | 36.7 uW | the flow's `report_power`, default activity |
+| active power, fast corner | 55.9 uW | the same report |
+| flow cost | about 2 core-minutes with NUM_CORES at 2 | `make flow` under `/usr/bin/time`, outside CI |
+
 
 ## Files
 
@@ -319,9 +360,10 @@ the row fails (19.0 core-minutes on the same busy machine).
 |---|---|
 | `spice/` | one leaf cell a file, and `eis_core.spice`, which wires them |
 | `rtl/` | the sequencer |
+| `flow/` | the OpenROAD flow's configuration, constraints, run script and netlist converter |
 | `model/` | the real-number model of `eis_core` |
-| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the logic bench and reset test in `tb/logic/`, the model bench with its decks in `tb/model/`, the crossing corners and the scripts that table recorded runs |
+| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the logic bench and reset test in `tb/logic/`, the model bench with its decks in `tb/model/`, the phase sweep in `tb/phase/`, the noise and waveform decks of the recorded runs (`tb/recorded.toml`), the crossing corners, and the scripts that table recorded runs and draw the plots |
 | `signoff/` | the configuration, the copied limits and the pending list |
 | `layout/` | the drawing script of the front end and its snapshot script |
-| `doc/` | design review table, design notes, the layout snapshots and recorded results in `doc/results/` |
+| `doc/` | the datasheet, design review table, design notes, the layout snapshots, the datasheet's plots in `doc/plots/` and recorded results in `doc/results/` |
 | `tests/` | readout tests, their cases and the planted faults |
