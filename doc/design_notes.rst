@@ -427,19 +427,66 @@ the kit cells as schematics).
      - 1.79 uA
      - 0.81 uA
      - 6.23 uA
+   * - 4
+     - the same cells on vdd_seq behind eis_pgate, switched off while en is low
+     - PD_TYP
+     - PD_SLOW
+     - 1.37 uA
 
-At fast_hot the third attempt splits into about 1.2 uA for eis_core, 0.6 uA for the clock
-that still reaches the gate's latch and AND, and about 4.4 uA of cell leakage, of which the
-23 flops take 2.3 uA at 100 nA each. A sequencer that registers every analog control needs
-at least the two synchroniser flops, seven for the edge count, six for the trial, six for
-the controls and one for valid, so its flops alone leak about 2.2 uA. With eis_core and
-the clock that is already 4 uA before any logic, and the decode and count logic of the
-routed netlist adds about 2 uA. The row is therefore out of reach for a sequencer whose
-cells stay powered in power-down. A header switch that cuts the sequencer's supply while
-en is low, with always-on isolation holding its outputs at the reset levels, would remove
-most of the 4.4 uA, but it changes the architecture (a second supply net, isolation and a
-power-up clear) and needs the same review as the plan. The row stays in
-``signoff/pending`` with its best figure, 6.23 uA at fast_hot.
+At fast_hot the third attempt split into about 1.2 uA for eis_core, 0.6 uA for the clock
+that still reached the gate's latch and AND, and about 4.4 uA of cell leakage, of which the
+23 flops took 2.3 uA. No sizing of the macro or the logic removes cell leakage while the
+cells stay powered, so the fourth attempt puts the sequencer on its own switched rail, as
+described in the next section. It meets the row at every corner.
+
+Switched rail of the sequencer
+------------------------------
+
+``spice/eis_pgate.spice`` holds the header, its decoupling capacitor, the wake-up delay, the
+clock gate and 29 isolation gates, all on vdd. The routed cells sit on vdd_seq. While en is
+low the header is off, the isolation gates hold pd, row0 and col0 high and every other
+output low, and clk reaches only one NAND. When en rises the header turns on, and ready
+follows after an RC delay. ready is the sequencer's enable, so its flops stay cleared and
+its own synchroniser starts the conversion from reset. When en falls the delay's capacitor
+is emptied within a few nanoseconds, so the isolation closes long before the rail decays.
+
+Header device
+   Off-leakage at ff, 125 C and 1.32 V, and on-resistance at ss, -40 C and 1.08 V, were
+   measured on single devices: sg13_lv_pmos at 0.13 um leaks 12 nA/um at 2.7 kohm um, at
+   0.5 um 1.2 nA/um at 7.8 kohm um, and sg13_hv_pmos at 0.45 um 0.08 nA/um at 29 kohm um.
+   The thick-oxide device gives four times less leakage at the same resistance, so the
+   header is 400 um of it (72 ohm). Note that the thin NMOS leaks more at longer channels
+   (13 nA/um at 0.13 um, 85 nA/um at 0.5 um at ff and 125 C), so the always-on NMOS stay at
+   minimum length and only the PMOS are made longer.
+
+Rail load and droop
+   A transistor run of the routed cells on an ideal 1.08 V rail at ss and -40 C drew 40 uA
+   on average, 2 mA at peak, and 0.30 to 0.48 pC in each half cycle. The 10 pF decoupling
+   capacitor carries the edge charge that the header cannot follow. ``make rail`` runs the
+   routed cells behind eis_pgate: at slow_cold the rail settles to 98% in 13.8 ns, ready
+   rises 52 ns after en, pd falls 101 ns after en, and the rail sags by 2.66% at most
+   while the sequencer counts. d_cosim draws nothing from a rail, so the chain decks load
+   vdd_seq with two inverters that draw the same charge in each half cycle, and the
+   conversion deck prints their sag as ``seq_droop_pct``.
+
+Bridges scaled by the rail
+   A first rig scaled each d_cosim output by v(vdd_seq) in a behavioural source, so a sagging
+   rail would reach the isolation gates. At slow_cold the transient stopped with a time step
+   too small at the first count edge, where a scaled output fell from 1.07 V to 0 within one
+   step. The bridges now swing to vdd as before, and the sag is judged by the droop row and
+   by ``make rail`` with the real cells.
+
+Slot length
+   The wake-up adds about 40 ns to enable-to-valid (1.737 to 1.777 us at typical), which
+   moved valid past the readout's fixed reading time of 1.79 us into the slot at the slower
+   corners. The slot is now 1.9 us and the readout reads 50 ns before the slot ends.
+
+Power-down split
+   Run at fast_hot (ff, 125 C, 1.32 V) with separate sources for eis_pgate and for the
+   cells' rail, once with clk running and once with it stopped: eis_core draws 1.22 uA, the
+   header passes 0.03 uA into the unpowered cells (vdd_seq rests at 3 mV), the clock gate's
+   pin adds 0.01 uA, and the isolation gates, the wake-up delay and the enable inverter draw
+   0.11 uA. The total is 1.37 uA against the plan's budget of 2.7 uA.
 
 Testbenches
 -----------

@@ -1,14 +1,14 @@
 * eisprobe conversion readout
 
 .control
-save v(vdd) v(en) v(valid) v(strobe) i(vdd)
+save v(vdd) v(vdd_seq) v(en) v(valid) v(strobe) i(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * Run one conversion a slot
 * Icarus cannot be restarted inside one ngspice process, so the conversions share one
 * transient instead of running as separate analyses.
 * Keep the slot equal to the chain's slot parameter
-let slot = 1.84e-6
+let slot = 1.9e-6
 let stop = $slots * slot
 tran 0.1n $&stop 0 0.1n
 
@@ -25,7 +25,7 @@ dowhile index le $slots
   let vread_$k = 0
   meas tran ten_$k when v(en)=$&half rise=$k
   meas tran tval_$k when v(valid)=$&half rise=$k
-  let tread = (index - 1) * slot + 1.79e-6
+  let tread = index * slot - 50e-9
   meas tran vread_$k find v(valid) at=$&tread
   let ok_$k = (vread_$k gt half) and (ten_$k gt 0) and (tval_$k gt 0)
 

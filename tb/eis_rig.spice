@@ -1,17 +1,18 @@
 * eisprobe testbench rig
 
 * Sequencer through d_cosim
-* The bridges switch at half the supply and drive the blocks' own inverters with 100 ps edges.
-.subckt eis_seq_rig vdd clk rst_n en cmp pd rf_short az1 az2 bypass strobe
-+ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7
-+ code0 code1 code2 code3 code4 code5 valid
+* The bridges switch at half the supply and drive the isolation gates with 100 ps edges.
+* They swing to vdd, because a bridge scaled by vdd_seq stopped the transient at the first
+* count edge. The stand-in load below still draws the cells' charge from the rail.
+.subckt eis_seq_rig vdd_seq clk rst_n en cmp
++ pd rf_short az1 az2 bypass strobe row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2
++ col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid
 ain [clk rst_n en cmp] [dclk drst den dcmp] eis_rig_in
 aseq [dclk drst den dcmp] [dpdb drfs daz1 daz2 dbyp dstb
 + dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0b dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0b
 + dk5 dk4 dk3 dk2 dk1 dk0 dval] eis_rig_seq
 aout [drfs daz1 daz2 dbyp dstb
-+ dr1 dr2 dr3 dr4 dr5 dr6 dr7 dc1 dc2 dc3 dc4 dc5 dc6 dc7
-+ dk0 dk1 dk2 dk3 dk4 dk5 dval]
++ dr1 dr2 dr3 dr4 dr5 dr6 dr7 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dk0 dk1 dk2 dk3 dk4 dk5 dval]
 + [rf_short az1 az2 bypass strobe
 + row1 row2 row3 row4 row5 row6 row7 col1 col2 col3 col4 col5 col6 col7
 + code0 code1 code2 code3 code4 code5 valid] eis_rig_out
@@ -33,7 +34,7 @@ cclk clk 0 10f
 * Clock, reset and enable
 * Each is a 100 ps edge through 100 ohm, as from a chip-level buffer. Enable repeats once
 * a slot and falls for three clock cycles between conversions.
-.subckt eis_clock_rig vdd clk rst_n en slot=1.84u en_at=25n
+.subckt eis_clock_rig vdd clk rst_n en slot=1.9u en_at=25n
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
@@ -55,7 +56,7 @@ xsource ibias gate vdd vdd sg13_lv_pmos w=4u l=2u
 * Spur and reference tones
 * The spur source is 50 ohm, terminated by 50 ohm at rf_in, so each level is the peak at
 * the pin. A level holds for one slot and moves in 1 ns while enable is low.
-.subckt eis_tone_rig rf_in ref_p ref_n slot=1.84u
+.subckt eis_tone_rig rf_in ref_p ref_n slot=1.9u
 + on1=0 on2=0 on3=0 on4=0 on5=0 off1=0 off2=0 off3=0 off4=0 off5=0 off_freq=420e6
 + ph1=0 ph2=0 ph3=0 ph4=0 ph5=0
 venv_on env_on 0 pwl(0 {on1} {slot-1n} {on1} {slot} {on2} {2*slot-1n} {on2} {2*slot} {on3}
@@ -73,4 +74,17 @@ vrefp refp_src 0 sin(0 0.3 400e6 0 0 0)
 vrefn refn_src 0 sin(0 0.3 400e6 0 0 180)
 rrefp refp_src ref_p 50
 rrefn refn_src ref_n 50
+.ends
+
+* Sequencer's supply current
+* d_cosim draws nothing from the rail, so two inverters stand in for the routed cells. They
+* charge 0.28 pF as clk falls and 0.39 pF as it rises, because the cells drew 0.30 and 0.42 pC
+* in those half cycles at ss, 1.08 V and -40 C.
+.subckt eis_seq_load vdd_seq clk
+xfall_n fall clk 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xfall_p fall clk vdd_seq vdd_seq sg13_lv_pmos w=8u l=0.13u ng=2
+cfall fall 0 0.28p
+xrise_n rise fall 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xrise_p rise fall vdd_seq vdd_seq sg13_lv_pmos w=8u l=0.13u ng=2
+crise rise 0 0.39p
 .ends

@@ -5,13 +5,21 @@ eisprobe power-down current
 .include $ROOT/build/seq/eis_seq_cells.spice
 
 * Enable stays low after the reset, while the clock and the reference keep running
-* The sequencer is the routed netlist in the kit's cells, on the macro's own supply, so its
-* leakage and its ungated clock pins count in idd_ua.
+* The sequencer is the routed netlist in the kit's cells on the switched rail, so the
+* header's leakage into them and the clock gate's pin count in idd_ua.
 vdd vdd 0 {vdd}
 xclock vdd clk rst_n en eis_clock_rig en_at=1 slot=2
-xseq vdd 0 clk rst_n en cmp pd rf_short az1 az2 bypass strobe
-+ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7
-+ code0 code1 code2 code3 code4 code5 valid eis_seq_cells
+xpgate vdd 0 en clk vdd_seq clk_seq ready
++ s_pd s_rf_short s_az1 s_az2 s_bypass s_strobe s_row0 s_row1 s_row2 s_row3 s_row4 s_row5
++ s_row6 s_row7 s_col0 s_col1 s_col2 s_col3 s_col4 s_col5 s_col6 s_col7 s_code0 s_code1
++ s_code2 s_code3 s_code4 s_code5 s_valid
++ pd rf_short az1 az2 bypass strobe row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2
++ col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_pgate
+xseq vdd_seq 0 clk_seq rst_n ready cmp
++ s_pd s_rf_short s_az1 s_az2 s_bypass s_strobe s_row0 s_row1 s_row2 s_row3 s_row4 s_row5
++ s_row6 s_row7 s_col0 s_col1 s_col2 s_col3 s_col4 s_col5 s_col6 s_col7 s_code0 s_code1
++ s_code2 s_code3 s_code4 s_code5 s_valid eis_seq_cells
+
 xbias vdd ibias eis_bias_rig
 xtone rf_in ref_p ref_n eis_tone_rig on1=1m
 xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
@@ -21,7 +29,7 @@ xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
 .option method=gear reltol=1e-3 klu
 
 .control
-save v(vdd) v(pd) i(vdd)
+save v(vdd) v(pd) v(vdd_seq) i(vdd)
 tran 0.1n 0.5u 0 0.25n
 .endc
 
