@@ -8,7 +8,8 @@ RECORD_JOBS ?= 4
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all tools rtl logic flow cells layout demo check signoff tests pending blocks crossings mismatch phase noise plots clean
+.PHONY: all tools rtl logic flow cells layout demo check signoff tests pending blocks crossings mismatch phase noise \
+  transfer model plots clean
 
 all: rtl
 
@@ -140,7 +141,31 @@ noise:
 	  --command "make noise" > doc/results/noise.rst
 
 
-# Datasheet plots from the last signoff run, make phase and two more model corners
+# Codes against input power at every corner, outside CI
+# A slot that gives no code still goes into the table.
+CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
+
+transfer: rtl layout
+	@mkdir -p doc/results
+	git describe --always --dirty > build/transfer.commit
+	-$(SIGNOFF) sim $(CONFIG) transfer faint --corner $(CORNER_LIST) -j $(RECORD_JOBS) \
+	  --out build/transfer > build/transfer.log 2>&1
+	python3 tb/records.py build/transfer $(CORNER_LIST) --table transfer --command "make transfer" \
+	  --commit $$(cat build/transfer.commit) --csv doc/results/transfer.csv > doc/results/transfer.rst
+
+# Model bench at the extreme corners, outside CI
+# Its block decks run one at a time, so the bench holds one ngspice run a corner.
+MODEL_CORNERS := slow_cold,fast_hot
+
+model: rtl layout
+	@mkdir -p doc/results
+	git describe --always --dirty > build/model.commit
+	-MODEL_BLOCK_JOBS=1 $(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(RECORD_JOBS) \
+	  --out build/model > build/model.log 2>&1
+	python3 tb/records.py build/model $(MODEL_CORNERS) --table model --command "make model" \
+	  --commit $$(cat build/model.commit) > doc/results/model.rst
+
+# Datasheet plots from the committed tables only
 # matplotlib comes into a virtual environment of its own, because the machine's Python
 # has none.
 PLOT_PYTHON := build/venv/bin/python
@@ -149,16 +174,8 @@ $(PLOT_PYTHON):
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet matplotlib==3.11.2
 
-plots: rtl $(PLOT_PYTHON)
-	@test -f build/signoff/eisprobe/spec/model/typical/command.log || \
-	  { echo "missing run: the plots read the chain from make check's signoff run"; exit 1; }
-	@test -f build/phase/spec/phase_a/typical/run.log || \
-	  { echo "missing run: the phase plot reads make phase"; exit 1; }
-	$(SIGNOFF) sim $(CONFIG) model --corner slow_cold,fast_hot -j $(RECORD_JOBS) --out build/plots \
-	  > build/plots.log 2>&1
-	$(SIGNOFF) sim $(RECORDED) waveform --corner typical --out build/waveform > build/waveform.log 2>&1
-	$(PLOT_PYTHON) tb/plots.py --signoff build/signoff/eisprobe --model build/plots \
-	  --phase build/phase --waveform build/waveform --work build/plots/images --into doc/plots
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) tb/plots.py --results doc/results --into doc/plots
 
 clean:
 	rm -rf build

@@ -266,13 +266,26 @@ def model_seed(figures):
     return tenths_of(TARGET_CODE * figures["dac_full_scale_mv"] * 1e-3 / 64.0 / gain)
 
 
+def block_workers(environ):
+    text = environ.get("MODEL_BLOCK_JOBS", str(len(BLOCK_DECKS)))
+    try:
+        workers = int(text)
+    except ValueError:
+        raise BenchError(f"MODEL_BLOCK_JOBS is no whole number: '{text}'") from None
+    if workers < 1:
+        raise BenchError(f"MODEL_BLOCK_JOBS must be at least 1, not {workers}")
+    return workers
+
+
 def main():
     try:
         corner = Corner(os.environ)
 
         # Run the block decks side by side
-        print(f"model bench at {corner.name}: block decks", flush=True)
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        # MODEL_BLOCK_JOBS=1 runs them one at a time, for recorded runs on a shared machine.
+        workers = block_workers(os.environ)
+        print(f"model bench at {corner.name}: block decks, {workers} at a time", flush=True)
+        with ThreadPoolExecutor(max_workers=workers) as pool:
             results = list(pool.map(lambda name: run_block(corner, name), BLOCK_DECKS))
         figures = {name: value for result in results for name, value in result.items()}
 
