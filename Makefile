@@ -151,7 +151,8 @@ transfer: rtl layout
 	-$(SIGNOFF) sim $(CONFIG) transfer faint --corner $(CORNER_LIST) -j $(RECORD_JOBS) \
 	  --out build/transfer > build/transfer.log 2>&1
 	python3 tb/records.py build/transfer $(CORNER_LIST) --table transfer --command "make transfer" \
-	  --commit $$(cat build/transfer.commit) --csv doc/results/transfer.csv > doc/results/transfer.rst
+	  --commit $$(cat build/transfer.commit) --config signoff/eisprobe.limits.toml \
+	  --csv doc/results/transfer.csv > doc/results/transfer.rst
 
 # Model bench at the extreme corners, outside CI
 # Its block decks run one at a time, so the bench holds one ngspice run a corner.

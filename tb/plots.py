@@ -3,182 +3,129 @@
 
 import argparse
 import pathlib
-import subprocess
 import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from records import PHASE_BENCHES, figures, phase_points, run_figures  # noqa: E402
+from tables import TableError, mismatch_offsets, offset_summary, phase_codes, transfer_codes  # noqa: E402
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 
-# Spur levels of each chain deck's slots, in dBm
-LEVELS = {"transfer": [-58, -55, -52, -49, -46], "conversion": [-55, -52], "faint": [-65, -62]}
-
-# Model parameters and the model bench figures that carry them
-PARAMETERS = {"MIXER_GAIN_DB": "mixer_gain_db", "MIXER_LAG_DEG": "mixer_lag_deg",
-              "IFAMP_GAIN_DB": "ifamp_gain_db", "LADDER_POLE1_MHZ": "ladder_pole1_mhz",
-              "LADDER_POLE2_MHZ": "ladder_pole2_mhz", "DAC_FULL_SCALE_MV": "dac_full_scale_mv",
-              "DAC_CODE0_MV": "dac_code0_mv"}
+# Gain plan at typical: full scale, 64 codes, at -45 dBm
+FULL_SCALE_DBM = -45.0
 
 
-def chain_codes(out, corner):
-    """Collect the transistor chain's codes at one corner, as level and code pairs."""
-    points = []
-    for bench, levels in LEVELS.items():
-        path = pathlib.Path(out) / "spec" / bench / corner / "run.log"
-        if not path.is_file():
-            continue
-        codes = run_figures(out, bench, corner).get("code", [])
-        if len(codes) != len(levels):
-            raise ValueError(f"{bench} at {corner}: {len(codes)} codes for {len(levels)} slots")
-        points += zip(levels, codes)
-    if not points:
-        raise ValueError(f"no chain codes at {corner} under {out}")
-    return sorted(set(points))
+def planned_code(level_dbm):
+    return 64 * 10 ** ((level_dbm - FULL_SCALE_DBM) / 20)
 
 
-def model_parameters(out, corner):
-    """Read the parameters that the model bench set at one corner, from its command log."""
-    path = pathlib.Path(out) / "spec" / "model" / corner / "command.log"
-    if not path.is_file():
-        raise ValueError(f"no model bench log at {path}")
-    found = figures(path.read_text(errors="replace"))
-    values = {}
-    for parameter, figure in PARAMETERS.items():
-        numbers = found.get(figure, [])
-        if len(numbers) != 1:
-            raise ValueError(f"model at {corner}: expected one {figure}, found {len(numbers)}")
-        values[parameter] = numbers[0]
-    return values
+def corner_order(names):
+    return [name for name in CORNERS if name in names] + sorted(set(names) - set(CORNERS))
 
 
-class Model:
-    """The sequencer and the real-number model, compiled once a corner."""
-
-    def __init__(self, work, corner, parameters):
-        self.image = pathlib.Path(work) / f"model_{corner}.vvp"
-        self.image.parent.mkdir(parents=True, exist_ok=True)
-        overrides = [f"-Peis_model_top.{name}={value!r}" for name, value in parameters.items()]
-        subprocess.run(["iverilog", "-g2012", "-o", str(self.image), *overrides,
-                        str(ROOT / "rtl" / "eis_seq.sv"), str(ROOT / "model" / "eis_model.sv"),
-                        str(ROOT / "tb" / "model_top.sv")], check=True)
-
-    def code(self, level_dbm, phase_deg=0.0):
-        result = subprocess.run(["vvp", "-n", str(self.image), f"+level_dbm={level_dbm}",
-                                 f"+phase_deg={phase_deg}"],
-                                capture_output=True, text=True, check=True, timeout=60)
-        for line in result.stdout.splitlines():
-            if line.startswith("code = "):
-                return int(line.split("=")[1])
-        raise ValueError(f"the model printed no code at {level_dbm} dBm")
+def save(figure, target):
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+    print(f"wrote {target}")
 
 
-def plot_transfer(signoff_out, model_out, work, target):
-    """Code against input power at the three corners."""
+def plot_transfer(table, target):
+    """Code against input power at every corner, with the gain plan."""
+    codes = transfer_codes(table)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    levels = [-70 + 0.25 * step for step in range(121)]
-    for corner in CORNERS:
-        print(f"model curve at {corner}")
-        source = signoff_out if corner == "typical" else model_out
-        model = Model(work, corner, model_parameters(source, corner))
-        axes.step(levels, [model.code(level) for level in levels], where="post",
-                  color=COLOURS[corner], linewidth=1, label=f"model, {corner}")
-        points = chain_codes(signoff_out, corner)
-        axes.plot([level for level, _ in points], [code for _, code in points], "o",
-                  color=COLOURS[corner], label=f"transistors, {corner}")
+    levels = [-66 + 0.25 * step for step in range(81)]
+    axes.plot(levels, [planned_code(level) for level in levels], "--", color="black", linewidth=0.8,
+              label="gain plan, typical")
+    for corner in corner_order(codes):
+        read = [(level, code) for level, code in codes[corner] if code is not None]
+        colour = COLOURS.get(corner, "tab:gray")
+        axes.plot([level for level, _ in read], [code for _, code in read], "o-", color=colour,
+                  linewidth=0.8, markersize=4, label=corner)
+
+        # Mark slots without a code on the axis, so a failure is not hidden
+        lost = [level for level, code in codes[corner] if code is None]
+        if lost:
+            axes.plot(lost, [1.1] * len(lost), "x", color=colour, label=f"{corner}, no code")
+    axes.set_yscale("log")
+    axes.set_yticks([1, 2, 5, 10, 20, 40, 63], labels=["1", "2", "5", "10", "20", "40", "63"])
+    axes.set_ylim(1, 70)
+    axes.set_xticks([-65, -62, -58, -55, -52, -49, -46])
     axes.set_xlabel("spur power at rf_in, dBm")
     axes.set_ylabel("code")
-    axes.set_ylim(0, 64)
-    axes.grid(True, linewidth=0.3)
+    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
-def plot_phase(signoff_out, phase_out, work, target):
-    """Code against the phase between spur and reference at typical."""
-    points = phase_points(phase_out, PHASE_BENCHES, "typical")
-    model = Model(work, "typical", model_parameters(signoff_out, "typical"))
-    phases = list(range(-90, 91, 3))
-    print("model phase curve at typical")
+def plot_phase(table, target):
+    """Code against the spur's phase at -49 dBm."""
+    points = phase_codes(table)
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axes.step(phases, [model.code(-49, phase) for phase in phases], where="mid",
-              color="tab:blue", linewidth=1, label="model")
-    axes.plot([phase for phase, _ in points], [code for _, code in points], "o", color="tab:blue",
-              label="transistors")
+    axes.plot([phase for phase, _ in points], [code for _, code in points], "o-", color="tab:blue",
+              linewidth=0.8, markersize=4, label="typical, -49 dBm")
     axes.set_xlabel("spur phase against the reference, degrees")
-    axes.set_ylabel("code at -49 dBm")
+    axes.set_ylabel("code")
+    axes.set_xticks(range(-90, 91, 30))
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
-def plot_waveform(waveform_out, target):
-    """Ladder, threshold and controls through one conversion."""
-    path = pathlib.Path(waveform_out) / "spec" / "waveform" / "typical" / "waveform.txt"
-    if not path.is_file():
-        raise ValueError(f"no waveform at {path}")
-    names = ["ladder", "threshold", "en", "pd", "rf_short", "az1", "az2", "bypass", "strobe",
-             "valid", "cmp"]
-    columns = {name: ([], []) for name in names}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) != 2 * len(names):
-            raise ValueError(f"garbled waveform line: {line[:60]}")
-        for index, name in enumerate(names):
-            columns[name][0].append(float(fields[2 * index]) * 1e6)
-            columns[name][1].append(float(fields[2 * index + 1]))
-    figure, (analog, logic) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True,
-                                           gridspec_kw={"height_ratios": [3, 2]})
-    analog.plot(*columns["ladder"], color="tab:blue", linewidth=0.8, label="ladder, lpf_p - lpf_n")
-    analog.plot(*columns["threshold"], color="tab:orange", linewidth=0.8, label="threshold, dac - zero")
-    analog.set_ylabel("mV")
-    analog.grid(True, linewidth=0.3)
-    analog.legend(fontsize=7)
-    supply = max(columns["en"][1])
-    for offset, name in enumerate(["en", "pd", "rf_short", "az1", "az2", "bypass", "strobe", "cmp", "valid"]):
-        times, values = columns[name]
-        logic.plot(times, [offset * 1.5 + value / supply for value in values], linewidth=0.8)
-        logic.text(-0.02, offset * 1.5 + 0.3, name, fontsize=7, ha="right",
-                   transform=logic.get_yaxis_transform())
-    logic.set_yticks([])
-    logic.set_xlabel("time, us")
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+def plot_offsets(table, target):
+    """Histogram of the offset after auto-zero at every corner."""
+    offsets, empty = mismatch_offsets(table)
+    corners = corner_order(offsets)
+    figure, rows = plt.subplots(len(corners), 1, figsize=(6, 1.4 + 1.3 * len(corners)), dpi=100,
+                                sharex=True, squeeze=False)
+    widest = max(abs(value) for values in offsets.values() for value in values) if any(offsets.values()) else 1
+    edges = [-widest * 1.05 + step * widest * 2.1 / 24 for step in range(25)]
+    for axes, corner in zip(rows[:, 0], corners):
+        values = offsets[corner]
+        label = f"{corner}, {len(values)} samples"
+        if len(values) >= 2:
+            mean, sigma = offset_summary(values)
+            label += f", mean {mean:+.2f} mV, sigma {sigma:.2f} mV"
+        if empty[corner]:
+            label += f", {empty[corner]} without a figure"
+        axes.hist(values, bins=edges, color=COLOURS.get(corner, "tab:gray"))
+        axes.set_title(label, fontsize=8, loc="left")
+        axes.set_ylabel("samples")
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+        axes.grid(True, linewidth=0.3)
+    rows[-1, 0].set_xlabel("offset at the comparator input after auto-zero, mV")
+    save(figure, target)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--signoff", required=True, help="output of signoff run on the chain")
-    parser.add_argument("--model", required=True, help="output of the model bench at the other corners")
-    parser.add_argument("--phase", required=True, help="output of make phase")
-    parser.add_argument("--waveform", required=True, help="output of the waveform bench")
-    parser.add_argument("--work", required=True, help="scratch folder")
+    parser.add_argument("--results", required=True, help="folder of the committed tables")
     parser.add_argument("--into", required=True, help="folder for the PNGs")
     args = parser.parse_args()
-    into = pathlib.Path(args.into)
+    results, into = pathlib.Path(args.results), pathlib.Path(args.into)
     into.mkdir(parents=True, exist_ok=True)
-    try:
-        print("plotting code against input power")
-        plot_transfer(args.signoff, args.model, args.work, into / "code_vs_power.png")
-        print("plotting code against phase")
-        plot_phase(args.signoff, args.phase, args.work, into / "code_vs_phase.png")
-        print("plotting the conversion waveform")
-        plot_waveform(args.waveform, into / "conversion_waveform.png")
-    except (ValueError, subprocess.CalledProcessError) as error:
-        print(f"error: {error}", file=sys.stderr)
+
+    # Draw every plot whose table reads, then fail if any did not
+    plots = [("code against input power", plot_transfer, "transfer.csv", "code_vs_power.png"),
+             ("code against phase", plot_phase, "phase.rst", "code_vs_phase.png"),
+             ("offset histogram", plot_offsets, "mismatch.csv", "offset_histogram.png")]
+    failed = 0
+    for about, plot, table, image in plots:
+        print(f"plotting {about} from {results / table}")
+        try:
+            plot(results / table, into / image)
+        except TableError as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed += 1
+    if failed:
+        print(f"{failed} of {len(plots)} plots not drawn", file=sys.stderr)
         return 1
     return 0
 

@@ -112,7 +112,9 @@ plots` fetches a package: it installs matplotlib from PyPI into `build/venv`.
 | `make crossings` | runs each block's shortest bench and the conversion deck at four crossings of the supply, temperature and process ranges, outside CI, and writes `doc/results/crossings.rst` |
 | `make phase` | converts a -49 dBm spur at 13 phases from -90 to +90 degrees against the reference at typical, outside CI, and writes `doc/results/phase.rst` |
 | `make noise` | estimates the code noise from `.noise` at every corner, outside CI, and writes `doc/results/noise.rst` |
-| `make plots` | after `make check` and `make phase`, runs the model bench at slow_cold and fast_hot and one conversion waveform, and draws the datasheet's plots into `doc/plots/` |
+| `make transfer` | converts -58 to -46 dBm in 3 dB steps and -65 and -62 dBm at every corner, outside CI, and writes `doc/results/transfer.rst` and `transfer.csv` |
+| `make model` | runs the model bench at slow_cold and fast_hot, outside CI, and writes `doc/results/model.rst` |
+| `make plots` | draws the datasheet's plots into `doc/plots/` from the committed tables in `doc/results/` alone, and fails when one is missing |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
@@ -362,7 +364,7 @@ out) into a subcircuit of the kit's cells for the power-down deck
 | `rtl/` | the sequencer |
 | `flow/` | the OpenROAD flow's configuration, constraints, run script and netlist converter |
 | `model/` | the real-number model of `eis_core` |
-| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the logic bench and reset test in `tb/logic/`, the model bench with its decks in `tb/model/`, the phase sweep in `tb/phase/`, the noise and waveform decks of the recorded runs (`tb/recorded.toml`), the crossing corners, and the scripts that table recorded runs and draw the plots |
+| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the logic bench and reset test in `tb/logic/`, the model bench with its decks in `tb/model/`, the phase sweep in `tb/phase/`, the noise deck of the recorded runs (`tb/recorded.toml`), the crossing corners, and the scripts that table recorded runs, read the tables back and draw the plots |
 | `signoff/` | the configuration, the copied limits and the pending list |
 | `layout/` | the drawing script of the front end and its snapshot script |
 | `doc/` | the datasheet, design review table, design notes, the layout snapshots, the datasheet's plots in `doc/plots/` and recorded results in `doc/results/` |
