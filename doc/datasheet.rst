@@ -134,11 +134,6 @@ clean conversion. rst_n clears the sequencer at once and is released through two
 so a release anywhere between clock edges still gives the first auto-zero its full
 length.
 
-``make plots`` draws one conversion of a -52 dBm spur at typical from the ``waveform``
-deck, the code against phase and the code against input power at three corners into
-``doc/plots/``. Its only run here timed out on a fully loaded machine, so those plots are
-not in this release and stand in ``signoff/pending``.
-
 The code is the number of thresholds that the in-phase DC level exceeds. The phase between
 spur and reference matters as the cosine of its difference, so a reference 60 degrees off
 the peak halves the code. The spur's path through the input switch, its coupling capacitor
@@ -148,7 +143,12 @@ so the code peaks when the spur leads the reference by that much. ``make phase``
 degrees is 40 against 42 at the peak, 0.4 dB less. If your reference can be advanced, a
 reference that lags the spur by about 18 degrees gains that 0.4 dB.
 
-The sweep's codes are in ``doc/results/phase.rst``.
+.. figure:: plots/code_vs_phase.png
+   :alt: code against the spur's phase at -49 dBm
+
+   Code of a -49 dBm spur against its phase to the reference at typical, from ``make
+   phase`` (``doc/results/phase.rst``, recorded on 2026-12-22 in commit 689ee53), with
+   eis_mixer and eis_ifamp extracted and the other cells as schematics.
 
 Gain plan
 ---------
@@ -190,7 +190,18 @@ small.
 
 The string is a chain of rhigh units, whose -2300 ppm/K and process spread move the full
 scale against the chain gain across corners. Codes therefore read higher at slow_cold and
-lower at fast_hot for the same spur, as the tables below show.
+lower at fast_hot for the same spur, as the figure and the tables below show.
+
+.. figure:: plots/code_vs_power.png
+   :alt: code against input power at three corners
+
+   Code against input power at typical, slow_cold and fast_hot, from ``make transfer``
+   (``doc/results/transfer.rst``, run on 2026-12-22 at commit ccfaf2f), with eis_mixer and
+   eis_ifamp extracted and the other cells as schematics. The dashed line is the gain plan
+   at typical, 64 codes at -45 dBm.
+
+At slow_cold a -46 dBm spur already reads 63, the top of the range, so keep the spur under
+about -47 dBm if your part may run cold at low supply.
 
 Electrical characteristics
 --------------------------
@@ -234,17 +245,17 @@ Conversion, spur in phase with the reference at 400 MHz:
      - at least 4
      - CI ``conversion``, extracted
    * - codes at -58, -55, -52, -49, -46 dBm
-     -
+     - 12, 17, 24, 34, 48
      - 14, 20, 28, 40, 56
+     - 16, 23, 33, 46, 63
      -
-     -
-     - CI ``transfer``, typical only, extracted
+     - ``make transfer``, extracted
    * - least step of those, codes
-     -
+     - 5
      - 6
-     -
-     - at least 4
-     - CI ``transfer``, extracted
+     - 7
+     - at least 4 at typical
+     - ``make transfer``, extracted
    * - codes at -65 and -62 dBm
      - 5, 7
      - 6, 8
@@ -360,11 +371,11 @@ Blocks:
      -
      - ``model`` bench, schematic
    * - mixer lag at 400 MHz, degrees
-     -
+     - 17.40
      - 17.81
+     - 19.31
      -
-     -
-     - ``model`` bench, extracted, typical only
+     - ``model`` bench, extracted
 
 Power
 -----
@@ -452,6 +463,10 @@ A code is 1.39 mV at the comparator at typical, 1.97 mV at slow_cold and 0.86 mV
 fast_hot (``dac_steps``, schematic), so the offset is under one code except at fast_hot,
 where the string's full scale is smallest.
 
+A histogram of the samples is drawn by ``make plots`` from the per-sample table
+``doc/results/mismatch.csv``. That table is not in this release, so the histogram is not
+shown and ``make plots`` stops with an error naming the missing file.
+
 Off-tone selectivity
 --------------------
 
@@ -537,11 +552,16 @@ has an n-well of its own, tied to its sources. Both cells pass DRC and LVS in
      - 243
      - 54
 
-.. image:: eis_mixer.png
+.. figure:: eis_mixer.png
    :alt: eis_mixer layout
 
-.. image:: eis_ifamp.png
+   eis_mixer as drawn, from ``make layout`` (``layout/snapshot.py``) on 2026-12-22 at commit
+   ccfaf2f.
+
+.. figure:: eis_ifamp.png
    :alt: eis_ifamp layout
+
+   eis_ifamp as drawn, from the same ``make layout`` run.
 
 The sequencer goes through the kit's stock OpenROAD flow (``make flow``). Its routed block
 is 14,949 um2, of which its 198 cells take 2,818 um2 at the flow's 35% utilisation. It has no
@@ -584,8 +604,8 @@ decision, and rf_short removes the spur.
    * - MIXER_LAG_DEG
      - lag of the spur's path against the reference's
      - 17.81
-     - not run
-     - not run
+     - 19.31
+     - 17.40
    * - IFAMP_GAIN_DB
      - IF amplifier and ladder at DC
      - 19.96
@@ -612,16 +632,14 @@ decision, and rf_short removes the spur.
      - 0
      - 0
 
-The typical values and p20 come from the model bench in the clean-clone CI run. The slow_cold
-and fast_hot values come from earlier runs of the same bench, which took the lag from a
-small-signal run (8.8 degrees); the lag does not move p20, which is taken in phase. The
-model bench at those corners with the present lag was started by ``make plots`` on a fully
-loaded machine and timed out, so no lag is given there. The values come from the model bench (``signoff sim signoff/eisprobe.toml model --corner
-NAME``), which sets them from short block decks on the corner's netlist with eis_mixer and
-eis_ifamp extracted. Pass them as parameters for the corner you simulate. Set
-``OFFSET_MV`` from the offset table above to see a mismatch case. The bench then finds the
-least input power that reads code 20 or more, to 0.1 dB, in the model and in the
-transistor chain. The specification allows 1.5 dB between them at typical.
+The values come from the model bench, which sets them from short block decks on the
+corner's netlist with eis_mixer and eis_ifamp extracted. The typical values and p20 are from
+the model bench in the clean-clone CI run, and the slow_cold and fast_hot values from ``make
+model`` (``doc/results/model.rst``, run on 2026-12-22 at commit 70f5d69). Pass them as
+parameters for the corner you simulate. Set ``OFFSET_MV`` from the offset table above to see
+a mismatch case. The bench then finds the least input power that reads code 20 or more, to
+0.1 dB, in the model and in the transistor chain. The specification allows 1.5 dB between
+them at typical.
 
 .. list-table::
    :header-rows: 1

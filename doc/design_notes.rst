@@ -284,6 +284,7 @@ Peak code off zero phase
    the folded node lags the reference's path to the quad gates by that much at 400 MHz. The
    code at 0 degrees is 40, against 42 at the peak. No change was made to the circuit. The
    datasheet gives the lag, and the model carries it as ``MIXER_LAG_DEG``.
+
 Model
 -----
 
@@ -509,3 +510,25 @@ Failed measures leave no mark
    A failed measure keeps the value that its vector had before. Every time that a readout
    depends on is preset to an impossible value and checked before any figure is printed,
    so a missing edge gives no figure rather than a stale one.
+
+Datasheet plots
+---------------
+
+Plots that re-ran the model bench
+   ``make plots`` ran the model bench at slow_cold and fast_hot and the waveform deck before
+   drawing, and its only run timed out on a fully loaded machine, so the datasheet had no
+   plots and no lag at those corners. The runs are now recorded once by ``make transfer``
+   and ``make model`` into tables in ``doc/results/``, and ``make plots`` reads those tables
+   and nothing else. No table of the waveform deck is recorded, so its plot and the deck are
+   dropped.
+
+Six ngspice runs from two model corners
+   The model bench runs its three block decks side by side, so two corners at once held six
+   ngspice runs on a machine shared with other work. ``make model`` sets
+   ``MODEL_BLOCK_JOBS=1``, which runs them one after another. The mixer deck takes about 50 s
+   and the other two about 1 s each (``make model``, extracted), so this adds seconds.
+
+A log axis drops code 0
+   The first plot of code against input power had a logarithmic code axis, on which a code of
+   0 is not drawn at all. The axis is now linear, and a slot that gave no code is marked
+   below code 0.

@@ -301,17 +301,15 @@ level rises, a level outside -80 to -30 dBm or a search that does not close give
 figure, and the bench then exits non-zero. The row `model_p20` judges `p20_error_db` at
 typical.
 
-The typical figures below come from the model bench of the clean-clone CI run. The
-slow_cold and fast_hot figures come from earlier runs of the same bench (`signoff sim
-signoff/eisprobe.toml model --corner NAME`), which took the lag from a small-signal run;
-the lag does not move p20, which is taken in phase. All are with eis_mixer and eis_ifamp
-extracted; the parameters and the model's p20 come from the model, the chain's p20 from
-the transistors.
+The typical figures below come from the model bench of the clean-clone CI run, and the
+slow_cold and fast_hot figures from `make model` (`doc/results/model.rst`, at commit
+70f5d69). All are with eis_mixer and eis_ifamp extracted. The parameters come from the
+block decks, the model's p20 from the model and the chain's p20 from the transistors.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | `mixer_gain_db` | 14.15 | 15.56 | 12.33 |
-| `mixer_lag_deg` | 17.81 | not run | not run |
+| `mixer_lag_deg` | 17.81 | 19.31 | 17.40 |
 | `ifamp_gain_db` | 19.96 | 22.83 | 16.29 |
 | `ladder_pole1_mhz` | 16.26 | 13.95 | 19.09 |
 | `ladder_pole2_mhz` | 1.504 | 1.257 | 1.821 |
@@ -319,7 +317,7 @@ the transistors.
 | `p20_model_dbm` (model) | -54.9 | -56.8 | -53.2 |
 | `p20_chain_dbm` (transistors) | -55.0 | -56.4 | -53.6 |
 | `p20_error_db` (at most 1.5 at typical) | 0.1 | 0.4 | 0.4 |
-| cost, core-minutes | 12.7 | | |
+| cost, core-minutes | 12.7 | 12.9 | 12.8 |
 
 The planted fault `tests/faults/dac_bias_crossed.patch` crosses the comparator and DAC
 bias outputs where `eis_core` instances eis_bias. The model's decks wire their own bias,
