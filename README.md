@@ -112,7 +112,9 @@ plots` fetches a package: it installs matplotlib from PyPI into `build/venv`.
 | `make crossings` | runs each block's shortest bench and the conversion deck at four crossings of the supply, temperature and process ranges, outside CI, and writes `doc/results/crossings.rst` |
 | `make phase` | converts a -49 dBm spur at 13 phases from -90 to +90 degrees against the reference at typical, outside CI, and writes `doc/results/phase.rst` |
 | `make noise` | estimates the code noise from `.noise` at every corner, outside CI, and writes `doc/results/noise.rst` |
-| `make plots` | after `make check` and `make phase`, runs the model bench at slow_cold and fast_hot and one conversion waveform, and draws the datasheet's plots into `doc/plots/` |
+| `make transfer` | converts -58 to -46 dBm in 3 dB steps and -65 and -62 dBm at every corner, outside CI, and writes `doc/results/transfer.rst` and `transfer.csv` |
+| `make model` | runs the model bench at slow_cold and fast_hot, outside CI, and writes `doc/results/model.rst` |
+| `make plots` | draws the datasheet's plots into `doc/plots/` from the committed tables in `doc/results/` alone, and fails when one is missing |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
@@ -299,17 +301,15 @@ level rises, a level outside -80 to -30 dBm or a search that does not close give
 figure, and the bench then exits non-zero. The row `model_p20` judges `p20_error_db` at
 typical.
 
-The typical figures below come from the model bench of the clean-clone CI run. The
-slow_cold and fast_hot figures come from earlier runs of the same bench (`signoff sim
-signoff/eisprobe.toml model --corner NAME`), which took the lag from a small-signal run;
-the lag does not move p20, which is taken in phase. All are with eis_mixer and eis_ifamp
-extracted; the parameters and the model's p20 come from the model, the chain's p20 from
-the transistors.
+The typical figures below come from the model bench of the clean-clone CI run, and the
+slow_cold and fast_hot figures from `make model` (`doc/results/model.rst`, at commit
+70f5d69). All are with eis_mixer and eis_ifamp extracted. The parameters come from the
+block decks, the model's p20 from the model and the chain's p20 from the transistors.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | `mixer_gain_db` | 14.15 | 15.56 | 12.33 |
-| `mixer_lag_deg` | 17.81 | not run | not run |
+| `mixer_lag_deg` | 17.81 | 19.31 | 17.40 |
 | `ifamp_gain_db` | 19.96 | 22.83 | 16.29 |
 | `ladder_pole1_mhz` | 16.26 | 13.95 | 19.09 |
 | `ladder_pole2_mhz` | 1.504 | 1.257 | 1.821 |
@@ -317,7 +317,7 @@ the transistors.
 | `p20_model_dbm` (model) | -54.9 | -56.8 | -53.2 |
 | `p20_chain_dbm` (transistors) | -55.0 | -56.4 | -53.6 |
 | `p20_error_db` (at most 1.5 at typical) | 0.1 | 0.4 | 0.4 |
-| cost, core-minutes | 12.7 | | |
+| cost, core-minutes | 12.7 | 12.9 | 12.8 |
 
 The planted fault `tests/faults/dac_bias_crossed.patch` crosses the comparator and DAC
 bias outputs where `eis_core` instances eis_bias. The model's decks wire their own bias,
@@ -362,7 +362,7 @@ out) into a subcircuit of the kit's cells for the power-down deck
 | `rtl/` | the sequencer |
 | `flow/` | the OpenROAD flow's configuration, constraints, run script and netlist converter |
 | `model/` | the real-number model of `eis_core` |
-| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the logic bench and reset test in `tb/logic/`, the model bench with its decks in `tb/model/`, the phase sweep in `tb/phase/`, the noise and waveform decks of the recorded runs (`tb/recorded.toml`), the crossing corners, and the scripts that table recorded runs and draw the plots |
+| `tb/` | one deck a bench, the rig and readouts they share, the d_cosim wrapper, block benches in `tb/blocks/`, the logic bench and reset test in `tb/logic/`, the model bench with its decks in `tb/model/`, the phase sweep in `tb/phase/`, the noise deck of the recorded runs (`tb/recorded.toml`), the crossing corners, and the scripts that table recorded runs, read the tables back and draw the plots |
 | `signoff/` | the configuration, the copied limits and the pending list |
 | `layout/` | the drawing script of the front end and its snapshot script |
 | `doc/` | the datasheet, design review table, design notes, the layout snapshots, the datasheet's plots in `doc/plots/` and recorded results in `doc/results/` |
