@@ -9,7 +9,7 @@ comma := ,
 space := $(empty) $(empty)
 
 .PHONY: all tools rtl logic flow cells layout demo check signoff tests pending blocks crossings mismatch phase noise \
-  transfer model plots clean
+  transfer model rail plots clean
 
 all: rtl
 
@@ -165,6 +165,14 @@ model: rtl layout
 	  --out build/model > build/model.log 2>&1
 	python3 tb/records.py build/model $(MODEL_CORNERS) --table model --command "make model" \
 	  --commit $$(cat build/model.commit) > doc/results/model.rst
+
+# Switched rail with the routed cells at every corner, outside CI
+rail: rtl cells
+	@mkdir -p doc/results
+	-$(SIGNOFF) sim $(RECORDED) rail --corner $(CORNER_LIST) -j $(RECORD_JOBS) \
+	  --out build/rail > build/rail.log 2>&1
+	python3 tb/records.py build/rail $(CORNER_LIST) --table rail --command "make rail" \
+	  --config signoff/eisprobe.limits.toml > doc/results/rail.rst
 
 # Datasheet plots from the committed tables only
 # matplotlib comes into a virtual environment of its own, because the machine's Python

@@ -430,8 +430,8 @@ the kit cells as schematics).
      - 6.23 uA
    * - 4
      - the same cells on vdd_seq behind eis_pgate, switched off while en is low
-     - PD_TYP
-     - PD_SLOW
+     - 0.37 uA
+     - 0.12 uA
      - 1.37 uA
 
 At fast_hot the third attempt split into about 1.2 uA for eis_core, 0.6 uA for the clock
@@ -464,11 +464,14 @@ Rail load and droop
    A transistor run of the routed cells on an ideal 1.08 V rail at ss and -40 C drew 40 uA
    on average, 2 mA at peak, and 0.30 to 0.48 pC in each half cycle. The 10 pF decoupling
    capacitor carries the edge charge that the header cannot follow. ``make rail`` runs the
-   routed cells behind eis_pgate: at slow_cold the rail settles to 98% in 13.8 ns, ready
-   rises 52 ns after en, pd falls 101 ns after en, and the rail sags by 2.66% at most
-   while the sequencer counts. d_cosim draws nothing from a rail, so the chain decks load
-   vdd_seq with two inverters that draw the same charge in each half cycle, and the
-   conversion deck prints their sag as ``seq_droop_pct``.
+   routed cells behind eis_pgate at every corner (``doc/results/rail.rst``): the rail
+   settles to 98% within 5.7 to 13.8 ns, ready rises 22 to 38 ns later, and the rail sags
+   by 2.96%, 2.66% and 3.63% at most at typical, slow_cold and fast_hot while the sequencer
+   counts. d_cosim draws nothing from a rail, so the chain decks load vdd_seq with two
+   inverters that draw the same charge in each half cycle, and the conversion deck prints
+   their sag as ``seq_droop_pct``. The stand-in reads lower than the cells (2.07% against
+   2.66% at slow_cold, 2.32% against 3.63% at fast_hot), because the cells' current comes
+   in sharper peaks, so the recorded run is the figure to design with.
 
 Bridges scaled by the rail
    A first rig scaled each d_cosim output by v(vdd_seq) in a behavioural source, so a sagging

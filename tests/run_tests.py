@@ -15,9 +15,9 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
-from records import (CROSSING_FIGURES, corner_legend, crossing_table, demo_summary, figures,  # noqa: E402
-                     model_table, noise_table,
-                     phase_peak, phase_points, phase_table, slot_codes, transfer_table)
+from records import (CROSSING_FIGURES, RAIL_FIGURES, corner_legend, crossing_table,  # noqa: E402
+                     demo_summary, figures, model_table, noise_table, phase_peak, phase_points,
+                     phase_table, slot_codes, transfer_table)
 import tables as TABLES  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -447,6 +447,22 @@ def test_crossing_garbled(work):
     assert rows[code + 1] == "     - no figure", rows[code + 1]
     others = sum(len(kept) for bench, kept in CROSSING_FIGURES.items() if bench != "conversion")
     assert missing == 1 + others, missing
+
+
+def test_rail_table(work):
+    """The rail's figures land under their corners, and a missing or garbled one is counted."""
+    write_log(work, "rail", "cold", "rail_ns = 13.8\nready_ns = 52.1\nstart_ns = 100.9\n"
+              "seq_droop_pct = 2.66\nactive_ua = 40.1\n")
+    write_log(work, "rail", "hot", "rail_ns = 6.1\nready_ns = x33\nstart_ns = 80.2\n"
+              "seq_droop_pct = 3.1\n")
+    table, missing = crossing_table(work, ["cold", "hot"], "test", benches=RAIL_FIGURES,
+                                    title="Switched rail")
+    rows = table.splitlines()
+    droop = rows.index("   * - worst sag while counting, %")
+    assert rows[droop + 1:droop + 3] == ["     - 2.66", "     - 3.1"], rows[droop:droop + 3]
+    ready = rows.index("   * - ready after en, ns")
+    assert rows[ready + 1:ready + 3] == ["     - 52.1", "     - no figure"], rows[ready:ready + 3]
+    assert rows[0] == "Switched rail" and missing == 2, (rows[0], missing)
 
 
 def test_crossing_legend(work):
