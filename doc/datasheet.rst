@@ -21,9 +21,11 @@ a code from 0 to 63, about 64 times the spur's peak over 1.78 mV.
               +------------------------ eis_seq (SystemVerilog) ---------+   +-- [string DAC] <-- row, col
                                           clk rst_n en --> code[5:0] valid
 
-The IP comes as two parts that you join at chip level: the analog macro ``eis_core`` (six
-leaf cells in SPICE, with eis_mixer and eis_ifamp drawn) and the sequencer ``eis_seq``
-(synthesisable SystemVerilog, taken through the kit's standard cells). A real-number model
+The IP comes as three parts that you join at chip level: the analog macro ``eis_core`` (six
+leaf cells in SPICE, with eis_mixer and eis_ifamp drawn), the sequencer ``eis_seq``
+(synthesisable SystemVerilog, taken through the kit's standard cells) and its power switch
+``eis_pgate`` (SPICE). The sequencer runs on its own rail, vdd_seq, which eis_pgate switches
+off while en is low, so its cells draw nothing in power-down. A real-number model
 of the macro, ``model/eis_model.sv``, stands in for the transistors in your own
 simulations.
 
@@ -41,7 +43,7 @@ Pins
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
-     - one supply for the macro and the sequencer
+     - one supply for the macro, eis_pgate and, through eis_pgate's header, the sequencer
    * - rf_in
      - input
      - 0 V DC, high impedance
@@ -76,11 +78,37 @@ Pins
      - CMOS
      - code valid, held until en falls
 
-The two parts are joined by pd, rf_short, az1, az2, bypass and strobe, the one-hot
-threshold selects row[7:0] and col[7:0] (code = 8 row + col), and the comparator's
-decision cmp. Each control enters its block through the block's own inverter. Route them
-as ordinary logic nets. The sequencer holds code 0 (row0 and col0 high) in reset and
-power-down, because the string's output floats when no select is high.
+The parts are joined by pd, rf_short, az1, az2, bypass and strobe, the one-hot threshold
+selects row[7:0] and col[7:0] (code = 8 row + col), and the comparator's decision cmp.
+Each control leaves the sequencer through an isolation gate in eis_pgate and enters its
+block through the block's own inverter. Route them as ordinary logic nets. Wire the
+sequencer's own ports as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - eis_seq port
+     - Net
+     - Comes from or goes to
+   * - supply (vdd)
+     - vdd_seq
+     - eis_pgate's header
+   * - clk
+     - clk_seq
+     - eis_pgate's clock gate, which passes clk while en is high
+   * - en
+     - ready
+     - eis_pgate's wake-up delay, which rises once vdd_seq has settled
+   * - rst_n, cmp
+     - rst_n, cmp
+     - your reset and the comparator
+   * - every output
+     - s_pd to s_valid
+     - eis_pgate's isolation gates, whose outputs are the macro's controls, code and valid
+
+While en is low, or while the rail ramps, the isolation holds pd high, code 0 selected
+(row0 and col0 high, because the string's output floats when no select is high), the other
+controls low, and code and valid low.
 
 Input power is the power in the 50 ohm line at rf_in. A -55 dBm spur is 0.562 mV peak at
 the pin and -45 dBm is 1.778 mV peak.
@@ -88,8 +116,10 @@ the pin and -45 dBm is 1.778 mV peak.
 Operation
 ---------
 
-Raise en to start a conversion. The sequencer counts clock cycles, so every time below is
-fixed by the clock and not by a delay.
+Raise en to start a conversion. en turns on the header at once, vdd_seq settles within
+6 to 14 ns, and ready releases the sequencer 22 to 38 ns after that. From then on the
+sequencer counts clock cycles, so every later time is fixed by the clock. The times below
+are at typical, where ready rises 37 ns after en.
 
 .. list-table::
    :header-rows: 1
@@ -98,37 +128,42 @@ fixed by the clock and not by a delay.
      - Cycles
      - Ends at
      - What happens
+   * - wake-up
+     -
+     - 0.04 us
+     - the header turns on, vdd_seq settles and ready rises
    * - enable synchroniser
      - 2
-     - 0.04 us
-     - en is taken into the clock domain
+     - 0.08 us
+     - ready is taken into the clock domain
    * - auto-zero, ladder bypassed
      - 24
-     - 0.52 us
+     - 0.56 us
      - pd falls, rf_short, az1, az2 and bypass rise, code 0 is selected
    * - auto-zero
      - 8
-     - 0.68 us
+     - 0.72 us
      - bypass falls
    * - release
      - 2
-     - 0.72 us
+     - 0.76 us
      - az1 falls, then az2, then rf_short, one edge each
    * - settle
      - 32
-     - 1.36 us
+     - 1.40 us
      - the ladder settles on the spur
    * - search
      - 18
-     - 1.72 us
+     - 1.76 us
      - for each bit, MSB first: set the trial, wait, strobe
    * - valid
      - 1
-     - 1.74 us
+     - 1.78 us
      - code and valid are registered and pd rises again
 
 The macro powers down as soon as the code is registered, and code and valid stay until en
-falls. Drop en for at least three cycles before the next conversion. Dropping en during a
+falls. When en falls the isolation closes within a few nanoseconds and the header turns
+off, so no state survives power-down and every conversion starts from reset. Drop en for at least three cycles before the next conversion. Dropping en during a
 conversion ends it at once, with pd high and valid low, and the next rising en starts a
 clean conversion. rst_n clears the sequencer at once and is released through two flops,
 so a release anywhere between clock edges still gives the first auto-zero its full
@@ -275,9 +310,9 @@ Conversion, spur in phase with the reference at 400 MHz:
      -
      - ``model`` bench, transistors, extracted
    * - enable to valid code, us
-     - 1.737
-     - 1.737
-     - 1.737
+     - 1.757
+     - 1.777
+     - 1.777
      - at most 2
      - CI ``conversion``, extracted
    * - phase of the peak code, degrees
@@ -393,37 +428,43 @@ powers down as soon as the code is registered.
      - Limit
      - Source
    * - active power, enable to valid, bias included, mW
-     - 0.986
-     - 0.797
-     - 1.182
+     - 1.028
+     - 0.831
+     - 1.248
      - at most 2.5 at typical
-     - CI ``conversion``, extracted
-   * - sequencer active power, uW
+     - CI ``conversion``, extracted, stand-in load on vdd_seq
+   * - sequencer and eis_pgate while counting, uA
+     - 46.2
+     - 40.1
+     - 60.0
      -
-     - 36.7 (slow Liberty)
-     - 55.9 (fast Liberty)
-     -
-     - ``make flow``, ``report_power``
-   * - power-down current at 125 C and 1.32 V, uA
-     - 1.79
-     - 0.81
-     - 6.23
+     - ``make rail``, routed kit cells
+   * - sag of vdd_seq while counting, %
+     - 2.96
+     - 2.66
+     - 3.63
      - at most 5
-     - CI ``powerdown``, extracted, sequencer's kit cells
+     - ``make rail``, routed kit cells
+   * - power-down current at 125 C and 1.32 V, uA
+     - 0.37
+     - 0.12
+     - 1.37
+     - at most 5
+     - CI ``powerdown``, extracted, sequencer's kit cells behind eis_pgate
 
-The sequencer's active power comes from the flow's own ``report_power`` at its slow (1.08 V,
-125 C) and fast (1.32 V, -40 C) Liberty corners with default switching activity, because
-the chain benches run the sequencer in Icarus. The power-down figure counts the macro and
-the routed sequencer's kit cells at transistor level, with the clock and the reference
-running and en low.
+The active power counts every current from vdd between en and valid. In the chain benches
+the sequencer runs in Icarus, and two inverters on vdd_seq draw the routed cells' charge
+in each clock half cycle, so the header and its capacitor carry a realistic load. ``make
+rail`` runs the routed kit cells behind eis_pgate at transistor level for a few hundred
+nanoseconds of counting, and it is the figure to use for the sequencer's own current and
+for the rail's sag. The power-down figure counts the macro, eis_pgate and the routed
+sequencer's kit cells at transistor level, with the clock and the reference running and
+en low.
 
-At fast_hot the power-down current misses the specification's 5 uA. The sequencer's cells
-leak about 4.4 uA there, 2.3 uA of it in its 23 flops at about 100 nA each, and eis_core
-adds about 1.2 uA. Three attempts, the last of which rebuilt the sequencer around one edge
-counter, brought the figure from 10.96 uA to 6.23 uA. A sequencer whose supply is switched
-off while en is low would meet the row but needs a second supply net, isolation of its
-outputs and a power-up clear, which this release does not have. Plan for up to 6.3 uA in
-power-down at the fast corner and 125 C.
+At fast_hot the 1.37 uA of power-down current splits into 1.22 uA for eis_core, 0.03 uA
+through the header into the unpowered cells, 0.01 uA for the clock gate's input, and
+0.11 uA for the isolation gates, the wake-up delay and the enable inverter (separate
+sources in the powerdown deck at ff, 125 C and 1.32 V).
 
 Offset and mismatch
 -------------------
@@ -566,8 +607,10 @@ has an n-well of its own, tied to its sources. Both cells pass DRC and LVS in
 The sequencer goes through the kit's stock OpenROAD flow (``make flow``). Its routed block
 is 14,949 um2, of which its 198 cells take 2,818 um2 at the flow's 35% utilisation. It has no
 setup, hold or routing violation at the slow and fast Liberty corners with a 5% derate at
-50 MHz (the ``flow`` rows in the README's results). Connect its vdd and vss to the macro's
-supply, because the power-down figure assumes one supply for both.
+50 MHz (the ``flow`` rows in the README's results). Connect its supply to vdd_seq from
+eis_pgate and its ground to the macro's vss. eis_pgate's 10 pF decoupling capacitor
+(cap_cmim, about 82 by 82 um) can sit over the sequencer's cells where the router leaves
+Metal5 free.
 
 Using the model
 ---------------

@@ -17,8 +17,12 @@ rf_in --[input switch]--[folded Gilbert]--[IF amp x2]--[RC ladder]--[comparator]
                                           clk rst_n en --> code[5:0] valid
 ```
 
-The analog macro `eis_core` (SPICE, six leaf cells in `spice/`) and the sequencer
-`eis_seq` (`rtl/eis_seq.sv`) are delivered separately and joined at chip level.
+The analog macro `eis_core` (SPICE, six leaf cells in `spice/`), the sequencer `eis_seq`
+(`rtl/eis_seq.sv`) and its power switch `eis_pgate` (`spice/eis_pgate.spice`) are
+delivered separately and joined at chip level. The sequencer's cells sit on their own rail,
+vdd_seq, which a PMOS header in eis_pgate switches off while en is low. Always-on gates in
+eis_pgate hold every control at its reset level while the rail is off or ramping, and hold
+the sequencer in reset until the rail has settled.
 
 ## Results
 
@@ -71,7 +75,7 @@ Recorded runs outside CI back the corners, each with its table in `doc/results/`
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V | one supply for the macro and the sequencer |
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for the macro, eis_pgate and, through its header, the sequencer |
 | rf_in | input | 0 V DC | tap on the synthesizer's 50 ohm output |
 | ref_p, ref_n | input | 300 mV peak per side | reference tone, AC coupled inside the macro |
 | ibias | input | 10 uA into the pin | bias from the chip's bias generator, blocked in power-down |
@@ -81,13 +85,24 @@ Recorded runs outside CI back the corners, each with its table in `doc/results/`
 | code[5:0] | output | CMOS | searched code, 0 to 63 |
 | valid | output | CMOS | code valid, held until en falls |
 
-Between the two parts run pd, rf_short, az1, az2, bypass and strobe, the one-hot DAC
-selects row[7:0] and col[7:0] (code = 8 row + col), and the comparator's decision cmp. Every
-control enters its block through the block's own inverter. The sequencer holds code 0
-(row0 and col0 high) in reset and power-down, because the DAC's output floats when no
-select line is high.
+Between the parts run pd, rf_short, az1, az2, bypass and strobe, the one-hot DAC selects
+row[7:0] and col[7:0] (code = 8 row + col), and the comparator's decision cmp. Every
+control leaves the sequencer through an isolation gate in eis_pgate and enters its block
+through the block's own inverter. The sequencer's own ports are wired as follows.
 
-A conversion takes 87 cycles of the 50 MHz clock after en rises: 2 to synchronise, 32 of
+| eis_seq port | Net | From or to |
+|---|---|---|
+| supply | vdd_seq | eis_pgate's header |
+| clk | clk_seq | eis_pgate's clock gate, clk while en is high |
+| en | ready | eis_pgate's wake-up delay, en delayed by 22 to 38 ns after the rail settles |
+| rst_n, cmp | rst_n, cmp | the chip and the comparator |
+| every output | s_pd to s_valid | eis_pgate's isolation gates, whose outputs are the macro's controls and code and valid |
+
+The isolation holds code 0 (row0 and col0 high) and pd high while en is low, because the
+DAC's output floats when no select line is high, and it holds code and valid low.
+
+A conversion starts when ready rises, 28 to 52 ns after en over the corners, and then takes
+87 cycles of the 50 MHz clock: 2 to synchronise, 32 of
 auto-zero with the RF input shorted (the first 24 with the ladder bypassed), 2 to release
 az1, az2 and rf_short in that order, 32 to settle, 18 to search (trial, wait and strobe
 for each bit) and 1 to register the code. The macro powers down again once valid rises.
