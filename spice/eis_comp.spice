@@ -96,11 +96,26 @@ xs2a_p d2a off2 g2a vdd sg13_lv_pmos w=4e-6 l=0.13e-6 ng=1
 xs2b_n d2b on2 g2b vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
 xs2b_p d2b off2 g2b vdd sg13_lv_pmos w=4e-6 l=0.13e-6 ng=1
 
+* third gain stage, coupled directly
+* The StrongARM's own offset is near 8 mV sigma at fast_hot, where the two auto-zeroed
+* stages give only 15 from the comparator input, so it alone took 0.5 mV there. This
+* stage divides it by 7 more. It has no auto-zero and no floating gates, because at
+* 125 C the switch leakage into a third floating gate shifted it by 1 to 4 mV within
+* 3 us of overdrive.
+xm3a d3a d2a t3 vss sg13_lv_nmos w=20e-6 l=0.5e-6 ng=4
+xm3b d3b d2b t3 vss sg13_lv_nmos w=20e-6 l=0.5e-6 ng=4
+xr3a vdd d3a vss rppd w=0.5e-6 l=168e-6 b=0
+xr3b vdd d3b vss rppd w=0.5e-6 l=168e-6 b=0
+xb3a d3a pbleed vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=4
+xb3b d3b pbleed vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=4
+xt3 n_t3 ib_comp vss vss sg13_lv_nmos w=16e-6 l=1e-6 ng=4
+xt3_s t3 pdb n_t3 vss sg13_lv_nmos w=4e-6 l=0.13e-6 ng=2
+
 * StrongARM latch
-* 2.4 um2 input pair gives 3.6 mV of the 5 mV offset sigma
+* The third stage inverts, so d3b drives the a side and the decision keeps its sign.
 xl_tail tl clk vss vss sg13_lv_nmos w=4e-6 l=0.13e-6 ng=2
-xl_ina xa d2a tl vss sg13_lv_nmos w=4e-6 l=0.6e-6 ng=2
-xl_inb xb d2b tl vss sg13_lv_nmos w=4e-6 l=0.6e-6 ng=2
+xl_ina xa d3b tl vss sg13_lv_nmos w=4e-6 l=0.6e-6 ng=2
+xl_inb xb d3a tl vss sg13_lv_nmos w=4e-6 l=0.6e-6 ng=2
 xl_na oa ob xa vss sg13_lv_nmos w=2e-6 l=0.5e-6 ng=1
 xl_nb ob oa xb vss sg13_lv_nmos w=2e-6 l=0.5e-6 ng=1
 xl_pa oa ob vdd vdd sg13_lv_pmos w=2e-6 l=0.5e-6 ng=1

@@ -61,7 +61,7 @@ echo "v_gate1 = $&v(xdut.ga)"
 echo "v_tail1 = $&v(xdut.t1)"
 echo "v_gate2 = $&v(xdut.g2a)"
 echo "v_tail2 = $&v(xdut.t2)"
-echo "v_latch_in = $&v(xdut.d2a)"
+echo "v_latch_in = $&v(xdut.d3a)"
 let idd_ua = -i(vsupply)*1e6
 echo "idd_ua = $&idd_ua"
 
