@@ -105,20 +105,28 @@ crossings: rtl layout
 	python3 tb/records.py build/crossings $(CROSSINGS) --command "make crossings" \
 	  --config tb/crossings.toml > doc/results/crossings.rst
 
-# Offset bench over 30 fixed seeds at every corner, outside CI
-# A corner whose row fails still goes into the table, which lists every sample.
+# Offset bench over two draws of 30 fixed seeds at the outer corners, outside CI
+# A draw is signoff's default seeds or those of --seed N. A draw whose row fails still goes
+# into the tables, which list every sample.
+MISMATCH_CORNERS := slow_cold fast_hot
+MISMATCH_DRAWS := default 7
+MISMATCH_RUNS := $(foreach corner,$(MISMATCH_CORNERS),$(foreach draw,$(MISMATCH_DRAWS),$(corner):$(draw)))
+
 mismatch: rtl layout
 	@test -x /usr/bin/time || { echo "missing tool: /usr/bin/time"; exit 1; }
+	@rm -rf build/mismatch
 	@mkdir -p build/mismatch
-	@for corner in $(CORNERS); do \
-	  echo "offset mismatch at $$corner"; \
-	  /usr/bin/time -f "%U %S" -o build/mismatch/$$corner.cpu \
-	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 -j $(RECORD_JOBS) \
-	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 || \
-	    echo "  the offset row failed at $$corner, see build/mismatch/$$corner.log"; \
+	@for run in $(MISMATCH_RUNS); do \
+	  corner=$${run%%:*}; draw=$${run#*:}; \
+	  if [ "$$draw" = default ]; then seed=""; else seed="--seed $$draw"; fi; \
+	  echo "offset mismatch at $$corner, draw $$draw"; \
+	  /usr/bin/time -f "%U %S" -o build/mismatch/$${corner}_$$draw.cpu \
+	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 $$seed -j $(RECORD_JOBS) \
+	    --out build/mismatch/$${corner}_$$draw > build/mismatch/$${corner}_$$draw.log 2>&1 || \
+	    echo "  the offset row failed at $$corner, draw $$draw, see build/mismatch/$${corner}_$$draw.log"; \
 	done
-	python3 tb/mismatch_table.py $(foreach corner,$(CORNERS),$(corner)=build/mismatch/$(corner)) \
-	  --output doc/results/mismatch.rst --command "make mismatch"
+	python3 tb/mismatch_table.py $(foreach run,$(MISMATCH_RUNS),$(run)=build/mismatch/$(subst :,_,$(run))) \
+	  --output doc/results/mismatch.rst --csv doc/results/mismatch.csv --command "make mismatch"
 
 # Code against the reference phase at typical, outside CI
 RECORDED := tb/recorded.toml
