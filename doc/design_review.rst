@@ -252,3 +252,51 @@ Review of the remaining plan
        (fp, fn, tail, g1 and g2 in the mixer, mid_p, mid_n, tail1 and tail2 in the IF
        amplifier).
      - The ``quad_gate_phase`` layout fault of ``signoff/eis_front.toml``, caught by LVS.
+
+Review of the built design
+--------------------------
+
+The built design was read from a clean clone's ``.ci/run`` and from single ``signoff sim``
+runs of the chain with eis_mixer and eis_ifamp extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - The power-down current read 6.23 uA at fast_hot against 5 uA, 4.4 uA of it the
+       leakage of the sequencer's powered cells, so the ibias fault could not be caught.
+     - serious
+     - The sequencer sits on vdd_seq behind a thick-oxide PMOS header in eis_pgate, with
+       always-on isolation at the reset levels and a wake-up delay that holds it in reset
+       until the rail has settled.
+     - The ``powerdown_current`` row at every corner (0.37, 0.12 and 1.37 uA), the
+       ``ibias_switch_polarity`` fault, every chain row run on the switched rail with a
+       stand-in load, the project's ``seq_droop`` row, and ``make rail`` with the routed
+       cells (sag 2.66 to 3.63%).
+   * - BR2
+     - A second draw of 30 offset samples at fast_hot gave 3 sigma -1.89 to +1.85 mV.
+     - serious
+     - The latch's own offset, near 8 mV sigma at fast_hot, took about 0.5 mV behind
+       the two auto-zeroed stages there. A directly coupled third gain stage ahead of the
+       latch divides it by about 7 more, without trim.
+     - ``make mismatch``, two draws at slow_cold and at fast_hot (``doc/results/mismatch.rst``).
+   * - BR3
+     - The pending row on CI's cost quoted a run on a loaded machine.
+     - minor
+     - The cost is renewed from the last clean-clone run.
+     - The CI cost table in the design notes and ``signoff/pending``.
+   * - BR4
+     - The datasheet had no plots, because ``make plots`` re-ran the model bench at two
+       corners and timed out.
+     - serious
+     - ``make plots`` draws only from committed tables of recorded runs, and the model
+       bench's corner runs are recorded once by ``make model``.
+     - ``make plots`` (codes against input power at three corners from ``make transfer``,
+       code against phase from ``make phase``, the offset histogram from ``make mismatch``)
+       and the readers' tests in ``tests/run_tests.py``.
