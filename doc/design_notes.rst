@@ -509,3 +509,68 @@ Failed measures leave no mark
    A failed measure keeps the value that its vector had before. Every time that a readout
    depends on is preset to an impossible value and checked before any figure is printed,
    so a missing edge gives no figure rather than a stale one.
+
+Hot offset of the comparator
+----------------------------
+
+A second draw of the offset bench at fast_hot (``signoff sim signoff/eisprobe.toml offset
+--corner fast_hot --samples 30 --seed 7``, front end extracted) gave -1.89 to +1.85 mV at
+3 sigma (sigma 0.62 mV), with samples 70003 at +2.01 mV and 70023 at -1.48 mV and the
+other 28 within ±0.73 mV. The figures come in steps of about 0.35 mV, half the bench's
+resolution. The source is the StrongARM latch, whose offset the two auto-zeroed stages
+divide by only 15 at 125 C.
+
+Probes
+   Each probe below ran ngspice on a copy of a sample's deck, or on the comparator alone
+   with the ladder as 7.7 kohm and 13 pF a side and the sequencer's release timing.
+
+   * Ladder drift. With no tone, the ladder of sample 70003 moved by -0.07 mV between the
+     opening of az1 and 1.3 us, and that of 70023 by -0.18 mV. The change of self-mixing
+     is therefore small against the 2 mV of 70003.
+   * Residual after release. The comparator's gates moved by 0.01 to 0.2 mV at ga and gb
+     and by under 0.1 mV at g2a and g2b, which is under 0.1 mV at the input.
+   * Latch inputs at the trips. In 70003 the latch turned over with its inputs at -20 to
+     -30 mV, and in 70023 at +14 to +28 mV, where the preamplifier rested at +3.4 and
+     -1.5 mV. The latch's own offset made both figures.
+   * Time step. Sample 70003 with gear steps of 0.05 ns and reltol 1e-4 read 2.02 mV
+     against 2.01 mV, so the figure does not come from the solver.
+   * Stage gains at 125 C. From the input to the latch the gain is 0.375 (input divider),
+     7.1 (first stage), 0.75 (coupling) and 7.3 (second stage), so 14.6 in all, against
+     26 at typical.
+   * Comparator alone over 40 seeds. The sigma is 0.53 mV at fast_hot and 0.21 mV at
+     typical. With mismatch on one group of devices at a time (20 seeds), the latch gives
+     0.53 mV, the second stage 0.11 mV, the az1 switches 0.07 mV, the az2 switches
+     0.05 mV, the output inverters and SR latch 0.08 mV, and the first stage and the
+     capacitors nothing.
+   * Threshold sensitivity. A 10 mV step in series with one gate moved the offset by
+     0.083 mV a mV for the latch's input pair, 0.054 for its NMOS pair, 0.015 for its PMOS
+     pair and 0.059 for the second stage's pair. With the kit's threshold mismatch the
+     latch's input and NMOS pairs give 0.30 mV each.
+
+Larger latch devices do not help
+   Four times the area on the latch's input, NMOS and PMOS pairs cut the latch's part only
+   from 0.50 to 0.46 mV, and a wide input pair gave 0.45 mV, because the slower latch
+   lets its cross-coupled pairs decide more of the outcome (0.073 mV a mV for the NMOS
+   pair, against 0.054).
+
+Third stage with auto-zero
+   An auto-zeroed third stage on az2 brought the comparator alone to 0.135 mV, but at
+   fast_hot ``comp_decide`` made three wrong decisions. After 3 us at 16 codes, well
+   leakage of about 0.2 nA into the off PMOS switch's diffusion moved the third floating
+   gate by 3.7 mV. Switches of L 0.5 um halved the shift, and four times the coupling
+   capacitor still left one wrong decision.
+
+Fix
+   A third stage, sized like the second, is coupled directly from d2a and d2b to the
+   latch, with no switches and no floating gates. It divides the latch's offset by 7 more,
+   and the comparator alone reads 0.19 mV at fast_hot and 0.14 mV at typical over 40 and
+   20 seeds. What remains is mostly the second and third stages' pairs (0.10 and 0.12 mV).
+   The stage draws 20 uA more, about 0.03 mW at fast_hot.
+
+Drift after a long overdrive at 125 C
+   The same leakage reaches the first two stages' gates. In ``comp_decide`` at fast_hot,
+   after 3.2 us at 16 codes, the half-code decisions that follow see the input shifted by
+   about 0.65 mV toward the earlier level, and the second stage's output keeps only
+   0.73 mV for a half code. The decisions are still right, with and without the third
+   stage, but the margin is small. A conversion holds the input for at most 0.64 us
+   before its search.

@@ -108,7 +108,7 @@ plots` fetches a package: it installs matplotlib from PyPI into `build/venv`.
 | `make flow` | takes the sequencer through the stock OpenROAD flow (`$FLOW_HOME`, `NUM_CORES` cores, 2 by default) into `build/flow/` and prints its worst setup and hold slack over the slow and fast corners and its routing violations |
 | `make blocks` | runs the block benches at every corner, into `build/blocks/` |
 | `make layout` | draws eis_mixer and eis_ifamp into `build/gds/` and renews their snapshots in `doc/` (needs KLayout) |
-| `make mismatch` | runs the offset bench over 30 fixed mismatch seeds at every corner, outside CI, and writes `doc/results/mismatch.rst` |
+| `make mismatch` | runs the offset bench over two draws of 30 fixed mismatch seeds (signoff's default and `--seed 7`) at slow_cold and fast_hot, outside CI, and writes `doc/results/mismatch.rst` and the per-sample `doc/results/mismatch.csv` |
 | `make crossings` | runs each block's shortest bench and the conversion deck at four crossings of the supply, temperature and process ranges, outside CI, and writes `doc/results/crossings.rst` |
 | `make phase` | converts a -49 dBm spur at 13 phases from -90 to +90 degrees against the reference at typical, outside CI, and writes `doc/results/phase.rst` |
 | `make noise` | estimates the code noise from `.noise` at every corner, outside CI, and writes `doc/results/noise.rst` |
@@ -206,8 +206,10 @@ gives no `offset_mv`, which fails the row. Each sample also prints these figures
 
 Note that the mean of the two trips moves in steps of half `resolution_mv`, about 0.3 mV.
 
-`make mismatch` repeats the bench over the row's 30 fixed seeds at every corner and
-writes `doc/results/mismatch.rst`, samples without a figure included.
+`make mismatch` repeats the bench over two draws of 30 fixed seeds at slow_cold and
+fast_hot and writes `doc/results/mismatch.rst`, one line a corner and draw, and
+`doc/results/mismatch.csv`, one line a sample. Samples without a figure and draws that
+fail are included. `RECORD_JOBS` sets its job count (4 by default).
 
 ## Logic bench
 
