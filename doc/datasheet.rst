@@ -486,9 +486,9 @@ limit is 2 mV at 3 sigma, at typical.
      - 3 sigma range, mV
      - Run
    * - typical
-     - TYP_MEAN
-     - TYP_SD
-     - TYP_RANGE
+     - +0.02
+     - 0.24
+     - -0.71 to +0.76
      - CI ``offset``
    * - slow_cold, default seeds
      - -0.04

@@ -397,6 +397,13 @@ take about 45 core-minutes at today's speed. A slot stays inside the budget of 3
 core-minutes only at the earlier speed. An offset sample, at 3.0, is over its budget of 2.
 At 2 cores the run would take about two hours, at the edge of CI's 120 minutes.
 
+Time-outs on a shared machine
+   A clean-clone run on 04afacf shared the 8 cores with a four-job ``make mismatch``. A
+   conversion slot took about 9 minutes instead of about 3, and the five-slot transfer and
+   the four-slot offtone deck passed their 40 and 30 minute time-outs, so signoff gave no
+   figure for their rows. The time-outs are now 60 and 45 minutes, and CI was run again with
+   the machine otherwise idle.
+
 Attempts on the power-down row
 ------------------------------
 
