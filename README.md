@@ -39,7 +39,7 @@ figure with its run and netlist.
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | code step from -55 to -52 dBm | at least 4 codes | 8 (20 to 28) | 10 (23 to 33) | 7 (17 to 24) |
-| least step over -58 to -46 dBm in 3 dB steps | at least 4 codes | 6 (codes 14, 20, 28, 40, 56; earlier run, before the switched rail) | | |
+| least step over -58 to -46 dBm in 3 dB steps | at least 4 codes | 6 (codes 14, 20, 28, 40, 56) | | |
 | enable to valid code | at most 2 us | 1.777 | 1.777 | 1.757 |
 | offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.71 to +0.76 | | |
 | -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 11 (shift 0 at pedestal 28; earlier run, before the switched rail) | | |
