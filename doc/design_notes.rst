@@ -527,8 +527,9 @@ Probes
    * Ladder drift. With no tone, the ladder of sample 70003 moved by -0.07 mV between the
      opening of az1 and 1.3 us, and that of 70023 by -0.18 mV. The change of self-mixing
      is therefore small against the 2 mV of 70003.
-   * Residual after release. The comparator's gates moved by 0.01 to 0.2 mV at ga and gb
-     and by under 0.1 mV at g2a and g2b, which is under 0.1 mV at the input.
+   * Residual after release. With no tone, ga and gb moved apart by 0.01 to 0.15 mV when
+     az1 opened, which the second stage stores, and g2a and g2b by under 0.1 mV after az2
+     opened, about 0.04 mV at the input.
    * Latch inputs at the trips. In 70003 the latch turned over with its inputs at -20 to
      -30 mV, and in 70023 at +14 to +28 mV, where the preamplifier rested at +3.4 and
      -1.5 mV. The latch's own offset made both figures.
@@ -563,9 +564,35 @@ Third stage with auto-zero
 Fix
    A third stage, sized like the second, is coupled directly from d2a and d2b to the
    latch, with no switches and no floating gates. It divides the latch's offset by 7 more,
-   and the comparator alone reads 0.19 mV at fast_hot and 0.14 mV at typical over 40 and
-   20 seeds. What remains is mostly the second and third stages' pairs (0.10 and 0.12 mV).
+   and the comparator alone has a sigma of 0.19 mV at fast_hot and 0.14 mV at typical over
+   40 and 20 seeds. What remains is mostly the second and third stages' pairs (0.10 and 0.12 mV).
    The stage draws 20 uA more, about 0.03 mW at fast_hot.
+
+Figures after the fix
+   All chain figures below have eis_mixer and eis_ifamp extracted and the other cells as
+   schematics.
+
+   * ``offset`` at fast_hot, ``--seed 7`` (``signoff sim signoff/eisprobe.toml offset
+     conversion --corner fast_hot --samples 30 --seed 7``): -0.88 to +0.73 mV at 3 sigma
+     (sigma 0.27 mV), worst sample -0.38 mV (70021). Sample 70003 now reads 0.00 mV.
+   * ``offset`` at slow_cold, from ``make mismatch``: -0.72 to +0.63 mV (sigma 0.23 mV) on
+     the default draw and -0.82 to +0.52 mV (sigma 0.22 mV) on ``--seed 7``, every sample
+     with a figure.
+   * ``offset`` at fast_hot on the default draw is not known yet. ``make mismatch`` stopped
+     during that draw, and two later runs of it stopped too. Its first four samples read
+     -0.37, -0.35, 0.00 and 0.00 mV. Seed 4 read -1.34 mV, the worst of that draw, before
+     the fix.
+   * ``conversion`` at fast_hot (same run as the seed-7 draw): 17 and 24 codes, a step of
+     7, valid at 1.737 us and 1.21 mW, against 1.18 mW before. Its 30 mismatch samples
+     stepped 6 to 8 codes.
+   * ``conversion`` at typical and slow_cold and the ``offset`` row at typical were not
+     run after the fix. ``doc/results/mismatch.rst`` still holds the three-corner run made
+     before it, and ``doc/results/mismatch.csv`` has not been written yet.
+   * ``az_loop`` at every corner: phase margins 95.4 to 109.7 degrees, stage gains 9.66,
+     12.31 and 7.22 at typical, slow_cold and fast_hot as before.
+   * ``comp_decide`` at every corner: no wrong decision, delays of 1.01, 1.32 and 1.09 ns,
+     supply 71.6, 60.2 and 83.3 uA and power-down current 0.10, 0.12 and 0.34 uA at
+     typical, slow_cold and fast_hot (0.31 uA at fast_hot before).
 
 Drift after a long overdrive at 125 C
    The same leakage reaches the first two stages' gates. In ``comp_decide`` at fast_hot,
