@@ -579,9 +579,9 @@ Figures after the fix
      the default draw and -0.82 to +0.52 mV (sigma 0.22 mV) on ``--seed 7``, every sample
      with a figure.
    * ``offset`` at fast_hot on the default draw is not known yet. ``make mismatch`` stopped
-     during that draw, and two later runs of it stopped too. Its first four samples read
-     -0.37, -0.35, 0.00 and 0.00 mV. Seed 4 read -1.34 mV, the worst of that draw, before
-     the fix.
+     during that draw, and three later runs of it stopped too. Its first nine samples read
+     within ±0.37 mV. Seed 4 reads 0.00 mV, where it read -1.34 mV, the worst of that draw,
+     before the fix.
    * ``conversion`` at fast_hot (same run as the seed-7 draw): 17 and 24 codes, a step of
      7, valid at 1.737 us and 1.21 mW, against 1.18 mW before. Its 30 mismatch samples
      stepped 6 to 8 codes.
