@@ -668,6 +668,9 @@ Figures after the fix
    * ``conversion`` at typical and slow_cold and the ``offset`` row at typical were not
      run after the fix. ``doc/results/mismatch.rst`` still holds the three-corner run made
      before it, and ``doc/results/mismatch.csv`` has not been written yet.
+   * The clean-clone CI run on a40ef22, which also has the switched rail, then gave 20 and
+     28, 23 and 33, 17 and 24 codes at typical, slow_cold and fast_hot, and the ``offset``
+     row at typical -0.71 to +0.76 mV at 3 sigma (sigma 0.24 mV).
    * ``az_loop`` at every corner: phase margins 95.4 to 109.7 degrees, stage gains 9.66,
      12.31 and 7.22 at typical, slow_cold and fast_hot as before.
    * ``comp_decide`` at every corner: no wrong decision, delays of 1.01, 1.32 and 1.09 ns,
