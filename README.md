@@ -27,9 +27,9 @@ the sequencer in reset until the rail has settled.
 ## Results
 
 The figures below come from the clean-clone runs of `.ci/run` on 2026-12-22. The last one
-(commit a40ef22, machine otherwise idle after its first 15 minutes) had not finished when
-these lines were written, so rows it had not yet judged keep the figures of earlier runs,
-as marked. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
+(commit a40ef22, machine otherwise idle after its first 15 minutes) passed all 15
+specification items of eisprobe in 2309 s; its faults and eis_front had not finished when
+these lines were written. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
 layouts, and eis_bias, eis_lpf, eis_dac, eis_comp and eis_pgate are schematics. The
 power-down row adds the routed sequencer's kit cells at transistor level on vdd_seq.
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
@@ -42,7 +42,7 @@ figure with its run and netlist.
 | least step over -58 to -46 dBm in 3 dB steps | at least 4 codes | 6 (codes 14, 20, 28, 40, 56) | | |
 | enable to valid code | at most 2 us | 1.777 | 1.777 | 1.757 |
 | offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.71 to +0.76 | | |
-| -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 11 (shift 0 at pedestal 28; earlier run, before the switched rail) | | |
+| -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 11 (pedestal 28 moved to 27 by -40 dBm at 420 MHz) | | |
 | active power, bias current included | at most 2.5 mW | 1.051 | | |
 | power-down current at 125 C and 1.32 V, sequencer's cells on vdd_seq behind eis_pgate | at most 5 uA | 0.38 | 0.12 | 1.40 |
 | sag of vdd_seq during a conversion, stand-in load (project row) | at most 5% | 2.11 | 2.07 | 2.32 |
