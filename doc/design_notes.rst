@@ -317,6 +317,17 @@ Chain search stepping by 0.1 dB
    so far allows, with codes taken as proportional to the peak, and the same chain takes
    three slots.
 
+Planted DAC bias fault gave no figure
+   With the comparator's third gain stage, the chain under ``dac_bias_crossed`` read code 8
+   at the model's -54.9 dBm, and its search did not close within its five slots, so the
+   model bench exited without a figure and the fault check counted the row as not moved
+   (clean-clone CI run on a40ef22). The chain search now stops as soon as its readings put
+   the chain's p20 more than the specification's 1.5 dB from the model's, and prints the
+   least error that they allow: with the patch, code 19 at -47.5 dBm after code 8 at -54.9
+   dBm gives 7.5 dB after two slots (``signoff sim signoff/eisprobe.toml model --corner
+   typical`` on a patched copy, front end extracted). A search that spends its slots with
+   its readings still within 1.5 dB of the model gives no figure, as before.
+
 CI cost
 -------
 

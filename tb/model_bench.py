@@ -24,6 +24,10 @@ CEILING_TENTHS = -300
 MODEL_CONVERSIONS = 12
 CHAIN_CONVERSIONS = 5
 
+# The specification's agreement of model and transistors, in dB
+# A chain search still open after its count stands only if its readings already put the chain further away.
+AGREEMENT_DB = 1.5
+
 # Block decks and the model parameter that each figure sets
 BLOCK_DECKS = {
     "mixer": ["mixer_gain_db", "mixer_lag_deg"],
@@ -47,6 +51,14 @@ SEQUENCER_IMAGE = "build/seq/eis_seq.vvp"
 
 class BenchError(Exception):
     pass
+
+
+class Undecided(BenchError):
+    """A search that spent its count of conversions, with the readings that it made."""
+
+    def __init__(self, message, readings):
+        super().__init__(message)
+        self.readings = readings
 
 
 def read_figures(text, names):
@@ -149,8 +161,12 @@ def next_level(readings, low, high):
     return min(max(guess, FLOOR_TENTHS), CEILING_TENTHS)
 
 
-def find_p20(convert, seed_tenths, limit):
-    """Least level on the grid that reads the target code or more, with every reading."""
+def find_p20(convert, seed_tenths, limit, model_tenths=None):
+    """Least level on the grid that reads the target code or more, with every reading.
+
+    Given the model's p20, the search stops as soon as its readings put the chain's p20 further
+    from it than the agreement, since no further reading can bring it back inside.
+    """
     readings = {}
     level = min(max(seed_tenths, FLOOR_TENTHS), CEILING_TENTHS)
     for _ in range(limit):
@@ -164,8 +180,34 @@ def find_p20(convert, seed_tenths, limit):
             raise BenchError(f"no level up to {dbm(CEILING_TENTHS)} dBm reads code {TARGET_CODE}")
         if low is None and high <= FLOOR_TENTHS:
             raise BenchError(f"every level down to {dbm(FLOOR_TENTHS)} dBm reads code {TARGET_CODE} or more")
+        if model_tenths is not None and least_error(readings, model_tenths) > AGREEMENT_DB:
+            raise Undecided(f"after {len(readings)} conversions the readings put p20 beyond "
+                            f"{AGREEMENT_DB} dB of the model", readings)
         level = next_level(readings, low, high)
-    raise BenchError(f"no p20 within {limit} conversions")
+    raise Undecided(f"no p20 within {limit} conversions", readings)
+
+
+def p20_span(readings):
+    """First and last level on the grid where the target code can begin, from the readings alone."""
+    low, high = bracket(readings)
+    first = FLOOR_TENTHS if low is None else low + STEP_TENTHS
+    last = CEILING_TENTHS if high is None else high
+    return first, last
+
+
+def least_error(readings, model_tenths):
+    """Least distance in dB from the model's p20 to any level where the chain's can lie."""
+    first, last = p20_span(readings)
+    return max(0, first - model_tenths, model_tenths - last) / 10.0
+
+
+def open_search(undecided, model_tenths):
+    """Span and least error of a search that spent its count; an error within the agreement fails."""
+    span = p20_span(undecided.readings)
+    error_db = least_error(undecided.readings, model_tenths)
+    if error_db <= AGREEMENT_DB:
+        raise BenchError(f"{undecided}, and its readings allow an error of {error_db:.1f} dB")
+    return span, error_db
 
 
 def expand(path, root):
@@ -294,7 +336,17 @@ def main():
         image = build_model(corner, figures)
         model_p20, model_readings = find_p20(model_converter(image), model_seed(figures), MODEL_CONVERSIONS)
         print("model bench: chain conversions in ngspice", flush=True)
-        chain_p20, chain_readings = find_p20(chain_converter(corner), model_p20, CHAIN_CONVERSIONS)
+        try:
+            chain_p20, chain_readings = find_p20(chain_converter(corner), model_p20, CHAIN_CONVERSIONS,
+                                                 model_p20)
+            chain_span = (chain_p20, chain_p20)
+            error_db = abs(dbm(chain_p20) - dbm(model_p20))
+        except Undecided as undecided:
+            # The readings bound the chain's p20; a bound further than the agreement decides the row.
+            chain_readings = undecided.readings
+            chain_span, error_db = open_search(undecided, model_p20)
+            print(f"model bench: {undecided}; p20_error_db is the least error that the readings allow",
+                  flush=True)
     except BenchError as error:
         print(f"model bench failed: {error}", flush=True)
         return 1
@@ -305,8 +357,12 @@ def main():
     print(f"model_conversions = {len(model_readings)}")
     print(f"chain_conversions = {len(chain_readings)}")
     print(f"p20_model_dbm = {dbm(model_p20):.1f}")
-    print(f"p20_chain_dbm = {dbm(chain_p20):.1f}")
-    print(f"p20_error_db = {abs(dbm(chain_p20) - dbm(model_p20)):.1f}")
+    if chain_span[0] == chain_span[1]:
+        print(f"p20_chain_dbm = {dbm(chain_span[0]):.1f}")
+    else:
+        print(f"p20_chain_first_dbm = {dbm(chain_span[0]):.1f}")
+        print(f"p20_chain_last_dbm = {dbm(chain_span[1]):.1f}")
+    print(f"p20_error_db = {error_db:.1f}")
     print(f"core_minutes = {(usage.ru_utime + usage.ru_stime) / 60.0:.2f}")
     return 0
 

@@ -942,6 +942,55 @@ def test_model_search_limit(work):
     assert "within 2 conversions" in error, error
 
 
+def test_model_search_open_far(work):
+    """An open search stands when its readings put the chain's p20 beyond the agreement, on either side."""
+    above = {-549: 8, -475: 19}
+    below = {-449: 40, -500: 22}
+    for readings, model, span, error in ((above, -549, (-474, MODEL.CEILING_TENTHS), 7.5),
+                                         (below, -449, (MODEL.FLOOR_TENTHS, -500), 5.1)):
+        for order in (list(readings.items()), list(readings.items())[::-1]):
+            found = MODEL.open_search(MODEL.Undecided("open", dict(order)), model)
+            assert found == (span, error), (order, found)
+
+
+def test_model_search_open_near(work):
+    """An open search whose readings still allow agreement fails, above and below the model."""
+    for readings, model in (({-549: 19, -560: 17}, -549), ({-549: 21, -540: 24}, -549),
+                            ({-564: 19, -400: 40}, -549)):
+        try:
+            found = MODEL.open_search(MODEL.Undecided("open", readings), model)
+        except MODEL.BenchError as error:
+            assert "allow an error" in str(error), error
+            continue
+        raise AssertionError(f"an open search near the model gave {found}")
+
+
+def test_model_search_open_readings(work):
+    """A search that spends its count hands back every reading that it made."""
+    try:
+        MODEL.find_p20(staircase(-47.13), -549, 2)
+    except MODEL.Undecided as undecided:
+        assert len(undecided.readings) == 2 and undecided.readings[-549] == 8, undecided.readings
+        assert MODEL.least_error(undecided.readings, -549) > MODEL.AGREEMENT_DB, undecided.readings
+        return
+    raise AssertionError("a search of two conversions closed 7.8 dB from its seed")
+
+
+def test_model_search_stops_far(work):
+    """Given the model's p20, a chain 7.8 dB above or below it stops at two conversions, one near it closes."""
+    for threshold, seed, least in ((-47.13, -549, 7.4), (-62.67, -549, 7.0)):
+        try:
+            found = MODEL.find_p20(staircase(threshold), seed, MODEL.CHAIN_CONVERSIONS, seed)
+        except MODEL.Undecided as undecided:
+            assert len(undecided.readings) == 2, undecided.readings
+            error = MODEL.least_error(undecided.readings, seed)
+            assert least <= error < abs(threshold * 10 - seed) / 10 + 0.1, (threshold, error, undecided.readings)
+            continue
+        raise AssertionError(f"a chain at {threshold} dBm gave a p20 of {found[0] / 10} dBm")
+    p20, readings = MODEL.find_p20(staircase(-54.13), -549, MODEL.CHAIN_CONVERSIONS, -549)
+    assert p20 == -541, (p20, readings)
+
+
 def test_model_block_figures(work):
     known = (CASES / "model_blocks.log").read_text()
     names = [name for names in MODEL.BLOCK_DECKS.values() for name in names]

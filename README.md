@@ -314,8 +314,12 @@ then converts with the chain in ngspice, one slot a run. p20 is the least input 
 read so far, each taken as proportional to the peak, and stops once two levels 0.1 dB
 apart read under 20 and 20 or more. The model's search starts from the level that its
 parameters give and may spend 12 conversions. The chain's search starts from the model's
-p20 and may spend 5 slots, about 4 core-minutes each in the clean-clone CI run. A code that falls as the
-level rises, a level outside -80 to -30 dBm or a search that does not close gives no
+p20 and may spend 5 slots, about 4 core-minutes each in the clean-clone CI run. It stops
+early once its readings put the chain's p20 more than the specification's 1.5 dB from the
+model's, and then prints the span of levels where the chain's p20 can lie
+(`p20_chain_first_dbm`, `p20_chain_last_dbm`) and, as `p20_error_db`, the least error
+that span allows. A code that falls as the level rises, a level outside -80 to -30 dBm or
+a search that spends its slots with the readings still within 1.5 dB of the model gives no
 figure, and the bench then exits non-zero. The row `model_p20` judges `p20_error_db` at
 typical.
 
@@ -340,8 +344,10 @@ block decks, the model's p20 from the model and the chain's p20 from the transis
 The planted fault `tests/faults/dac_bias_crossed.patch` crosses the comparator and DAC
 bias outputs where `eis_core` instances eis_bias. The model's decks wire their own bias,
 so the model keeps its parameters and its p20 of -54.9 dBm at typical. The chain reads
-code 8 there, its p20 rises to -47.1 dBm in five slots, and `p20_error_db` reads 7.8, so
-the row fails (clean-clone CI run, 21.4 core-minutes for the five slots).
+code 8 there and code 19 at -47.5 dBm, so its p20 lies at -47.4 dBm or above, and the bench
+stops after those two slots with `p20_error_db` at 7.5, the least error they allow; the row
+fails (`signoff sim signoff/eisprobe.toml model --corner typical` on a copy with the patch
+applied, eis_mixer and eis_ifamp extracted, 13.1 core-minutes on a loaded machine).
 
 ## Sequencer and flow
 
