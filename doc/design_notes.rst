@@ -408,6 +408,19 @@ take about 45 core-minutes at today's speed. A slot stays inside the budget of 3
 core-minutes only at the earlier speed. An offset sample, at 3.0, is over its budget of 2.
 At 2 cores the run would take about two hours, at the edge of CI's 120 minutes.
 
+Cost of the isolation gates in every slot
+   The design review estimated that the switched rail adds about 3% to a chain slot. One
+   slot at -54.9 dBm at typical (front end extracted, the other cells schematic) cost 339 s
+   of CPU with eis_pgate and 229 s with eis_pgate replaced by 1 ohm links, both run side by
+   side on a machine with seven other ngspice runs. Over the first 0.6 us the two took the
+   same number of Newton iterations (29370 and 29747), and the matrix load time rose from
+   74.9 s to 96.9 s: the cost follows the device count, and eis_pgate's 189 transistors are
+   30% of the chain's 626. Of those 189, 174 are in the 29 isolation gates of six
+   transistors each. Isolating with single-stage
+   gates from the sequencer's inverted outputs (a NOR with iso for the controls held low, a
+   NAND with ready for those held high) would take 116 transistors instead of 174; it needs
+   inverted ports on the routed sequencer, and is not built.
+
 Time-outs on a shared machine
    A clean-clone run on 04afacf shared the 8 cores with a four-job ``make mismatch``. A
    conversion slot took about 9 minutes instead of about 3, and the five-slot transfer and
