@@ -500,21 +500,33 @@ limit is 2 mV at 3 sigma, at typical.
      - 0.22
      - -0.82 to +0.52
      - ``make mismatch``
+   * - fast_hot, default seeds
+     - -0.01
+     - 0.31
+     - -0.94 to +0.91
+     - ``make mismatch``
    * - fast_hot, seed 7
      - -0.07
      - 0.27
      - -0.88 to +0.73
-     - ``signoff sim ... offset --corner fast_hot --samples 30 --seed 7``
+     - ``make mismatch``
 
-A code is 1.39 mV at the comparator at typical, 1.97 mV at slow_cold and 0.86 mV at
-fast_hot (``dac_steps``, schematic), so the offset stays under one code at every corner.
-Before the third stage the same seed-7 draw at fast_hot read -1.89 to +1.85 mV.
+The four ``make mismatch`` draws are from one run on 2026-12-23 at commit 1850fc8
+(``doc/results/mismatch.rst``, 2.1 to 2.4 core-minutes a sample). A code is 1.39 mV at the
+comparator at typical, 1.97 mV at slow_cold and 0.86 mV at fast_hot (``dac_steps``,
+schematic), so the offset stays under one code at every corner. Before the third stage a
+seed-7 draw at fast_hot read -1.89 to +1.85 mV.
 
-The draw with the default seeds at fast_hot is not recorded yet for the third stage, so
-``doc/results/mismatch.rst`` still holds the single draws from before it, and the
-per-sample table ``doc/results/mismatch.csv`` from which ``make plots`` draws the histogram
-is not in this release. The histogram is therefore not shown, and ``make plots`` stops
-with an error naming the missing file.
+.. figure:: plots/offset_histogram.png
+   :alt: offset after auto-zero over the mismatch samples at slow_cold and fast_hot
+
+   Offset after auto-zero, referred to the comparator input, over both draws of 30
+   samples at slow_cold and at fast_hot, from ``make mismatch``
+   (``doc/results/mismatch.csv``, recorded on 2026-12-23 at commit 1850fc8), with eis_mixer
+   and eis_ifamp extracted and the other cells as schematics. The bench reads the offset
+   from the mean of two trips of a ramp, each found to one strobe's step (0.64 to 0.71 mV
+   at the comparator), so the samples fall on a grid of about 0.33 mV and the sigma is an
+   estimate at that resolution.
 
 Off-tone selectivity
 --------------------

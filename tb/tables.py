@@ -80,12 +80,14 @@ def mismatch_offsets(path):
     offsets, empty, seen = {}, {}, set()
     for index, row in enumerate(csv_rows(text, MISMATCH_HEADER, path)):
         where = f"{path}, row {index + 1}"
-        corner = row["corner"]
-        draw = number(row["draw"], where, whole=True)
-        number(row["seed"], where, whole=True)
-        if (corner, draw) in seen:
-            raise TableError(f"{where}: draw {draw} at {corner} is listed twice")
-        seen.add((corner, draw))
+        corner, draw = row["corner"], row["draw"]
+        # A draw is signoff's default seeds or the base seed of --seed, as make mismatch names it.
+        if draw != "default" and not (draw.isdigit() and int(draw) >= 1):
+            raise TableError(f"{where}: a draw is 'default' or a base seed of 1 or more, not '{draw}'")
+        seed = number(row["seed"], where, whole=True)
+        if (corner, draw, seed) in seen:
+            raise TableError(f"{where}: seed {seed} of draw {draw} at {corner} is listed twice")
+        seen.add((corner, draw, seed))
         offsets.setdefault(corner, [])
         empty.setdefault(corner, 0)
         if row["offset_mv"] == "":

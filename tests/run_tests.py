@@ -1172,11 +1172,25 @@ def test_mismatch_csv_reader(work):
     assert close(mean, -3.0, 1e-9) and close(sigma, 2.1602, 1e-4), (mean, sigma)
     assert raises(TABLES.TableError, TABLES.offset_summary, [1.0])
     assert raises(TABLES.TableError, TABLES.mismatch_offsets, work / "mismatch.csv")
-    for old, new in (("# Mismatch", "Mismatch"), ("offset_mv", "offset"), ("1004,3.0", "1004,3.0.1"),
-                     ("1004,3.0", "1004"), ("typical,2,", "typical,1,"), ("1005,6.0", "1005,nan"),
-                     ("typical,4,1004", "typical,four,1004")):
+    for old, new in (("# Mismatch", "Mismatch"), ("offset_mv", "offset"), ("70001,3.0", "70001,3.0.1"),
+                     ("70001,3.0", "70001"), ("default,2,", "default,1,"), ("70002,6.0", "70002,nan"),
+                     ("typical,7,70001", "typical,seven,70001"), ("typical,7,70001", "typical,0,70001"),
+                     ("default,2,2.0", "default,2x,2.0")):
         path = garbled_copy(work, "mismatch_known.csv", old, new)
         assert raises(TABLES.TableError, TABLES.mismatch_offsets, path), (old, new)
+
+
+def test_mismatch_csv_round_trip(work):
+    """The histogram's reader takes every sample that make mismatch's table writes, draws pooled by corner."""
+    first = mismatch_run(work / "default", "fast_hot", [0.5, -0.25, 1.5])
+    second = mismatch_run(work / "seven", "fast_hot", [-1.0, 0.75, None], first=70001)
+    status, text, table = mismatch_table(work, (("fast_hot", "default", first), ("fast_hot", "7", second)), 3,
+                                         with_csv=True)
+    assert status == 0, status
+    path = work / "written.csv"
+    path.write_text(table)
+    offsets, empty = TABLES.mismatch_offsets(path)
+    assert sorted(offsets["fast_hot"]) == [-1.0, -0.25, 0.5, 0.75, 1.5] and empty == {"fast_hot": 1}, (offsets, empty)
 
 
 def test_phase_table_reader(work):

@@ -67,7 +67,7 @@ Recorded runs outside CI back the corners, each with its table in `doc/results/`
 
 | Run | Result |
 |---|---|
-| `make mismatch` | offset at 3 sigma over 30 seeds: -0.80 to +0.87 mV at typical, -0.64 to +0.64 mV at slow_cold, -1.50 to +1.42 mV at fast_hot (front end extracted) |
+| `make mismatch` | offset at 3 sigma over two draws of 30 seeds a corner: -0.72 to +0.63 and -0.82 to +0.52 mV at slow_cold, -0.94 to +0.91 and -0.88 to +0.73 mV at fast_hot, all four within the specification's 2 mV (front end extracted, commit 1850fc8) |
 | `make crossings` | every block works at four crossings of the ranges, and the conversion steps 6 to 9 codes from -55 to -52 dBm; the IF gain falls to 15.64 dB at ff, 1.08 V and 125 C with bcs passives, under the drawn front end's 16 dB, and stands in `signoff/pending` |
 | `make phase` | the code at -49 dBm peaks when the spur leads the reference by 18.4 degrees (fit), 0.4 dB above the code at 0 degrees (front end extracted) |
 | `make noise` | estimated code noise 0.84, 0.70 and 1.04 codes rms at typical, slow_cold and fast_hot, -83.2 dBm referred to the input at typical (schematic, from `.noise`) |
