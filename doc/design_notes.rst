@@ -609,6 +609,13 @@ Six ngspice runs from two model corners
    ``MODEL_BLOCK_JOBS=1``, which runs them one after another. The mixer deck takes about 50 s
    and the other two about 1 s each (``make model``, extracted), so this adds seconds.
 
+Histogram reader behind the table's format
+   The first ``make plots`` after the four mismatch draws stopped on "'default' is no
+   number": the histogram's reader took the draw column for a sample's index, while ``make
+   mismatch`` writes there the draw's name, ``default`` or the base seed of ``--seed``. The
+   reader now takes a draw as the writer names it and refuses a seed listed twice within a
+   draw, and a test reads back what the writer writes.
+
 A log axis drops code 0
    The first plot of code against input power had a logarithmic code axis, on which a code of
    0 is not drawn at all. The axis is now linear, and a slot that gave no code is marked

@@ -285,7 +285,8 @@ runs of the chain with eis_mixer and eis_ifamp extracted.
      - The latch's own offset, near 8 mV sigma at fast_hot, took about 0.5 mV behind
        the two auto-zeroed stages there. A directly coupled third gain stage ahead of the
        latch divides it by about 7 more, without trim.
-     - ``make mismatch``, two draws at slow_cold and at fast_hot (``doc/results/mismatch.rst``).
+     - ``make mismatch``, two draws at slow_cold and at fast_hot (``doc/results/mismatch.rst``):
+       3 sigma within -0.94 to +0.91 mV in all four.
    * - BR3
      - The pending row on CI's cost quoted a run on a loaded machine.
      - minor
