@@ -421,6 +421,18 @@ Cost of the isolation gates in every slot
    NAND with ready for those held high) would take 116 transistors instead of 174; it needs
    inverted ports on the routed sequencer, and is not built.
 
+Truncation tolerance lowered for the sequencer
+   Every chain deck logs "Reducing trtol to 1 for xspice 'A' devices": with the d_cosim
+   sequencer present, ngspice lowers the truncation tolerance from SPICE's default of 7 to
+   1, and the steps shrink under the 0.1 ns limit. Over the first 0.6 us of a slot at
+   typical, ``set xtrtol = 7`` took 7316 time points against 9473 and 78 s of CPU against
+   109 s; over the whole slot 293 s against 339 s, with the same code (8, under the planted
+   DAC bias fault), valid time (1.777 us) and supply current (1.012 mW against 1.012 mW).
+   The conversion deck at slow_cold and fast_hot then read 23 and 33, and 17 and 24, valid
+   after 1.777 and 1.757 us and a rail sag of 2.05% and 2.31%, as the clean-clone CI run on
+   a40ef22 did with the lowered tolerance (``signoff sim signoff/eisprobe.toml conversion
+   --corner slow_cold,fast_hot``, front end extracted). The chain decks now keep 7.
+
 Time-outs on a shared machine
    A clean-clone run on 04afacf shared the 8 cores with a four-job ``make mismatch``. A
    conversion slot took about 9 minutes instead of about 3, and the five-slot transfer and
