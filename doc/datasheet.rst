@@ -231,7 +231,7 @@ lower at fast_hot for the same spur, as the figure and the tables below show.
    :alt: code against input power at three corners
 
    Code against input power at typical, slow_cold and fast_hot, from ``make transfer``
-   (``doc/results/transfer.rst``, run on 2026-12-22 at commit ccfaf2f), with eis_mixer and
+   (``doc/results/transfer.rst``, run on 2026-12-23 at commit 11aabfa), with eis_mixer and
    eis_ifamp extracted and the other cells as schematics. The dashed line is the gain plan
    at typical, 64 codes at -45 dBm.
 
