@@ -323,22 +323,22 @@ Conversion, spur in phase with the reference at 400 MHz:
      - ``make phase``, extracted
    * - code shift of -40 dBm at 420 MHz, codes
      -
-     - 0
+     - -1
      -
      -
      - CI ``offtone``, extracted
    * - -60 dBm shift less off-tone shift, codes
      -
-     - 11
+     - 10
      -
      - at least 1
      - CI ``offtone``, extracted
    * - offset after auto-zero, 3 sigma, mV
-     - -1.50
-     - -0.80, +0.87
-     - +1.42
+     - -0.94
+     - -0.71, +0.76
+     - +0.91
      - within 2 at typical
-     - ``make mismatch``, extracted
+     - CI ``offset`` (typical) and ``make mismatch`` (slow_cold, fast_hot), extracted
    * - code noise, codes rms
      - 0.70
      - 0.84
@@ -428,9 +428,9 @@ powers down as soon as the code is registered.
      - Limit
      - Source
    * - active power, enable to valid, bias included, mW
-     - 1.028
-     - 0.831
-     - 1.248
+     - 1.051
+     - 0.847
+     - 1.279
      - at most 2.5 at typical
      - CI ``conversion``, extracted, stand-in load on vdd_seq
    * - sequencer and eis_pgate while counting, uA
@@ -446,9 +446,9 @@ powers down as soon as the code is registered.
      - at most 5
      - ``make rail``, routed kit cells
    * - power-down current at 125 C and 1.32 V, uA
-     - 0.37
+     - 0.38
      - 0.12
-     - 1.37
+     - 1.40
      - at most 5
      - CI ``powerdown``, extracted, sequencer's kit cells behind eis_pgate
 
@@ -461,10 +461,11 @@ for the rail's sag. The power-down figure counts the macro, eis_pgate and the ro
 sequencer's kit cells at transistor level, with the clock and the reference running and
 en low.
 
-At fast_hot the 1.37 uA of power-down current splits into 1.22 uA for eis_core, 0.03 uA
-through the header into the unpowered cells, 0.01 uA for the clock gate's input, and
-0.11 uA for the isolation gates, the wake-up delay and the enable inverter (separate
-sources in the powerdown deck at ff, 125 C and 1.32 V).
+At fast_hot the power-down current, 1.37 uA before the comparator's third gain stage,
+split into 1.22 uA for eis_core, 0.03 uA through the header into the unpowered cells,
+0.01 uA for the clock gate's input, and 0.11 uA for the isolation gates, the wake-up delay
+and the enable inverter (separate sources in the powerdown deck at ff, 125 C and 1.32 V).
+With the third stage the CI run reads 1.40 uA; the split was not run again.
 
 Offset and mismatch
 -------------------
@@ -534,10 +535,10 @@ Off-tone selectivity
 A tone away from the reference frequency becomes a beat, which the multiplier's output
 pole, the IF stages and the ladder attenuate. The ``offtone`` bench at typical converts four
 slots: no tone (code 0), -60 dBm on frequency (code 11), a -52 dBm in-phase pedestal alone
-(code 28) and the pedestal with -40 dBm at 420 MHz added (code 28). A -40 dBm tone 20 MHz
-away therefore moves the code by 0 codes, against 11 codes for -60 dBm on frequency, and
-the specification's margin of at least 1 code is met by 11 (clean-clone CI run,
-eis_mixer and eis_ifamp extracted).
+(code 28) and the pedestal with -40 dBm at 420 MHz added (code 27). A -40 dBm tone 20 MHz
+away therefore moves the code by 1 code, against 11 codes for -60 dBm on frequency, and
+the specification's margin of at least 1 code is met by 10 (clean-clone CI run on
+268c80b, eis_mixer and eis_ifamp extracted).
 
 Noise
 -----

@@ -321,7 +321,7 @@ Planted DAC bias fault gave no figure
    With the comparator's third gain stage, the chain under ``dac_bias_crossed`` read code 8
    at the model's -54.9 dBm, and its search did not close within its five slots, so the
    model bench exited without a figure and the fault check counted the row as not moved
-   (clean-clone CI run on a40ef22). The chain search now stops as soon as its readings put
+   (CI run on commit 1850fc8). The chain search now stops as soon as its readings put
    the chain's p20 more than the specification's 1.5 dB from the model's, and prints the
    least error that they allow: with the patch, code 19 at -47.5 dBm after code 8 at -54.9
    dBm gives 7.5 dB after two slots (``signoff sim signoff/eisprobe.toml model --corner
@@ -331,13 +331,12 @@ Planted DAC bias fault gave no figure
 CI cost
 -------
 
-The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit c51263a
-(54.7 minutes on 8 cores, 13773 s user and 70 s system, so 231 core-minutes). That run gave
-the same figures as the last one named in the README, and it failed only because the
-planted ibias fault was not yet listed as pending. Every chain row runs with eis_mixer and
-eis_ifamp extracted. A run's cost is the time from its deck to the end of its log, one
-ngspice thread each, with all eight cores busy. A fault reruns its row at every corner of
-that row.
+The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit 268c80b
+(44.4 minutes on 8 cores, 12505 s user and 68 s system, so 209.6 core-minutes), which gave
+SIGNOFF PASS for both configurations. Every chain row runs with eis_mixer and eis_ifamp
+extracted. A run's cost is the time from its deck to the end of its log, one ngspice
+thread each, with all eight cores busy; the model bench prints its own CPU time. A fault
+reruns its row at every corner of that row.
 
 .. list-table::
    :header-rows: 1
@@ -348,65 +347,58 @@ that row.
      - Each
    * - conversion (two slots)
      - 3
-     - 25.8
-     - 4.3 a slot
+     - 26.6
+     - 4.4 a slot
    * - transfer (five slots)
      - 1
-     - 21.0
-     - 4.2 a slot
+     - 22.7
+     - 4.5 a slot
    * - faint (two slots)
      - 3
-     - 22.2
-     - 3.7 a slot
+     - 32.4
+     - 5.4 a slot
    * - offtone (four slots)
      - 1
-     - 15.1
-     - 3.8 a slot
+     - 20.4
+     - 5.1 a slot
    * - offset (30 samples)
      - 30
-     - 91.0
-     - 3.0 a sample
+     - 61.8
+     - 2.1 a sample
    * - powerdown, with the sequencer's cells
      - 3
-     - 8.3
-     - 2.8
+     - 7.7
+     - 2.6
    * - ``ibias_switch_polarity`` fault (powerdown again)
      - 3
-     - 8.1
-     - 2.7
+     - 6.8
+     - 2.3
    * - model (three block decks, three slots)
      - 1
-     - 12.7
-     - about 3.9 a slot
-   * - ``dac_bias_crossed`` fault (model again, five slots)
+     - 17.2
+     - about 5 a slot
+   * - ``dac_bias_crossed`` fault (model again, two slots)
      - 1
-     - 21.4
+     - 9.3
      - about 4 a slot
    * - az_loop, logic and the logic fault
      - 5
      - under 0.1
      -
-   * - flow (``make flow``, NUM_CORES 2) and the flow bench
-     - 1
-     - about 2
+   * - flow, drawn front end (DRC, LVS, extraction, two decks, its fault), tests
      -
-   * - drawn front end: mixer_gain, ifamp_gain, DRC, LVS, extraction, its fault
-     - 6
-     - about 2
-     -
-   * - sequencer, drawing, readout tests
-     - 1
-     - about 1
+     - about 4.6, the rest of the total
      -
 
 The run is over the plan's 180 core-minutes, and ``ci_cost`` stands in ``signoff/pending``.
-This machine ran slower than in the previous session. One conversion slot, run alone at
-typical, cost 3.6 core-minutes today, against 2.5 a slot in that session's clean-clone
-run (123 core-minutes), and an offset sample 3.0 against 1.8. The benches added here (the
-model bench and its fault, and the sequencer's cells in the power-down deck and its fault)
-take about 45 core-minutes at today's speed. A slot stays inside the budget of 3
-core-minutes only at the earlier speed. An offset sample, at 3.0, is over its budget of 2.
-At 2 cores the run would take about two hours, at the edge of CI's 120 minutes.
+Against the run on c51263a (231 core-minutes, before the switched rail), the planted DAC
+bias fault now stops after two slots instead of five, and the chain decks keep the
+default truncation tolerance (below), while eis_pgate adds about a third to every chain
+slot. The chain slots (26 in all) take about 125 core-minutes and the offset samples 62.
+A slot is 4.4 to 5.4 core-minutes with all cores busy, against 2.5 in an earlier
+clean-clone run (123 core-minutes, before eis_pgate and the model bench), so the
+machine's speed and eis_pgate each move the total by more than the cuts above. At 2 cores
+the run would take about 105 minutes, inside CI's 120.
 
 Cost of the isolation gates in every slot
    The design review estimated that the switched rail adds about 3% to a chain slot. One
@@ -416,8 +408,7 @@ Cost of the isolation gates in every slot
    same number of Newton iterations (29370 and 29747), and the matrix load time rose from
    74.9 s to 96.9 s: the cost follows the device count, and eis_pgate's 189 transistors are
    30% of the chain's 626. Of those 189, 174 are in the 29 isolation gates of six
-   transistors each. Isolating with single-stage
-   gates from the sequencer's inverted outputs (a NOR with iso for the controls held low, a
+   transistors each. Isolating with single-stage gates from the sequencer's inverted outputs (a NOR with iso for the controls held low, a
    NAND with ready for those held high) would take 116 transistors instead of 174; it needs
    inverted ports on the routed sequencer, and is not built.
 

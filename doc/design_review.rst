@@ -275,7 +275,7 @@ runs of the chain with eis_mixer and eis_ifamp extracted.
      - The sequencer sits on vdd_seq behind a thick-oxide PMOS header in eis_pgate, with
        always-on isolation at the reset levels and a wake-up delay that holds it in reset
        until the rail has settled.
-     - The ``powerdown_current`` row at every corner (0.37, 0.12 and 1.37 uA), the
+     - The ``powerdown_current`` row at every corner (0.38, 0.12 and 1.40 uA), the
        ``ibias_switch_polarity`` fault, every chain row run on the switched rail with a
        stand-in load, the project's ``seq_droop`` row, and ``make rail`` with the routed
        cells (sag 2.66 to 3.63%).
@@ -291,7 +291,8 @@ runs of the chain with eis_mixer and eis_ifamp extracted.
      - The pending row on CI's cost quoted a run on a loaded machine.
      - minor
      - The cost is renewed from the last clean-clone run.
-     - The CI cost table in the design notes and ``signoff/pending``.
+     - The CI cost table in the design notes and ``signoff/pending``, from the clean-clone
+       run on 268c80b: 44.4 minutes and 209.6 core-minutes on 8 cores, still over 180.
    * - BR4
      - The datasheet had no plots, because ``make plots`` re-ran the model bench at two
        corners and timed out.

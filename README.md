@@ -26,26 +26,28 @@ the sequencer in reset until the rail has settled.
 
 ## Results
 
-The figures below come from the clean-clone runs of `.ci/run` on 2026-12-22. The last one
-(commit a40ef22, machine otherwise idle after its first 15 minutes) passed all 15
-specification items of eisprobe in 2309 s; its faults and eis_front had not finished when
-these lines were written. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
-layouts, and eis_bias, eis_lpf, eis_dac, eis_comp and eis_pgate are schematics. The
-power-down row adds the routed sequencer's kit cells at transistor level on vdd_seq.
-Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
-fast_hot (ff, 1.32 V, 125 C, bcs passives). The [datasheet](doc/datasheet.rst) gives every
-figure with its run and netlist.
+The figures below come from the clean-clone run of `.ci/run` on 2026-12-23 at commit
+268c80b, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (15 of 15
+specification items in 1961 s, 3 of 3 planted faults caught in 558 s) and for eis_front,
+and 78 of the project's tests passed with 1 listed miss. The run took 44.4 minutes and 209.6
+core-minutes (12505 s user and 68 s system), over the 180 core-minutes that CI may spend,
+which stands in `signoff/pending` as `ci_cost`. In every chain row eis_mixer and eis_ifamp
+are extracted from their drawn layouts, and eis_bias, eis_lpf, eis_dac, eis_comp and
+eis_pgate are schematics. The power-down row adds the routed sequencer's kit cells at
+transistor level on vdd_seq. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
+-40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives). The
+[datasheet](doc/datasheet.rst) gives every figure with its run and netlist.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
 | code step from -55 to -52 dBm | at least 4 codes | 8 (20 to 28) | 10 (23 to 33) | 7 (17 to 24) |
 | least step over -58 to -46 dBm in 3 dB steps | at least 4 codes | 6 (codes 14, 20, 28, 40, 56) | | |
 | enable to valid code | at most 2 us | 1.777 | 1.777 | 1.757 |
-| offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.71 to +0.76 | | |
-| -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 11 (pedestal 28 moved to 27 by -40 dBm at 420 MHz) | | |
-| active power, bias current included | at most 2.5 mW | 1.051 | | |
+| offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.71 to +0.76 | -0.72 to +0.63 and -0.82 to +0.52 (`make mismatch`) | -0.94 to +0.91 and -0.88 to +0.73 (`make mismatch`) |
+| -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 10 (-60 dBm moves code 0 to 11; -40 dBm at 420 MHz moves a pedestal of 28 to 27) | | |
+| active power, bias current included | at most 2.5 mW | 1.051 | 0.847 | 1.279 |
 | power-down current at 125 C and 1.32 V, sequencer's cells on vdd_seq behind eis_pgate | at most 5 uA | 0.38 | 0.12 | 1.40 |
-| sag of vdd_seq during a conversion, stand-in load (project row) | at most 5% | 2.11 | 2.07 | 2.32 |
+| sag of vdd_seq during a conversion, stand-in load (project row) | at most 5% | 2.10 | 2.05 | 2.31 |
 | phase margin of the auto-zero loops | at least 60 deg | 105.3 | 95.4 | 107.9 |
 | input power for code 20, model against transistors | at most 1.5 dB | 0.1 (-54.9 against -55.0 dBm) | | |
 | failed checks of the logic bench (RTL and model) | 0 | 0 | | |
@@ -57,11 +59,12 @@ figure with its run and netlist.
 | mixer conversion gain, drawn front end | at least 11 dB | 14.15 | 15.56 | 12.33 |
 | IF gain at 100 kHz, drawn front end | 16 to 24 dB | 19.95 | 22.81 | 16.28 |
 
-Every row that the last run had judged is met. The power-down current, missed at fast_hot
+Every row is met at every corner where it runs. The power-down current, missed at fast_hot
 before (6.23 uA), now reads 1.40 uA because the sequencer's cells are switched off with
-their rail. The planted faults were last judged in the run on commit eb0c2ee, before the
-switched rail; the `ibias_switch_polarity` fault raised the power-down current to 10.9 uA
-or more at every corner then, against 1.40 uA at most now.
+their rail. In the same run each planted fault moved its row from pass to fail:
+`ibias_switch_polarity` raised the power-down current to 10.2 to 11.5 uA, `az_release_order`
+failed 140 checks of the logic bench, `dac_bias_crossed` put the chain's p20 at least 7.5 dB
+from the model's, and in eis_front `quad_gate_phase` failed LVS.
 
 Recorded runs outside CI back the corners, each with its table in `doc/results/`.
 
