@@ -304,7 +304,7 @@ Conversion, spur in phase with the reference at 400 MHz:
      - at least 1 (stretch)
      - CI ``faint``, extracted
    * - least input for code 20 (p20), dBm
-     - -56.4
+     - -56.3
      - -55.0
      - -53.6
      -
@@ -698,8 +698,8 @@ decision, and rf_short removes the spur.
 
 The values come from the model bench, which sets them from short block decks on the
 corner's netlist with eis_mixer and eis_ifamp extracted. The typical values and p20 are from
-the model bench in the clean-clone CI run, and the slow_cold and fast_hot values from ``make
-model`` (``doc/results/model.rst``, run on 2026-12-22 at commit 70f5d69). Pass them as
+the model bench in the clean-clone CI run on 268c80b, and the slow_cold and fast_hot values
+from ``make model`` (``doc/results/model.rst``, run on 2026-12-23 at the same commit). Pass them as
 parameters for the corner you simulate. Set ``OFFSET_MV`` from the offset table above to see
 a mismatch case. The bench then finds the least input power that reads code 20 or more, to
 0.1 dB, in the model and in the transistor chain. The specification allows 1.5 dB between
@@ -718,11 +718,11 @@ them at typical.
      - -53.2
    * - p20, transistors, dBm
      - -55.0
-     - -56.4
+     - -56.3
      - -53.6
    * - difference, dB
      - 0.1
-     - 0.4
+     - 0.5
      - 0.4
 
 A typical-corner instance looks like this:

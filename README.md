@@ -326,9 +326,9 @@ a search that spends its slots with the readings still within 1.5 dB of the mode
 figure, and the bench then exits non-zero. The row `model_p20` judges `p20_error_db` at
 typical.
 
-The typical figures below come from the model bench of the clean-clone CI run, and the
-slow_cold and fast_hot figures from `make model` (`doc/results/model.rst`, at commit
-70f5d69). All are with eis_mixer and eis_ifamp extracted. The parameters come from the
+The typical figures below come from the model bench of the clean-clone CI run on 268c80b,
+and the slow_cold and fast_hot figures from `make model` (`doc/results/model.rst`, at the
+same commit). All are with eis_mixer and eis_ifamp extracted. The parameters come from the
 block decks, the model's p20 from the model and the chain's p20 from the transistors.
 
 | Figure | typical | slow_cold | fast_hot |
@@ -340,9 +340,9 @@ block decks, the model's p20 from the model and the chain's p20 from the transis
 | `ladder_pole2_mhz` | 1.504 | 1.257 | 1.821 |
 | `dac_full_scale_mv` | 92.27 | 121.41 | 59.50 |
 | `p20_model_dbm` (model) | -54.9 | -56.8 | -53.2 |
-| `p20_chain_dbm` (transistors) | -55.0 | -56.4 | -53.6 |
-| `p20_error_db` (at most 1.5 at typical) | 0.1 | 0.4 | 0.4 |
-| cost, core-minutes | 12.7 | 12.9 | 12.8 |
+| `p20_chain_dbm` (transistors) | -55.0 | -56.3 | -53.6 |
+| `p20_error_db` (at most 1.5 at typical) | 0.1 | 0.5 | 0.4 |
+| cost, core-minutes | 17.1 (3 slots) | 20.6 (5 slots) | 17.1 (4 slots) |
 
 The planted fault `tests/faults/dac_bias_crossed.patch` crosses the comparator and DAC
 bias outputs where `eis_core` instances eis_bias. The model's decks wire their own bias,
