@@ -608,8 +608,8 @@ Plots that re-ran the model bench
 
 Model corner past its time-out
    The first ``make model`` after the switched rail ran beside ``make transfer``, and at
-   slow_cold the chain's search spent 30 minutes on its block decks and four slots (code 19
-   at -56.8, -56.6, -56.5 and -56.4 dBm), so signoff stopped it and the table listed its
+   slow_cold the bench's log ends after four slots (code 19 at -56.8, -56.6, -56.5 and
+   -56.4 dBm), about 30 minutes in, which is the bench's time-out, and the table listed its
    figures as missing. Run again with the machine otherwise idle, the fifth slot read code
    20 at -56.3 dBm, 0.5 dB from the model's -56.8 dBm, in 20.6 core-minutes (``make model``
    on 268c80b). The bench's time-out stays at 30 minutes.
