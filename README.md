@@ -317,7 +317,7 @@ then converts with the chain in ngspice, one slot a run. p20 is the least input 
 read so far, each taken as proportional to the peak, and stops once two levels 0.1 dB
 apart read under 20 and 20 or more. The model's search starts from the level that its
 parameters give and may spend 12 conversions. The chain's search starts from the model's
-p20 and may spend 5 slots, about 4 core-minutes each in the clean-clone CI run. It stops
+p20 and may spend 5 slots, 4 to 5 core-minutes each in the clean-clone CI run. It stops
 early once its readings put the chain's p20 more than the specification's 1.5 dB from the
 model's, and then prints the span of levels where the chain's p20 can lie
 (`p20_chain_first_dbm`, `p20_chain_last_dbm`) and, as `p20_error_db`, the least error
