@@ -424,6 +424,16 @@ Truncation tolerance lowered for the sequencer
    a40ef22 did with the lowered tolerance (``signoff sim signoff/eisprobe.toml conversion
    --corner slow_cold,fast_hot``, front end extracted). The chain decks now keep 7.
 
+A 0.125 ns step limit, tried and not taken
+   With the default truncation tolerance, the conversion deck at all three corners with a
+   0.125 ns step limit took 1748 s of CPU against 2053 s at 0.1 ns, both run side by side
+   on 268c80b (``signoff sim signoff/eisprobe.toml conversion --corner
+   typical,slow_cold,fast_hot``, front end extracted). Both read 20 and 28, 23 and 33, 17
+   and 24, valid after the same times, supply power within 0.1% and a rail sag within
+   0.005 points. Applied to every chain slot this would save about 19 core-minutes, not
+   enough to bring CI under 180 on its own, and the transfer, faint, offtone and model
+   decks were not run at that step, so the chain decks keep 0.1 ns.
+
 Time-outs on a shared machine
    A clean-clone run on 04afacf shared the 8 cores with a four-job ``make mismatch``. A
    conversion slot took about 9 minutes instead of about 3, and the five-slot transfer and
