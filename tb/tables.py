@@ -7,8 +7,10 @@ import pathlib
 import re
 import statistics
 
+import mismatch_table
+
 TRANSFER_HEADER = ["corner", "deck", "level_dbm", "code"]
-MISMATCH_HEADER = ["corner", "draw", "seed", "offset_mv"]
+MISMATCH_HEADER = mismatch_table.CSV_HEADER.split(",")
 PHASE_TITLE = "code against phase"
 PHASE_HEADER = ["Phase, degrees", "Code"]
 
@@ -81,9 +83,11 @@ def mismatch_offsets(path):
     for index, row in enumerate(csv_rows(text, MISMATCH_HEADER, path)):
         where = f"{path}, row {index + 1}"
         corner, draw = row["corner"], row["draw"]
-        # A draw is signoff's default seeds or the base seed of --seed, as make mismatch names it.
-        if draw != "default" and not (draw.isdigit() and int(draw) >= 1):
-            raise TableError(f"{where}: a draw is 'default' or a base seed of 1 or more, not '{draw}'")
+        # A draw is named as make mismatch names it.
+        try:
+            mismatch_table.first_seed(draw)
+        except mismatch_table.TableError as error:
+            raise TableError(f"{where}: {error}") from None
         seed = number(row["seed"], where, whole=True)
         if (corner, draw, seed) in seen:
             raise TableError(f"{where}: seed {seed} of draw {draw} at {corner} is listed twice")
