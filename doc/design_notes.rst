@@ -331,12 +331,13 @@ Planted DAC bias fault gave no figure
 CI cost
 -------
 
-The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit 268c80b
-(44.4 minutes on 8 cores, 12505 s user and 68 s system, so 209.6 core-minutes), which gave
-SIGNOFF PASS for both configurations. Every chain row runs with eis_mixer and eis_ifamp
+The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit e0dd7cc
+(40.2 minutes on 8 cores, 11352 s user and 65 s system, so 190.3 core-minutes), which gave
+SIGNOFF PASS for both configurations and the same figures as the run on 268c80b (44.4
+minutes, 209.6 core-minutes). Every chain row runs with eis_mixer and eis_ifamp
 extracted. A run's cost is the time from its deck to the end of its log, one ngspice
-thread each, with all eight cores busy; the model bench prints its own CPU time. A fault
-reruns its row at every corner of that row.
+thread each, with all eight cores busy. A fault reruns its row at every corner of that
+row.
 
 .. list-table::
    :header-rows: 1
@@ -347,39 +348,39 @@ reruns its row at every corner of that row.
      - Each
    * - conversion (two slots)
      - 3
-     - 26.6
-     - 4.4 a slot
+     - 25.7
+     - 4.3 a slot
    * - transfer (five slots)
      - 1
-     - 22.7
-     - 4.5 a slot
+     - 20.6
+     - 4.1 a slot
    * - faint (two slots)
      - 3
-     - 32.4
-     - 5.4 a slot
+     - 24.9
+     - 4.2 a slot
    * - offtone (four slots)
      - 1
-     - 20.4
-     - 5.1 a slot
+     - 15.9
+     - 4.0 a slot
    * - offset (30 samples)
      - 30
-     - 61.8
-     - 2.1 a sample
+     - 61.4
+     - 2.0 a sample
    * - powerdown, with the sequencer's cells
      - 3
-     - 7.7
-     - 2.6
+     - 7.3
+     - 2.4
    * - ``ibias_switch_polarity`` fault (powerdown again)
      - 3
-     - 6.8
+     - 6.9
      - 2.3
    * - model (three block decks, three slots)
      - 1
-     - 17.2
-     - about 5 a slot
+     - 13.6
+     - about 4 a slot
    * - ``dac_bias_crossed`` fault (model again, two slots)
      - 1
-     - 9.3
+     - 9.4
      - about 4 a slot
    * - az_loop, logic and the logic fault
      - 5
@@ -387,18 +388,19 @@ reruns its row at every corner of that row.
      -
    * - flow, drawn front end (DRC, LVS, extraction, two decks, its fault), tests
      -
-     - about 4.6, the rest of the total
+     - about 4.5, the rest of the total
      -
 
 The run is over the plan's 180 core-minutes, and ``ci_cost`` stands in ``signoff/pending``.
 Against the run on c51263a (231 core-minutes, before the switched rail), the planted DAC
 bias fault now stops after two slots instead of five, and the chain decks keep the
 default truncation tolerance (below), while eis_pgate adds about a third to every chain
-slot. The chain slots (26 in all) take about 125 core-minutes and the offset samples 62.
-A slot is 4.4 to 5.4 core-minutes with all cores busy, against 2.5 in an earlier
-clean-clone run (123 core-minutes, before eis_pgate and the model bench), so the
-machine's speed and eis_pgate each move the total by more than the cuts above. At 2 cores
-the run would take about 105 minutes, inside CI's 120.
+slot. The chain slots (26 in all) take about 107 core-minutes and the offset samples 61.
+A slot is 4.0 to 4.3 core-minutes with all cores busy here and 4.4 to 5.4 in the run on
+268c80b the same day, against 2.5 in an earlier clean-clone run (123 core-minutes, before
+eis_pgate and the model bench), so the machine's speed and eis_pgate each move the total
+by more than the cuts above. At 2 cores the run would take about 95 minutes, inside CI's
+120.
 
 Cost of the isolation gates in every slot
    The design review estimated that the switched rail adds about 3% to a chain slot. One

@@ -29,9 +29,10 @@ the sequencer in reset until the rail has settled.
 The figures below come from the clean-clone run of `.ci/run` on 2026-12-23 at commit
 268c80b, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (15 of 15
 specification items in 1961 s, 3 of 3 planted faults caught in 558 s) and for eis_front,
-and 78 of the project's tests passed with 1 listed miss. The run took 44.4 minutes and 209.6
-core-minutes (12505 s user and 68 s system), over the 180 core-minutes that CI may spend,
-which stands in `signoff/pending` as `ci_cost`. In every chain row eis_mixer and eis_ifamp
+and 78 of the project's tests passed with 1 listed miss. The last clean-clone run, on
+e0dd7cc, gave the same figures and verdicts in 40.2 minutes and 190.3 core-minutes (11352 s
+user and 65 s system), over the 180 core-minutes that CI may spend, which stands in
+`signoff/pending` as `ci_cost`. In every chain row eis_mixer and eis_ifamp
 are extracted from their drawn layouts, and eis_bias, eis_lpf, eis_dac, eis_comp and
 eis_pgate are schematics. The power-down row adds the routed sequencer's kit cells at
 transistor level on vdd_seq. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
