@@ -331,13 +331,13 @@ Planted DAC bias fault gave no figure
 CI cost
 -------
 
-The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit e0dd7cc
-(40.2 minutes on 8 cores, 11352 s user and 65 s system, so 190.3 core-minutes), which gave
-SIGNOFF PASS for both configurations and the same figures as the run on 268c80b (44.4
-minutes, 209.6 core-minutes). Every chain row runs with eis_mixer and eis_ifamp
-extracted. A run's cost is the time from its deck to the end of its log, one ngspice
-thread each, with all eight cores busy. A fault reruns its row at every corner of that
-row.
+The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit b1f46cf
+(35.7 minutes on 8 cores, 12436 s user and 69 s system, so 208.4 core-minutes), which gave
+SIGNOFF PASS for both configurations and the same figures as the runs on e0dd7cc (40.2
+minutes, 190.3 core-minutes) and 268c80b (44.4 minutes, 209.6 core-minutes). Every chain
+row runs with eis_mixer and eis_ifamp extracted. A run's cost is the time from its deck to
+the end of its log, one ngspice thread each, with all eight cores busy. A fault reruns its
+row at every corner of that row.
 
 .. list-table::
    :header-rows: 1
@@ -346,41 +346,41 @@ row.
      - Runs
      - Core-minutes
      - Each
-   * - conversion (two slots)
-     - 3
-     - 25.7
-     - 4.3 a slot
    * - transfer (five slots)
      - 1
-     - 20.6
-     - 4.1 a slot
-   * - faint (two slots)
-     - 3
-     - 24.9
-     - 4.2 a slot
+     - 23.4
+     - 4.7 a slot
    * - offtone (four slots)
      - 1
-     - 15.9
-     - 4.0 a slot
-   * - offset (30 samples)
-     - 30
-     - 61.4
-     - 2.0 a sample
-   * - powerdown, with the sequencer's cells
-     - 3
-     - 7.3
-     - 2.4
-   * - ``ibias_switch_polarity`` fault (powerdown again)
-     - 3
-     - 6.9
-     - 2.3
+     - 19.4
+     - 4.9 a slot
    * - model (three block decks, three slots)
      - 1
-     - 13.6
-     - about 4 a slot
+     - 15.7
+     - 4.7 to 5.1 a slot
+   * - conversion (two slots)
+     - 3
+     - 28.2
+     - 4.7 a slot
+   * - faint (two slots)
+     - 3
+     - 28.4
+     - 4.7 a slot
+   * - offset (30 samples)
+     - 30
+     - 67.6
+     - 2.3 a sample
+   * - powerdown, with the sequencer's cells
+     - 3
+     - 6.7
+     - 2.2
+   * - ``ibias_switch_polarity`` fault (powerdown again)
+     - 3
+     - 6.6
+     - 2.2
    * - ``dac_bias_crossed`` fault (model again, two slots)
      - 1
-     - 9.4
+     - 8.4
      - about 4 a slot
    * - az_loop, logic and the logic fault
      - 5
@@ -388,19 +388,28 @@ row.
      -
    * - flow, drawn front end (DRC, LVS, extraction, two decks, its fault), tests
      -
-     - about 4.5, the rest of the total
+     - about 4, the rest of the total
      -
 
 The run is over the plan's 180 core-minutes, and ``ci_cost`` stands in ``signoff/pending``.
-Against the run on c51263a (231 core-minutes, before the switched rail), the planted DAC
-bias fault now stops after two slots instead of five, and the chain decks keep the
-default truncation tolerance (below), while eis_pgate adds about a third to every chain
-slot. The chain slots (26 in all) take about 107 core-minutes and the offset samples 61.
-A slot is 4.0 to 4.3 core-minutes with all cores busy here and 4.4 to 5.4 in the run on
-268c80b the same day, against 2.5 in an earlier clean-clone run (123 core-minutes, before
-eis_pgate and the model bench), so the machine's speed and eis_pgate each move the total
-by more than the cuts above. At 2 cores the run would take about 95 minutes, inside CI's
-120.
+The chain slots (26 in all) take about 121 core-minutes and the offset samples 68. A chain
+slot cost 4.7 to 5.1 core-minutes in the spec phase, where all eight cores stay busy, and
+3.7 in the fault phase, where at most five runs share them. The same design cost 190.3
+core-minutes on e0dd7cc and 209.6 on 268c80b, so the total moves by about 10% from run to
+run with the machine's load, more than some of the cuts below. Against the run on c51263a
+(231 core-minutes, before the switched rail), the planted DAC bias fault now stops after
+two slots instead of five, and the chain decks keep the default truncation tolerance
+(below), while eis_pgate adds about a third to every chain slot. At 2 cores the run would
+take about 105 minutes, inside CI's 120.
+
+Longest benches first
+   ``signoff run`` starts its runs in the order of the rows, and the locked rows now start
+   with the transfer, offtone and model benches. On b1f46cf those three and five of the six
+   conversion and faint decks took the eight cores at once, and the five-slot transfer deck
+   (1403 s) set the spec phase's length of 1488 s, against 1961 s on e0dd7cc with the
+   earlier order. The whole run took 35.7 minutes against 40.2. The fault phase (505 s)
+   starts only once the spec phase has ended, and the DAC bias fault's block decks and two
+   slots run one after another, so the run stays over the 30 minutes that CI aims at.
 
 Cost of the isolation gates in every slot
    The design review estimated that the switched rail adds about 3% to a chain slot. One
