@@ -336,8 +336,8 @@ The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commi
 SIGNOFF PASS for both configurations and the same figures as the runs on e0dd7cc (40.2
 minutes, 190.3 core-minutes) and 268c80b (44.4 minutes, 209.6 core-minutes). Every chain
 row runs with eis_mixer and eis_ifamp extracted. A run's cost is the time from its deck to
-the end of its log, one ngspice thread each, with all eight cores busy. A fault reruns its
-row at every corner of that row.
+the end of its log, one ngspice thread each, with all eight cores busy in the spec phase.
+A fault reruns its row at every corner of that row.
 
 .. list-table::
    :header-rows: 1
@@ -361,11 +361,11 @@ row at every corner of that row.
    * - conversion (two slots)
      - 3
      - 28.2
-     - 4.7 a slot
+     - 4.5 to 4.9 a slot
    * - faint (two slots)
      - 3
      - 28.4
-     - 4.7 a slot
+     - 4.5 to 5.0 a slot
    * - offset (30 samples)
      - 30
      - 67.6
@@ -381,7 +381,7 @@ row at every corner of that row.
    * - ``dac_bias_crossed`` fault (model again, two slots)
      - 1
      - 8.4
-     - about 4 a slot
+     - 3.7 a slot
    * - az_loop, logic and the logic fault
      - 5
      - under 0.1
@@ -393,7 +393,7 @@ row at every corner of that row.
 
 The run is over the plan's 180 core-minutes, and ``ci_cost`` stands in ``signoff/pending``.
 The chain slots (26 in all) take about 121 core-minutes and the offset samples 68. A chain
-slot cost 4.7 to 5.1 core-minutes in the spec phase, where all eight cores stay busy, and
+slot cost 4.5 to 5.1 core-minutes in the spec phase, where all eight cores stay busy, and
 3.7 in the fault phase, where at most five runs share them. The same design cost 190.3
 core-minutes on e0dd7cc and 209.6 on 268c80b, so the total moves by about 10% from run to
 run with the machine's load, more than some of the cuts below. Against the run on c51263a
