@@ -402,6 +402,11 @@ two slots instead of five, and the chain decks keep the default truncation toler
 (below), while eis_pgate adds about a third to every chain slot. At 2 cores the run would
 take about 105 minutes, inside CI's 120.
 
+The next clean-clone run, on af5043e an hour later with only documents changed, gave the
+same figures in 31.0 minutes and 173.9 core-minutes (10382 s user and 55 s system), with
+the spec phase in 1252 s and the fault phase in 481 s. Two runs of one design on an idle
+machine thus lie either side of 180 core-minutes, and ``ci_cost`` stays pending.
+
 Longest benches first
    ``signoff run`` starts its runs in the order of the rows, and the locked rows now start
    with the transfer, offtone and model benches. On b1f46cf those three and five of the six

@@ -292,7 +292,8 @@ runs of the chain with eis_mixer and eis_ifamp extracted.
      - minor
      - The cost is renewed from the last clean-clone run.
      - The CI cost table in the design notes and ``signoff/pending``, from the clean-clone
-       run on b1f46cf: 35.7 minutes and 208.4 core-minutes on 8 cores, still over 180.
+       runs on b1f46cf and af5043e: 35.7 and 31.0 minutes, 208.4 and 173.9 core-minutes on
+       8 cores, the first over 180.
    * - BR4
      - The datasheet had no plots, because ``make plots`` re-ran the model bench at two
        corners and timed out.

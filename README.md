@@ -27,18 +27,19 @@ the sequencer in reset until the rail has settled.
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on 2026-12-23 at commit
-b1f46cf, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (15 of 15
-specification items in 1488 s, 3 of 3 planted faults caught in 505 s) and for eis_front,
-and 78 of the project's tests passed with 1 listed miss. The earlier runs on 268c80b and
-e0dd7cc gave the same figures and verdicts. The run took 35.7 minutes and 208.4
-core-minutes (12436 s user and 69 s system), over the 30 minutes that CI aims at and the
-180 core-minutes that it may spend, which stands in `signoff/pending` as `ci_cost`. In
-every chain row eis_mixer and eis_ifamp are extracted from their drawn layouts, and
-eis_bias, eis_lpf, eis_dac, eis_comp and eis_pgate are schematics. The power-down row adds
-the routed sequencer's kit cells at transistor level on vdd_seq. Corners are typical (tt,
-1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C,
-bcs passives). The [datasheet](doc/datasheet.rst) gives every figure with its run and
-netlist.
+af5043e, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (15 of 15
+specification items in 1252 s, 3 of 3 planted faults caught in 481 s) and for eis_front,
+and 78 of the project's tests passed with 1 listed miss. The earlier runs on 268c80b,
+e0dd7cc and b1f46cf gave the same figures and verdicts. The run took 31.0 minutes and
+173.9 core-minutes (10382 s user and 55 s system), over the 30 minutes that CI aims at.
+The same design took 35.7 minutes and 208.4 core-minutes an hour before on b1f46cf, over
+the 180 core-minutes that CI may spend, so the cost stands in `signoff/pending` as
+`ci_cost`. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
+layouts, and eis_bias, eis_lpf, eis_dac, eis_comp and eis_pgate are schematics. The
+power-down row adds the routed sequencer's kit cells at transistor level on vdd_seq.
+Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
+fast_hot (ff, 1.32 V, 125 C, bcs passives). The [datasheet](doc/datasheet.rst) gives every
+figure with its run and netlist.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
