@@ -7,12 +7,12 @@ import re
 import sys
 
 # Subcircuit pins, in the order of the testbench rig's sequencer
-PORTS = (["vdd", "vss", "clk", "rst_n", "en", "cmp", "pd", "rf_short", "az1", "az2", "bypass", "strobe"]
-         + [f"row{bit}" for bit in range(8)] + [f"col{bit}" for bit in range(8)]
+PORTS = (["vdd", "vss", "clk", "rst_n", "en", "cmp", "pd_n", "rf_short", "az1", "az2", "bypass", "strobe"]
+         + ["row0_n"] + [f"row{bit}" for bit in range(1, 8)] + ["col0_n"] + [f"col{bit}" for bit in range(1, 8)]
          + [f"code{bit}" for bit in range(6)] + ["valid"])
 BUSES = {"row": 8, "col": 8, "code": 6}
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
-SCALARS = set(PORTS[2:12] + ["valid"])
+SCALARS = set(PORTS[2:12] + ["row0_n", "col0_n", "valid"])
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)(?:\s*\[\d+\])?"
 INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", re.S | re.M)

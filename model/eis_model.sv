@@ -17,14 +17,16 @@ module eis_model #(
 ) (
   input  real        rf_peak_v,      // spur peak at rf_in
   input  real        rf_phase_deg,   // spur phase against the reference
-  input  logic       pd,
+  input  logic       pd_n,
   input  logic       rf_short,
   input  logic       az1,
   input  logic       az2,
   input  logic       bypass,
   input  logic       strobe,
-  input  logic [7:0] row,
-  input  logic [7:0] col,
+  input  logic       row0_n,
+  input  logic [7:1] row,
+  input  logic       col0_n,
+  input  logic [7:1] col,
   output logic       cmp
 );
 
@@ -35,6 +37,13 @@ module eis_model #(
   real product, ladder_in, node1, ladder_out;
   real stored_signal, stored_dac, dac_mv, dac_v;
   logic select_ok;
+  logic pd;
+  logic [7:0] row_select, col_select;
+
+  // Turn back the controls that eis_pgate inverts
+  assign pd         = !pd_n;
+  assign row_select = {row, !row0_n};
+  assign col_select = {col, !col0_n};
 
   initial begin
     mixer_gain = 10.0 ** (MIXER_GAIN_DB / 20.0);
@@ -57,8 +66,8 @@ module eis_model #(
   endfunction
 
   always @* begin
-    select_ok = (one_hot_index(row) >= 0) && (one_hot_index(col) >= 0);
-    dac_mv    = DAC_CODE0_MV + (8 * one_hot_index(row) + one_hot_index(col))
+    select_ok = (one_hot_index(row_select) >= 0) && (one_hot_index(col_select) >= 0);
+    dac_mv    = DAC_CODE0_MV + (8 * one_hot_index(row_select) + one_hot_index(col_select))
                 * DAC_FULL_SCALE_MV / 64.0;
     dac_v     = dac_mv * 1.0e-3;
   end

@@ -7,14 +7,16 @@ module eis_seq (
   input  logic       rst_n,
   input  logic       en,
   input  logic       cmp,
-  output logic       pd,
+  output logic       pd_n,
   output logic       rf_short,
   output logic       az1,
   output logic       az2,
   output logic       bypass,
   output logic       strobe,
-  output logic [7:0] row,
-  output logic [7:0] col,
+  output logic       row0_n,
+  output logic [7:1] row,
+  output logic       col0_n,
+  output logic [7:1] col,
   output logic [5:0] code,
   output logic       valid
 );
@@ -47,6 +49,8 @@ module eis_seq (
   logic [5:0] trial;
   logic [2:0] bit_offset;
   logic       decide;
+  logic [7:0] row_select;
+  logic [7:0] col_select;
 
   // Clear everything while disabled or in reset
   assign run_n = rst_n & en;
@@ -102,9 +106,11 @@ module eis_seq (
 
   // Register every analog control from the edge count
   // The controls come straight from flops, so the analog blocks never see a decode glitch.
+  // pd leaves inverted, like code 0's selects below, so that every output rests low in reset
+  // and the isolation on the switched rail holds each with one NMOS.
   always_ff @(posedge gclk or negedge run_n) begin
     if (!run_n) begin
-      pd        <= 1'b1;
+      pd_n      <= 1'b0;
       rf_short  <= 1'b0;
       az1       <= 1'b0;
       az2       <= 1'b0;
@@ -113,7 +119,7 @@ module eis_seq (
       searching <= 1'b0;
       valid     <= 1'b0;
     end else begin
-      pd        <= !(running && cycle < 7'(LAST_EDGE));
+      pd_n      <= running && cycle < 7'(LAST_EDGE);
       rf_short  <= running && cycle < 7'(SHORT_END);
       az1       <= running && cycle < 7'(AZ1_END);
       az2       <= running && cycle < 7'(AZ2_END);
@@ -127,8 +133,14 @@ module eis_seq (
   // Select the trial during the search and code 0 otherwise
   // trial and searching change together at most once a bit, two cycles ahead of the strobe,
   // so a short glitch on the selects has settled long before the comparator decides.
-  assign row  = searching ? 8'd1 << trial[5:3] : 8'd1;
-  assign col  = searching ? 8'd1 << trial[2:0] : 8'd1;
-  assign code = valid ? trial : 6'd0;
+  assign row_select = searching ? 8'd1 << trial[5:3] : 8'd1;
+  assign col_select = searching ? 8'd1 << trial[2:0] : 8'd1;
+  assign code       = valid ? trial : 6'd0;
+
+  // Send tap 0's selects inverted
+  assign row0_n = !row_select[0];
+  assign row    = row_select[7:1];
+  assign col0_n = !col_select[0];
+  assign col    = col_select[7:1];
 
 endmodule

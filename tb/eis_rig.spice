@@ -1,30 +1,26 @@
 * eisprobe testbench rig
 
 * Sequencer through d_cosim
-* The bridges switch at half the supply and drive the isolation gates with 100 ps edges.
-* They swing to vdd, because a bridge scaled by vdd_seq stopped the transient at the first
-* count edge. The stand-in load below still draws the cells' charge from the rail.
+* The bridges switch at half the supply with 100 ps edges. They swing to vdd, because a
+* bridge scaled by vdd_seq stopped the transient at the first count edge. The stand-in
+* load below still draws the cells' charge from the rail. Every output rests low in reset,
+* where d_cosim holds them through the operating point, and eis_pgate turns pd_n, row0_n
+* and col0_n back for the macro.
 .subckt eis_seq_rig vdd_seq clk rst_n en cmp
-+ pd rf_short az1 az2 bypass strobe row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2
++ pd_n rf_short az1 az2 bypass strobe row0_n row1 row2 row3 row4 row5 row6 row7 col0_n col1 col2
 + col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid
 ain [clk rst_n en cmp] [dclk drst den dcmp] eis_rig_in
-aseq [dclk drst den dcmp] [dpdb drfs daz1 daz2 dbyp dstb
-+ dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0b dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0b
+aseq [dclk drst den dcmp] [dpdn drfs daz1 daz2 dbyp dstb
++ dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0n dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0n
 + dk5 dk4 dk3 dk2 dk1 dk0 dval] eis_rig_seq
-aout [drfs daz1 daz2 dbyp dstb
-+ dr1 dr2 dr3 dr4 dr5 dr6 dr7 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dk0 dk1 dk2 dk3 dk4 dk5 dval]
-+ [rf_short az1 az2 bypass strobe
-+ row1 row2 row3 row4 row5 row6 row7 col1 col2 col3 col4 col5 col6 col7
+aout [dpdn drfs daz1 daz2 dbyp dstb
++ dr0n dr1 dr2 dr3 dr4 dr5 dr6 dr7 dc0n dc1 dc2 dc3 dc4 dc5 dc6 dc7 dk0 dk1 dk2 dk3 dk4 dk5 dval]
++ [pd_n rf_short az1 az2 bypass strobe
++ row0_n row1 row2 row3 row4 row5 row6 row7 col0_n col1 col2 col3 col4 col5 col6 col7
 + code0 code1 code2 code3 code4 code5 valid] eis_rig_out
-
-* Restore the inverted bits
-* d_cosim holds every output at zero through the operating point, so these three come
-* out of the wrapper inverted and leave here high: the chain starts from reset.
-aoutb [dpdb dr0b dc0b] [pd row0 col0] eis_rig_outb
 .model eis_rig_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model eis_rig_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/eis_seq.vvp"]
 .model eis_rig_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model eis_rig_outb dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * Sequencer input pins
 ccmp cmp 0 10f

@@ -8,8 +8,8 @@ module eis_seq_cosim (
 );
 
   // Unpack the one input vector (clk, rst_n, en, cmp)
-  logic       pd, rf_short, az1, az2, bypass, strobe, valid;
-  logic [7:0] row, col;
+  logic       pd_n, rf_short, az1, az2, bypass, strobe, row0_n, col0_n, valid;
+  logic [7:1] row, col;
   logic [5:0] code;
 
   eis_seq sequencer (
@@ -17,23 +17,23 @@ module eis_seq_cosim (
     .rst_n    (inputs[2]),
     .en       (inputs[1]),
     .cmp      (inputs[0]),
-    .pd       (pd),
+    .pd_n     (pd_n),
     .rf_short (rf_short),
     .az1      (az1),
     .az2      (az2),
     .bypass   (bypass),
     .strobe   (strobe),
+    .row0_n   (row0_n),
     .row      (row),
+    .col0_n   (col0_n),
     .col      (col),
     .code     (code),
     .valid    (valid)
   );
 
   // Pack the one output vector, in the order of the deck's bridge
-  // The bits that reset high (pd, row[0], col[0]) go out inverted, because d_cosim starts
-  // every output at zero. The deck's inverting bridge restores them, so the operating point
-  // sees the reset state: pd high and code 0 selected.
-  assign outputs = {~pd, rf_short, az1, az2, bypass, strobe, row[7:1], ~row[0], col[7:1], ~col[0],
-                    code, valid};
+  // Every output rests low in reset, which is also where d_cosim holds them through the
+  // operating point.
+  assign outputs = {pd_n, rf_short, az1, az2, bypass, strobe, row, row0_n, col, col0_n, code, valid};
 
 endmodule

@@ -17,15 +17,15 @@ module eis_model_top #(
   logic       rst_n;
   logic       en;
   logic       cmp;
-  logic       pd, rf_short, az1, az2, bypass, strobe, valid;
-  logic [7:0] row, col;
+  logic       pd_n, rf_short, az1, az2, bypass, strobe, row0_n, col0_n, valid;
+  logic [7:1] row, col;
   logic [5:0] code;
   real        level_dbm, rf_peak_v, phase_deg;
   int         cycles;
 
   eis_seq sequencer (
-    .clk, .rst_n, .en, .cmp, .pd, .rf_short, .az1, .az2, .bypass, .strobe,
-    .row, .col, .code, .valid
+    .clk, .rst_n, .en, .cmp, .pd_n, .rf_short, .az1, .az2, .bypass, .strobe,
+    .row0_n, .row, .col0_n, .col, .code, .valid
   );
 
   eis_model #(
@@ -37,8 +37,8 @@ module eis_model_top #(
     .DAC_FULL_SCALE_MV (DAC_FULL_SCALE_MV),
     .DAC_CODE0_MV      (DAC_CODE0_MV)
   ) chain (
-    .rf_peak_v, .rf_phase_deg (phase_deg), .pd, .rf_short, .az1, .az2, .bypass, .strobe,
-    .row, .col, .cmp
+    .rf_peak_v, .rf_phase_deg (phase_deg), .pd_n, .rf_short, .az1, .az2, .bypass, .strobe,
+    .row0_n, .row, .col0_n, .col, .cmp
   );
 
   always #10 clk = ~clk;

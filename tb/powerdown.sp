@@ -9,16 +9,12 @@ eisprobe power-down current
 * header's leakage into them and the clock gate's pin count in idd_ua.
 vdd vdd 0 {vdd}
 xclock vdd clk rst_n en eis_clock_rig en_at=1 slot=2
-xpgate vdd 0 en clk vdd_seq clk_seq ready
-+ s_pd s_rf_short s_az1 s_az2 s_bypass s_strobe s_row0 s_row1 s_row2 s_row3 s_row4 s_row5
-+ s_row6 s_row7 s_col0 s_col1 s_col2 s_col3 s_col4 s_col5 s_col6 s_col7 s_code0 s_code1
-+ s_code2 s_code3 s_code4 s_code5 s_valid
-+ pd rf_short az1 az2 bypass strobe row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2
-+ col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_pgate
+xpgate vdd 0 en clk vdd_seq clk_seq ready pd_n row0_n col0_n pd row0 col0
++ rf_short az1 az2 bypass strobe row1 row2 row3 row4 row5 row6 row7
++ col1 col2 col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_pgate
 xseq vdd_seq 0 clk_seq rst_n ready cmp
-+ s_pd s_rf_short s_az1 s_az2 s_bypass s_strobe s_row0 s_row1 s_row2 s_row3 s_row4 s_row5
-+ s_row6 s_row7 s_col0 s_col1 s_col2 s_col3 s_col4 s_col5 s_col6 s_col7 s_code0 s_code1
-+ s_code2 s_code3 s_code4 s_code5 s_valid eis_seq_cells
++ pd_n rf_short az1 az2 bypass strobe row0_n row1 row2 row3 row4 row5 row6 row7
++ col0_n col1 col2 col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_seq_cells
 
 xbias vdd ibias eis_bias_rig
 xtone rf_in ref_p ref_n eis_tone_rig on1=1m

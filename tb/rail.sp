@@ -9,16 +9,12 @@ xclock vdd clk rst_n en eis_clock_rig en_at=20n slot=2u
 vcmp cmp 0 pulse(0 {vdd} 0 100p 100p 30n 60n)
 
 * Routed cells behind the header, each control loaded as by the macro
-xpgate vdd 0 en clk vdd_seq clk_seq ready
-+ s_pd s_rf_short s_az1 s_az2 s_bypass s_strobe s_row0 s_row1 s_row2 s_row3 s_row4 s_row5
-+ s_row6 s_row7 s_col0 s_col1 s_col2 s_col3 s_col4 s_col5 s_col6 s_col7 s_code0 s_code1
-+ s_code2 s_code3 s_code4 s_code5 s_valid
-+ pd rf_short az1 az2 bypass strobe row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2
-+ col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_pgate
+xpgate vdd 0 en clk vdd_seq clk_seq ready pd_n row0_n col0_n pd row0 col0
++ rf_short az1 az2 bypass strobe row1 row2 row3 row4 row5 row6 row7
++ col1 col2 col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_pgate
 xseq vdd_seq 0 clk_seq rst_n ready cmp
-+ s_pd s_rf_short s_az1 s_az2 s_bypass s_strobe s_row0 s_row1 s_row2 s_row3 s_row4 s_row5
-+ s_row6 s_row7 s_col0 s_col1 s_col2 s_col3 s_col4 s_col5 s_col6 s_col7 s_code0 s_code1
-+ s_code2 s_code3 s_code4 s_code5 s_valid eis_seq_cells
++ pd_n rf_short az1 az2 bypass strobe row0_n row1 row2 row3 row4 row5 row6 row7
++ col0_n col1 col2 col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_seq_cells
 cpd pd 0 20f
 crf_short rf_short 0 20f
 caz1 az1 0 20f
@@ -52,7 +48,7 @@ cvalid valid 0 20f
 .option method=gear reltol=1e-3 klu
 
 .control
-save v(vdd) v(vdd_seq) v(en) v(ready) v(s_pd) i(vdd)
+save v(vdd) v(vdd_seq) v(en) v(ready) v(pd_n) i(vdd)
 tran 0.1n 0.5u 0 0.2n
 
 * Time the wake-up from enable
@@ -62,7 +58,7 @@ let settled = 0.98 * supply
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_rail when v(vdd_seq)=$&settled rise=1
 meas tran t_ready when v(ready)=$&half rise=1
-meas tran t_start when v(s_pd)=$&half fall=1
+meas tran t_start when v(pd_n)=$&half rise=1
 let rail_ns = (t_rail - t_en) * 1e9
 let ready_ns = (t_ready - t_en) * 1e9
 let start_ns = (t_start - t_en) * 1e9

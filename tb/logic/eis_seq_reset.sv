@@ -15,23 +15,27 @@ module eis_seq_reset;
   real        rf_peak_v    = 0.7e-3;
   real        rf_phase_deg = 0.0;
   logic       cmp;
-  logic       pd, rf_short, az1, az2, bypass, strobe, valid;
-  logic [7:0] row, col;
+  logic       pd_n, rf_short, az1, az2, bypass, strobe, row0_n, col0_n, valid;
+  logic [7:1] row_high, col_high;
   logic [5:0] code;
+  logic       pd;
+  logic [7:0] row, col;
 
   eis_seq sequencer (
     .clk      (clk),
     .rst_n    (rst_n),
     .en       (en),
     .cmp      (cmp),
-    .pd       (pd),
+    .pd_n     (pd_n),
     .rf_short (rf_short),
     .az1      (az1),
     .az2      (az2),
     .bypass   (bypass),
     .strobe   (strobe),
-    .row      (row),
-    .col      (col),
+    .row0_n   (row0_n),
+    .row      (row_high),
+    .col0_n   (col0_n),
+    .col      (col_high),
     .code     (code),
     .valid    (valid)
   );
@@ -39,16 +43,23 @@ module eis_seq_reset;
   eis_model model (
     .rf_peak_v    (rf_peak_v),
     .rf_phase_deg (rf_phase_deg),
-    .pd           (pd),
+    .pd_n         (pd_n),
     .rf_short     (rf_short),
     .az1          (az1),
     .az2          (az2),
     .bypass       (bypass),
     .strobe       (strobe),
-    .row          (row),
-    .col          (col),
+    .row0_n       (row0_n),
+    .row          (row_high),
+    .col0_n       (col0_n),
+    .col          (col_high),
     .cmp          (cmp)
   );
+
+  // Check the controls as the macro sees them, with eis_pgate's inverters
+  assign pd  = !pd_n;
+  assign row = {row_high, !row0_n};
+  assign col = {col_high, !col0_n};
 
   always #(CLOCK_NS / 2) clk = ~clk;
 
