@@ -80,9 +80,12 @@ Pins
 
 The parts are joined by pd, rf_short, az1, az2, bypass and strobe, the one-hot threshold
 selects row[7:0] and col[7:0] (code = 8 row + col), and the comparator's decision cmp.
-Each control leaves the sequencer through an isolation gate in eis_pgate and enters its
-block through the block's own inverter. Route them as ordinary logic nets. Wire the
-sequencer's own ports as follows.
+Every sequencer output rests low in reset, so pd, row0 and col0 leave the sequencer
+inverted (pd_n, row0_n and col0_n) and are turned back by an inverter each on vdd inside
+eis_pgate. Every other control, code and valid runs straight from the sequencer's cell to
+its block, with one always-on NMOS of eis_pgate on the net. Each control enters its block
+through the block's own inverter. Route them as ordinary logic nets. Wire the sequencer's
+own ports as follows.
 
 .. list-table::
    :header-rows: 1
@@ -102,13 +105,18 @@ sequencer's own ports as follows.
    * - rst_n, cmp
      - rst_n, cmp
      - your reset and the comparator
-   * - every output
-     - s_pd to s_valid
-     - eis_pgate's isolation gates, whose outputs are the macro's controls, code and valid
+   * - pd_n, row0_n, col0_n
+     - pd_n, row0_n, col0_n
+     - eis_pgate's inverters, whose outputs pd, row0 and col0 go to the macro
+   * - every other output
+     - rf_short to valid
+     - the macro's controls, code and valid, each held by eis_pgate
 
-While en is low, or while the rail ramps, the isolation holds pd high, code 0 selected
-(row0 and col0 high, because the string's output floats when no select is high), the other
-controls low, and code and valid low.
+While en is low, or until ready rises, the NMOS holds every sequencer output low. The macro
+then sees pd high, code 0 selected (row0 and col0 high, because the string's output floats
+when no select is high), the other controls low, and code and valid low. Only low levels
+are held at the sequencer's side, because a high level there would forward-bias the output
+PMOS of an unpowered cell into its well and charge vdd_seq.
 
 Input power is the power in the 50 ohm line at rf_in. A -55 dBm spur is 0.562 mV peak at
 the pin and -45 dBm is 1.778 mV peak.

@@ -440,15 +440,85 @@ Truncation tolerance lowered for the sequencer
    a40ef22 did with the lowered tolerance (``signoff sim signoff/eisprobe.toml conversion
    --corner slow_cold,fast_hot``, front end extracted). The chain decks now keep 7.
 
-A 0.125 ns step limit, tried and not taken
-   With the default truncation tolerance, the conversion deck at all three corners with a
-   0.125 ns step limit took 1748 s of CPU against 2053 s at 0.1 ns, both run side by side
-   on 268c80b (``signoff sim signoff/eisprobe.toml conversion --corner
-   typical,slow_cold,fast_hot``, front end extracted). Both read 20 and 28, 23 and 33, 17
-   and 24, valid after the same times, supply power within 0.1% and a rail sag within
-   0.005 points. Applied to every chain slot this would save about 19 core-minutes, not
-   enough to bring CI under 180 on its own, and the transfer, faint, offtone and model
-   decks were not run at that step, so the chain decks keep 0.1 ns.
+Step limit of the chain decks
+   Every chain deck was run at 0.1 ns and at 0.125 ns on f1a8f2b, in two clones side by
+   side with two runs each, with eis_mixer and eis_ifamp extracted and the other cells as
+   schematics (``signoff sim signoff/eisprobe.toml conversion faint --corner
+   typical,slow_cold,fast_hot`` and ``signoff sim signoff/eisprobe.toml transfer offtone
+   model --corner typical``, each deck at the corners of its rows). A deck takes 0.125 ns
+   only where it read the same codes, valid within the same clock edge and supply power
+   within 0.5% at every corner. The valid times agreed within 0.1 ns and the power within
+   0.02% everywhere. The transfer deck read -49 dBm as 39 at 0.125 ns against 40 at 0.1 ns,
+   so it keeps 0.1 ns. The earlier comparison on 268c80b, with the larger isolation, had
+   read the conversion deck alike at both steps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Corner
+        - Codes at 0.1 ns
+        - Codes at 0.125 ns
+        - Wall time, s (0.1 / 0.125 ns)
+        - Step taken
+      * - conversion
+        - typical
+        - 20, 28
+        - 20, 28
+        - 348 / 307
+        - 0.125 ns
+      * - conversion
+        - slow_cold
+        - 23, 33
+        - 23, 33
+        - 343 / 308
+        - 0.125 ns
+      * - conversion
+        - fast_hot
+        - 17, 24
+        - 17, 24
+        - 381 / 327
+        - 0.125 ns
+      * - faint
+        - typical
+        - 6, 8
+        - 6, 8
+        - 378 / 311
+        - 0.125 ns
+      * - faint
+        - slow_cold
+        - 7, 10
+        - 7, 10
+        - 346 / 327
+        - 0.125 ns
+      * - faint
+        - fast_hot
+        - 5, 7
+        - 5, 7
+        - 365 / 336
+        - 0.125 ns
+      * - transfer
+        - typical
+        - 14, 20, 28, 40, 56
+        - 14, 20, 28, 39, 56
+        - 896 / 791
+        - 0.1 ns
+      * - offtone
+        - typical
+        - 0, 11, 28, 27
+        - 0, 11, 28, 27
+        - 725 / 645
+        - 0.125 ns
+      * - model (chain search)
+        - typical
+        - 20, 19, 20
+        - 20, 19, 20
+        - 626 / 526
+        - 0.125 ns
+
+   Over all runs the CPU time fell from 4286 s to 3761 s (12%), and the model bench's own
+   count from 10.40 to 8.74 core-minutes. The phase decks of ``make phase`` keep 0.1 ns, as
+   their recorded table was made.
 
 Time-outs on a shared machine
    A clean-clone run on 04afacf shared the 8 cores with a four-job ``make mismatch``. A
@@ -504,9 +574,10 @@ Switched rail of the sequencer
 ------------------------------
 
 ``spice/eis_pgate.spice`` holds the header, its decoupling capacitor, the wake-up delay, the
-clock gate and 29 isolation gates, all on vdd. The routed cells sit on vdd_seq. While en is
-low the header is off, the isolation gates hold pd, row0 and col0 high and every other
-output low, and clk reaches only one NAND. When en rises the header turns on, and ready
+clock gate and the isolation, all on vdd, in 51 MOS. The routed cells sit on vdd_seq. Every
+sequencer output rests low in reset, and while ready is low one NMOS holds each of them
+low. pd_n, row0_n and col0_n are turned back by one inverter each, so the macro sees pd,
+row0 and col0 high. While en is low the header is off and clk reaches only one NAND. When en rises the header turns on, and ready
 follows after an RC delay. ready is the sequencer's enable, so its flops stay cleared and
 its own synchroniser starts the conversion from reset. When en falls the delay's capacitor
 is emptied within a few nanoseconds, so the isolation closes long before the rail decays.

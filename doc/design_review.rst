@@ -48,8 +48,8 @@ First review
      - The ibias switch opens in power-down, the bench feeds ibias from a PMOS source on
        vdd and counts it, and the sequencer gates its clock ahead of every flop.
      - The ``powerdown_current`` row, with the routed sequencer's kit cells at transistor
-       level in the deck. It is met at typical and slow_cold and missed at fast_hot (6.23 uA),
-       where the cells' leakage dominates (design notes, Attempts on the power-down row).
+       level in the deck. It read 6.23 uA at fast_hot until the sequencer moved onto its
+       switched rail (BR1), and is met at every corner since (@@PD@@).
    * - DR5
      - After release a DAC step kicks a 1.9 pF ladder node by about 3 codes, and 1.4 codes
        remain at the strobe.
@@ -303,3 +303,98 @@ runs of the chain with eis_mixer and eis_ifamp extracted.
      - ``make plots`` (codes against input power at three corners from ``make transfer``,
        code against phase from ``make phase``, the offset histogram from ``make mismatch``)
        and the readers' tests in ``tests/run_tests.py``.
+
+Review of the quadrature plan and the switched rail
+---------------------------------------------------
+
+The plan for a quadrature mode was read against the built netlists, the sequencer and the
+benches, after the switched rail and the comparator's third gain stage had landed. The
+findings marked for the quadrature mode stand in ``signoff/pending`` until that mode is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - QR1
+     - A sign switch on the ladder side, thrown after auto-zero, puts the stored chain offset
+       at the comparator twice instead of cancelling it, so a 5 mV chain offset costs 7
+       codes. A switch between the DAC and the reference capacitors inverts the decision
+       instead, so a sequencer that keeps a bit on cmp reads 63 for a small negative signal.
+     - serious
+     - An NMOS crossbar between dac and zero and the reference capacitors, thrown only while
+       code 0 is selected, with a magnitude bit kept on cmp XOR sign. In power mode its
+       straight pair stays in series, sized alike on both sides.
+     - Quadrature mode (pending): a quadrature deck whose spur gives I below zero at every
+       corner, and the offset row with the crossbar in place.
+   * - QR2
+     - The mixer lags by 17.4 to 19.3 degrees over the corners, so every quadrature reading
+       is about 18 degrees off, and at 45 degrees I and Q differ by 7.5 to 11.4 codes.
+     - serious
+     - The phase is read against the chain's in-phase axis, atan2(Q, I) plus the typical
+       lag, and the datasheet gives the lag at every corner.
+     - Quadrature mode (pending): the quadrature rows at every corner.
+   * - QR3
+     - A quadrature measurement costs about 8 core-minutes a slot, and an 8-phase sweep in CI
+       would not fit a CI that already spent about 190 core-minutes.
+     - serious
+     - One quadrature measurement a corner in CI, the sweep as a recorded make target, and a
+       cheaper chain slot (smaller isolation, a checked step limit).
+     - The CI cost table in the design notes, with @@SLOT@@. The quadrature decks are
+       pending with the mode.
+   * - QR4
+     - The droop row read a stand-in of two inverters with charges fixed from 23 flops
+       (2.32% at fast_hot, where the routed cells sagged 3.63%), so it could not see the
+       sequencer grow.
+     - serious
+     - The ``seq_droop`` row takes its figure from the rail deck, which runs the routed
+       cells behind eis_pgate with no analog chain, and the decoupling capacitor is sized
+       for the sequencer as routed.
+     - The ``seq_droop`` row on the ``rail`` bench at every corner (@@DROOP@@).
+   * - QR5
+     - The sequencer's cells are off or cleared for 30 to 72 ns after en, so a mode pin
+       that falls right after en is never read, and no error shows.
+     - serious
+     - An always-on latch in eis_pgate captures mode, transparent while en is low.
+     - Quadrature mode (pending): the logic bench and the quadrature deck, both dropping
+       mode 20 ns after en.
+   * - RR1
+     - Of 90 offset samples at fast_hot, 89 read -0.35, 0 or +0.35 mV, because the readout
+       averages two trips, each quantized to one strobe, so the readout's grid and not the
+       circuit set the 3 sigma figure.
+     - serious
+     - ``make mismatch`` reads the mean trip to 0.1 mV with its own readout, while the CI
+       offset bench keeps its cost.
+     - The readout test of ``make mismatch`` with planted offsets, and its four draws
+       (``doc/results/mismatch.rst``). The CI readout's own test stays a listed miss.
+   * - RR2
+     - signoff starts its runs in the order of the rows, so the offtone deck started 12.8
+       minutes into the spec phase behind the offset samples and ended it.
+     - serious
+     - The locked rows are ordered with the longest benches first, and the chain slot is
+       cheaper.
+     - The CI cost table in the design notes, with the schedule of the longest runs.
+   * - RR3
+     - The rail deck stopped 0.5 us after enable, before the search, where trial, row and
+       column switch.
+     - serious
+     - The rail deck runs the routed cells from enable until valid.
+     - The ``seq_droop`` row on the ``rail`` bench.
+   * - RR4
+     - The logic bench wires en straight to the sequencer, so its first clock edge comes
+       within 20 ns of en, while on the chip it comes 30 to 72 ns after, and a sequencer
+       that reads mode at the pin would pass.
+     - serious
+     - The logic bench puts eis_pgate's wake-up delay and a model of its mode latch ahead
+       of the sequencer and drops mode 20 ns after en.
+     - Quadrature mode (pending): the logic bench and the quadrature deck.
+
+The same reading showed that an output held high at a cell's side would forward-bias that
+cell's output PMOS into the unpowered well and charge vdd_seq. eis_pgate therefore holds
+only low levels, and the three controls that the macro needs high (pd, row0 and col0) leave
+the sequencer inverted and are turned back by one inverter each on vdd.

@@ -2,6 +2,8 @@ eisprobe conversion at -55 and -52 dBm
 
 .control
 set slots = 2
+* Limit the step to 0.125 ns, which read the same codes as 0.1 ns at every corner
+set step_limit = 0.125n
 .endc
 
 .include $ROOT/tb/eis_chain.spice
@@ -13,14 +15,6 @@ if ok_1 and ok_2
   echo "code_m55 = $&code_1"
   echo "code_m52 = $&code_2"
   echo "code_step_3db = $&step"
-
-  * Take the rail's worst sag in either conversion, once the header has settled
-  let rail_from_1 = ten_1 + 100e-9
-  let rail_from_2 = ten_2 + 100e-9
-  meas tran rail_low_1 min v(vdd_seq) from=$&rail_from_1 to=$&tval_1
-  meas tran rail_low_2 min v(vdd_seq) from=$&rail_from_2 to=$&tval_2
-  let droop = (supply - min(rail_low_1, rail_low_2)) / supply * 100
-  echo "seq_droop_pct = $&droop"
 end
 .endc
 

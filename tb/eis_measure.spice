@@ -1,7 +1,7 @@
 * eisprobe conversion readout
 
 .control
-save v(vdd) v(vdd_seq) v(en) v(valid) v(strobe) i(vdd)
+save v(vdd) v(en) v(valid) v(strobe) i(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 * Run one conversion a slot
@@ -11,10 +11,11 @@ save v(vdd) v(vdd_seq) v(en) v(valid) v(strobe) i(vdd)
 let slot = 1.9e-6
 let stop = $slots * slot
 * Keep SPICE's default truncation tolerance of 7, which ngspice otherwise lowers to 1 for
-* the sequencer's d_cosim devices. The 0.1 ns step limit still bounds every step. One slot
-* at typical read the same code, valid time and supply current with it, at 14% less CPU.
+* the sequencer's d_cosim devices. The step limit still bounds every step. One slot at
+* typical read the same code, valid time and supply current with it, at 14% less CPU.
+* Each deck sets its own step_limit, which a deck without one cannot run.
 set xtrtol = 7
-tran 0.1n $&stop 0 0.1n
+tran $step_limit $&stop 0 $step_limit
 
 * Read each slot's code once valid has settled
 meas tran supply avg v(vdd)

@@ -2,6 +2,8 @@ eisprobe faint tones at -65 and -62 dBm
 
 .control
 set slots = 2
+* Limit the step to 0.125 ns, which read the same codes as 0.1 ns at every corner
+set step_limit = 0.125n
 .endc
 
 .include $ROOT/tb/eis_chain.spice

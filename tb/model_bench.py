@@ -24,6 +24,10 @@ CEILING_TENTHS = -300
 MODEL_CONVERSIONS = 12
 CHAIN_CONVERSIONS = 5
 
+# Step limit of the chain's conversions
+# 0.125 ns read the same codes as 0.1 ns in the search at typical.
+STEP_LIMIT = "0.125n"
+
 # The specification's agreement of model and transistors, in dB
 # A chain search still open after its count stands only if its readings already put the chain further away.
 AGREEMENT_DB = 1.5
@@ -295,7 +299,7 @@ def chain_converter(corner):
         folder = corner.folder / f"chain_{count[0]}"
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(image, folder / "eis_seq.vvp")
-        body = f".control\nset slots = 1\n.endc\n{chain}\n.param on1={level:.1f}\n.end"
+        body = f".control\nset slots = 1\nset step_limit = {STEP_LIMIT}\n.endc\n{chain}\n.param on1={level:.1f}\n.end"
         code = read_code(ngspice(folder, corner.deck(f"eisprobe conversion at {level:.1f} dBm", body)))
         print(f"chain at {level:.1f} dBm: code {code}", flush=True)
         return code

@@ -2,6 +2,8 @@ eisprobe selectivity against a tone 20 MHz away
 
 .control
 set slots = 4
+* Limit the step to 0.125 ns, which read the same codes as 0.1 ns at every corner
+set step_limit = 0.125n
 .endc
 
 .include $ROOT/tb/eis_chain.spice

@@ -2,6 +2,8 @@ eisprobe transfer from -58 to -46 dBm
 
 .control
 set slots = 5
+* Keep the step at 0.1 ns, because at 0.125 ns -49 dBm read code 39 instead of 40
+set step_limit = 0.1n
 save v(xcore.lpf_p) v(xcore.lpf_n)
 .endc
 

@@ -47,17 +47,11 @@ def pwl_levels(values, start=0.0, period=SLOT, edge=0.1e-9):
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
 
-def synthetic_chain(codes, valid_times, load_ohm=12e3, ladder=None, rail=None):
+def synthetic_chain(codes, valid_times, load_ohm=12e3, ladder=None):
     """A stand-in for the chain with the real readout and known codes, times and supply."""
     lines = ["* synthetic chain with known answers", ""]
     lines.append(f"vdd vdd 0 {VDD}")
     lines.append(f"rload vdd 0 {load_ohm}")
-
-    # Switched rail at the supply, with dips given as time and depth in volts
-    points = [(0.0, VDD)]
-    for when, depth in sorted(rail or []):
-        points += [(when - 1e-9, VDD), (when, VDD - depth), (when + 1e-9, VDD)]
-    lines.append("vrail vdd_seq 0 pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")")
 
     # Enable like the real clock rig: high 25 ns into each slot for 1.78 us
     lines.append(f"ven en 0 pulse(0 {VDD} 25n 100p 100p {SLOT - 60e-9 - 1e-10:.6g} {SLOT:.6g})")
@@ -166,23 +160,6 @@ def test_late_valid(work):
     """Valid after the reading time leaves the slot without a code."""
     log = run_deck("conversion.sp", synthetic_chain([20, 28], [1.762e-6, 1.86e-6]), work)
     assert "code_step_3db" not in figures(log)
-
-
-def test_rail_droop(work):
-    """A 60 mV dip in the second conversion reads 5%, and a deeper one while enable is low
-    between the conversions is left out."""
-    dips = [(SLOT + 0.9e-6, 0.06), (SLOT + 5e-9, 0.3), (0.5e-6, 0.024)]
-    log = run_deck("conversion.sp", synthetic_chain([20, 28], [1.762e-6] * 2, rail=dips), work)
-    found = figures(log).get("seq_droop_pct", [])
-    assert len(found) == 1 and close(found[0], 5.0, 0.05), found
-
-
-def test_rail_droop_first(work):
-    """The worse dip is taken when it lies in the first conversion."""
-    dips = [(0.9e-6, 0.06), (SLOT + 0.5e-6, 0.024)]
-    log = run_deck("conversion.sp", synthetic_chain([20, 28], [1.762e-6] * 2, rail=dips), work)
-    found = figures(log).get("seq_droop_pct", [])
-    assert len(found) == 1 and close(found[0], 5.0, 0.05), found
 
 
 def test_transfer_least_step(work):

@@ -2,6 +2,8 @@ eisprobe code against reference phase, set a
 
 .control
 set slots = 5
+* Keep the 0.1 ns step of the recorded phase table
+set step_limit = 0.1n
 let slot_phase_1 = -90
 let slot_phase_2 = -75
 let slot_phase_3 = -60

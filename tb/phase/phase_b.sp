@@ -2,6 +2,8 @@ eisprobe code against reference phase, set b
 
 .control
 set slots = 5
+* Keep the 0.1 ns step of the recorded phase table
+set step_limit = 0.1n
 let slot_phase_1 = -15
 let slot_phase_2 = 0
 let slot_phase_3 = 15

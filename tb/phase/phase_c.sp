@@ -2,6 +2,8 @@ eisprobe code against reference phase, set c
 
 .control
 set slots = 3
+* Keep the 0.1 ns step of the recorded phase table
+set step_limit = 0.1n
 let slot_phase_1 = 60
 let slot_phase_2 = 75
 let slot_phase_3 = 90

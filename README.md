@@ -20,7 +20,7 @@ rf_in --[input switch]--[folded Gilbert]--[IF amp x2]--[RC ladder]--[comparator]
 The analog macro `eis_core` (SPICE, six leaf cells in `spice/`), the sequencer `eis_seq`
 (`rtl/eis_seq.sv`) and its power switch `eis_pgate` (`spice/eis_pgate.spice`) are
 delivered separately and joined at chip level. The sequencer's cells sit on their own rail,
-vdd_seq, which a PMOS header in eis_pgate switches off while en is low. Always-on gates in
+vdd_seq, which a PMOS header in eis_pgate switches off while en is low. Always-on devices in
 eis_pgate hold every control at its reset level while the rail is off or ramping, and hold
 the sequencer in reset until the rail has settled.
 
@@ -94,8 +94,10 @@ Recorded runs outside CI back the corners, each with its table in `doc/results/`
 
 Between the parts run pd, rf_short, az1, az2, bypass and strobe, the one-hot DAC selects
 row[7:0] and col[7:0] (code = 8 row + col), and the comparator's decision cmp. Every
-control leaves the sequencer through an isolation gate in eis_pgate and enters its block
-through the block's own inverter. The sequencer's own ports are wired as follows.
+output of the sequencer rests low in reset. pd, row0 and col0 leave it inverted (pd_n,
+row0_n, col0_n) and are turned back by one inverter each on vdd in eis_pgate, and the
+other controls run straight to their blocks. Each control enters its block through the
+block's own inverter. The sequencer's own ports are wired as follows.
 
 | eis_seq port | Net | From or to |
 |---|---|---|
@@ -103,10 +105,12 @@ through the block's own inverter. The sequencer's own ports are wired as follows
 | clk | clk_seq | eis_pgate's clock gate, clk while en is high |
 | en | ready | eis_pgate's wake-up delay, en delayed by 22 to 38 ns after the rail settles |
 | rst_n, cmp | rst_n, cmp | the chip and the comparator |
-| every output | s_pd to s_valid | eis_pgate's isolation gates, whose outputs are the macro's controls and code and valid |
+| pd_n, row0_n, col0_n | pd_n, row0_n, col0_n | eis_pgate's inverters, which drive pd, row0 and col0 |
+| every other output | rf_short to valid | the macro's controls, code and valid |
 
-The isolation holds code 0 (row0 and col0 high) and pd high while en is low, because the
-DAC's output floats when no select line is high, and it holds code and valid low.
+Until ready rises, one always-on NMOS in eis_pgate holds each sequencer output low, so the
+macro sees code 0 selected (row0 and col0 high) and pd high, because the DAC's output
+floats when no select line is high, and code and valid low.
 
 A conversion starts when ready rises, 28 to 52 ns after en over the corners, and then takes
 87 cycles of the 50 MHz clock: 2 to synchronise, 32 of
