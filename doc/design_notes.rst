@@ -516,7 +516,7 @@ Step limit of the chain decks
         - 626 / 526
         - 0.125 ns
 
-   Over all runs the CPU time fell from 4286 s to 3761 s (12%), and the model bench's own
+   Over all runs the CPU time fell from 4295 s to 3761 s (12%), and the model bench's own
    count from 10.40 to 8.74 core-minutes. The phase decks of ``make phase`` keep 0.1 ns, as
    their recorded table was made.
 
