@@ -520,6 +520,11 @@ Step limit of the chain decks
    count from 10.40 to 8.74 core-minutes. The phase decks of ``make phase`` keep 0.1 ns, as
    their recorded table was made.
 
+Looser absolute tolerances, tried and not taken
+   vntol 10 uV and abstol 0.1 nA in the chain's options, against the defaults, left the
+   conversion deck's CPU time at typical and fast_hot unchanged (605 s against 609 s, the
+   two runs side by side on af91bd9 at 0.125 ns) with the same codes, so the defaults stay.
+
 Time-outs on a shared machine
    A clean-clone run on 04afacf shared the 8 cores with a four-job ``make mismatch``. A
    conversion slot took about 9 minutes instead of about 3, and the five-slot transfer and
