@@ -106,9 +106,10 @@ crossings: rtl layout
 	python3 tb/records.py build/crossings $(CROSSINGS) --command "make crossings" \
 	  --config tb/crossings.toml > doc/results/crossings.rst
 
-# Offset bench over two draws of 30 fixed seeds at the outer corners, outside CI
+# Fine offset bench over two draws of 30 fixed seeds at the outer corners, outside CI
 # A draw is signoff's default seeds or those of --seed N. A draw whose row fails still goes
-# into the tables, which list every sample.
+# into the tables, which list every sample. The bench is the CI offset bench's chain with a
+# slower sweep through zero (tb/recorded.toml), read to 0.1 mV.
 MISMATCH_CORNERS := slow_cold fast_hot
 MISMATCH_DRAWS := default 7
 MISMATCH_RUNS := $(foreach corner,$(MISMATCH_CORNERS),$(foreach draw,$(MISMATCH_DRAWS),$(corner):$(draw)))
@@ -122,7 +123,7 @@ mismatch: rtl layout
 	  if [ "$$draw" = default ]; then seed=""; else seed="--seed $$draw"; fi; \
 	  echo "offset mismatch at $$corner, draw $$draw"; \
 	  /usr/bin/time -f "%U %S" -o build/mismatch/$${corner}_$$draw.cpu \
-	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 $$seed -j $(RECORD_JOBS) \
+	    $(SIGNOFF) sim $(RECORDED) offset_fine --corner $$corner --samples 30 $$seed -j $(RECORD_JOBS) \
 	    --out build/mismatch/$${corner}_$$draw > build/mismatch/$${corner}_$$draw.log 2>&1 || \
 	    echo "  the offset row failed at $$corner, draw $$draw, see build/mismatch/$${corner}_$$draw.log"; \
 	done

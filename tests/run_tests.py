@@ -306,6 +306,61 @@ def test_offset_missing_ladder(work):
     assert "offset_mv" not in found, found.get("offset_mv")
 
 
+FINE_CASE = {"{planted}": "0", "{chain}": "47", "{pole}": "110n", "{zero}": "20m"}
+FINE_LATCH = "(v(lpf_p) - v(lpf_n) - {zero} + {planted}) > 0 ? 1.2 : 0"
+
+
+def fine_case(work, replacements=None, **changes):
+    """Run the fine readout on its stand-in chain with some settings or lines changed."""
+    settings = dict(FINE_CASE)
+    settings.update({f"{{{name}}}": value for name, value in changes.items()})
+    return figures(run_plain("offset_fine_known.sp", work, {**(replacements or {}), **settings}))
+
+
+def test_fine_offset_planted(work):
+    """Unequal planted offsets of both signs come back within 0.1 mV, each at a step under 0.2 mV."""
+    for offset, zero in ((0.8, "20m"), (-0.37, "20m"), (0.13, "-35m"), (-0.91, "7m")):
+        found = fine_case(work, planted=f"{offset}m", zero=zero)
+        value, step = found.get("offset_mv", []), found.get("resolution_mv", [])
+        print(f"  planted {offset:+.2f} mV reads {value} at a step of {step}")
+        assert len(value) == 1 and len(step) == 1, (offset, found)
+        assert close(value[0], offset, 0.1), (offset, value)
+        assert step[0] < 0.2, (offset, step)
+
+
+def test_fine_offset_coarse(work):
+    """Offsets near 3 mV still read, within half their step, and print a step over 0.2 mV."""
+    for offset in (2.6, -3.0):
+        found = fine_case(work, planted=f"{offset}m", pole="140n")
+        value, step = found.get("offset_mv", []), found.get("resolution_mv", [])
+        print(f"  planted {offset:+.2f} mV reads {value} at a step of {step}")
+        assert len(value) == 1 and len(step) == 1, (offset, found)
+        assert step[0] > 0.2 and close(value[0], offset, step[0] / 2 + 0.05), (offset, value, step)
+
+
+def test_fine_offset_no_figure(work):
+    """Offsets beyond the swing, a stuck or chattering latch and a missing ladder node give no figure."""
+    cases = {"beyond the swing": ({}, {"planted": "6m"}),
+             "beyond the swing, negative": ({}, {"planted": "-6m"}),
+             "stuck latch": ({FINE_LATCH: "0"}, {}),
+             "chattering latch": ({FINE_LATCH: "sin(2*pi*25e6*time + 1) > 0 ? 1.2 : 0"}, {}),
+             "missing ladder node": ({"vn lpf_n 0 0": ""}, {})}
+    for name, (replacements, changes) in cases.items():
+        found = fine_case(work, replacements, **changes)
+        print(f"  {name}: {found.get('offset_mv', 'no figure')}")
+        assert "offset_mv" not in found, (name, found.get("offset_mv"))
+
+
+def test_fine_deck_follows_ci_deck(work):
+    """The fine deck drives the chain as the CI offset deck does, apart from its tone and readout."""
+    own = ("eisprobe offset after auto-zero", ".include $ROOT/tb/offset_fine_ramp.spice", "* In-phase tone",
+           "brf ", "save ", "tran ", ".include $ROOT/tb/offset_trip.spice", ".include $ROOT/tb/offset_fine_trip.spice")
+    decks = [(ROOT / "tb" / name).read_text().splitlines() for name in ("offset.sp", "offset_fine.sp")]
+    shared = [[line for line in deck if not line.startswith(own)] for deck in decks]
+    assert shared[0] == shared[1], [line for line in shared[1] if line not in shared[0]]
+    assert any("v(fine_env)" in line for line in decks[1] if line.startswith("brf ")), "the tone ignores the fine sweep"
+
+
 def test_offset_timing_follows_sequencer(work):
     """The offset bench's phase lengths equal the sequencer's."""
     rtl = (ROOT / "rtl" / "eis_seq.sv").read_text()
@@ -319,13 +374,13 @@ def test_offset_timing_follows_sequencer(work):
         assert int(cycles.group(1)) == int(bench.group(1)), (constant, cycles.group(1), bench.group(1))
 
 
-def mismatch_run(work, corner, values, statistic=True, garble=None, first=1):
+def mismatch_run(work, corner, values, statistic=True, garble=None, first=1, coarse=()):
     """Write a run folder as signoff leaves it, with one figure a sample or None for none."""
     folder = work / corner
     for seed, value in enumerate(values, start=first):
-        sample = folder / "spec" / "offset" / f"{corner}_sample_{seed}"
+        sample = folder / "spec" / MISMATCH.BENCH / f"{corner}_sample_{seed}"
         sample.mkdir(parents=True)
-        lines = ["chain_gain = 50", "lag_mv = 6.5", "resolution_mv = 0.6"]
+        lines = [f"resolution_mv = {0.62 if seed in coarse else 0.15}"]
         if value is not None:
             lines.append(f"offset_mv = {value}")
         if garble == seed - first + 1:
@@ -336,7 +391,7 @@ def mismatch_run(work, corner, values, statistic=True, garble=None, first=1):
     if statistic and len(numbers) == len(values):
         mean, sigma = statistics.fmean(numbers), statistics.stdev(numbers)
         for bound in (mean - 3 * sigma, mean + 3 * sigma):
-            rows.append(f'offset_az,"{corner}, 3sigma of {len(values)} samples",{bound!r},mV,schematic')
+            rows.append(f'{MISMATCH.ROW},"{corner}, 3sigma of {len(values)} samples",{bound!r},mV,schematic')
     (folder / "spec").mkdir(parents=True, exist_ok=True)
     (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
     (work / f"{corner}.cpu").write_text("Command exited with non-zero status 1\n" * (not statistic) + "168.5 1.5\n")
@@ -388,7 +443,7 @@ def test_mismatch_missing_files(work):
     (work / "cpu" / "typical.cpu").unlink()
     assert mismatch_table(work, [("typical", folder)], 3)[0] != 0
     folder = mismatch_run(work / "log", "typical", [0.5, -0.4, 0.2])
-    (folder / "spec" / "offset" / "typical_sample_2" / "run.log").unlink()
+    (folder / "spec" / MISMATCH.BENCH / "typical_sample_2" / "run.log").unlink()
     assert mismatch_table(work, [("typical", folder)], 3)[0] != 0
 
 
@@ -424,6 +479,18 @@ def test_mismatch_draws_and_samples(work):
         assert "+0.58" in text and "0.88" in text and "-2.05 to +3.22" in text, text
         assert "+1.50 (seed 3)" in text and "seed 70003" in text and "2 of 3" in text, text
         assert text.count("     - failed") == 2 and "     - met" not in text, text
+
+
+def test_mismatch_coarse_samples(work):
+    """Samples read at a step over 0.2 mV are named, and a figure without its step fails the table."""
+    folder = mismatch_run(work / "coarse", "slow_cold", [0.1, 2.7, -0.2, -3.1], coarse=(2, 4))
+    status, text = mismatch_table(work, [("slow_cold", folder)], 4)
+    assert status == 0, status
+    assert "seed 2, seed 4" in text and "0.620" in text and "0.385" in text, text
+    folder = mismatch_run(work / "bare", "slow_cold", [0.1, 0.2, -0.2])
+    log = folder / "spec" / MISMATCH.BENCH / "slow_cold_sample_3" / "run.log"
+    log.write_text("offset_mv = -0.2\n")
+    assert mismatch_table(work, [("slow_cold", folder)], 3)[0] != 0
 
 
 def test_mismatch_row_limit(work):
