@@ -334,9 +334,9 @@ Conversion, spur in phase with the reference at 400 MHz:
      - at least 1
      - CI ``offtone``, extracted
    * - offset after auto-zero, 3 sigma, mV
-     - -0.94
+     - -0.81
      - -0.71, +0.76
-     - +0.91
+     - +0.59
      - within 2 at typical
      - CI ``offset`` (typical) and ``make mismatch`` (slow_cold, fast_hot), extracted
    * - code noise, codes rms
@@ -474,9 +474,17 @@ The auto-zero stores the whole chain's offset, so what is left comes from the co
 gain stages, the charge injection of the auto-zero switches and the change of the
 reference's self-mixing between the shorted and the open input. A third, directly coupled
 gain stage ahead of the latch keeps the latch's own offset out of the figure at 125 C. The
-table gives the offset referred to the comparator input, from the offset bench over 30
-fixed mismatch seeds a draw, with eis_mixer and eis_ifamp extracted. The specification's
-limit is 2 mV at 3 sigma, at typical.
+table gives the offset referred to the comparator input over 30 fixed mismatch seeds a
+draw, with eis_mixer and eis_ifamp extracted. The specification's limit is 2 mV at 3
+sigma, at typical.
+
+Two readouts give these figures. The CI ``offset`` bench takes each trip at the strobe
+after it, so its mean trip moves in steps of about 0.35 mV and its sigma is an estimate at
+that resolution. ``make mismatch`` runs the ``offset_fine`` bench, which sweeps the tone
+through zero at about 0.15 mV a strobe and reads each trip from the ladder, so it resolves
+the mean trip to under 0.1 mV for offsets within about 1 mV. Further out, up to about
+±4 mV, it still reads, at about 0.6 mV a step, and its table names such samples. None of
+the 120 samples below needed that.
 
 .. list-table::
    :header-rows: 1
@@ -492,28 +500,31 @@ limit is 2 mV at 3 sigma, at typical.
      - -0.71 to +0.76
      - CI ``offset``
    * - slow_cold, default seeds
-     - -0.04
-     - 0.22
-     - -0.72 to +0.63
+     - -0.06
+     - 0.18
+     - -0.61 to +0.48
      - ``make mismatch``
    * - slow_cold, seed 7
-     - -0.15
-     - 0.22
-     - -0.82 to +0.52
+     - -0.18
+     - 0.21
+     - -0.81 to +0.45
      - ``make mismatch``
    * - fast_hot, default seeds
-     - -0.01
-     - 0.31
-     - -0.94 to +0.91
+     - -0.04
+     - 0.21
+     - -0.66 to +0.59
      - ``make mismatch``
    * - fast_hot, seed 7
-     - -0.07
-     - 0.27
-     - -0.88 to +0.73
+     - -0.09
+     - 0.22
+     - -0.75 to +0.57
      - ``make mismatch``
 
-The four ``make mismatch`` draws are from one run on 2026-12-23 at commit 1850fc8
-(``doc/results/mismatch.rst``, 2.1 to 2.4 core-minutes a sample). A code is 1.39 mV at the
+The four ``make mismatch`` draws are from one run on 2026-12-23 at commit a97c65d
+(``doc/results/mismatch.rst``), where every sample read at a step of 0.15 to 0.19 mV. The
+same seeds and circuit through the CI readout (commit 1850fc8) gave a sigma of 0.22 to
+0.31 mV and a 3 sigma range within -0.94 to +0.91 mV, widened by that readout's grid. A
+code is 1.39 mV at the
 comparator at typical, 1.97 mV at slow_cold and 0.86 mV at fast_hot (``dac_steps``,
 schematic), so the offset stays under one code at every corner. Before the third stage a
 seed-7 draw at fast_hot read -1.89 to +1.85 mV.
@@ -523,11 +534,10 @@ seed-7 draw at fast_hot read -1.89 to +1.85 mV.
 
    Offset after auto-zero, referred to the comparator input, over both draws of 30
    samples at slow_cold and at fast_hot, from ``make mismatch``
-   (``doc/results/mismatch.csv``, recorded on 2026-12-23 at commit 1850fc8), with eis_mixer
-   and eis_ifamp extracted and the other cells as schematics. The bench reads the offset
-   from the mean of two trips of a ramp, each found to one strobe's step (0.64 to 0.71 mV
-   at the comparator), so the samples fall on a grid of about 0.33 mV and the sigma is an
-   estimate at that resolution.
+   (``doc/results/mismatch.csv``, recorded on 2026-12-23 at commit a97c65d), with eis_mixer
+   and eis_ifamp extracted and the other cells as schematics. The ``offset_fine`` bench read
+   every sample at a step of 0.15 to 0.19 mV at the comparator, so each offset is within
+   0.1 mV of its mean trip.
 
 Off-tone selectivity
 --------------------

@@ -131,6 +131,29 @@ Time step and the change of self-mixing
    The offset bench steps trapezoidally at 0.125 ns, which is also cheaper. The 0.25 mV was
    seen on one seed only.
 
+Readout grid set the 3 sigma figure
+   The offset bench takes each trip at the strobe after the ladder crosses, and one strobe
+   is 0.56 to 0.72 mV at the comparator, so the mean of the two trips sits on a grid of
+   about 0.35 mV. Of 90 samples at fast_hot, 89 read -0.35, 0 or +0.35 mV, and the grid
+   rather than the circuit set the 3 sigma figure of ``make mismatch``. A plain ramp slow
+   enough for 0.1 mV needs legs of about 1 us instead of 0.4 us, because the ladder lags
+   the pin by 140 to 170 ns and a trip of ±3 mV must still fall inside its leg.
+   ``make mismatch`` now runs the ``offset_fine`` bench. It steps the tone past 3 mV and
+   back, holds it just short of zero so that the ladder comes to the middle slowly, and
+   sweeps through zero at about 0.15 mV a strobe. Each trip is read from the ladder at the
+   strobe that tripped and at the one before, so the lag drops out, and the ladder's level
+   with no tone comes from the down leg and the leg after it, which mirror each other.
+   Over the first 60 ns of the up and down legs, whose histories differ back to the lead,
+   the same mean read 0.06 to 0.13 mV off (nominal runs at the three corners, with a lead
+   20 ns longer), while the down leg and the leg after it agreed with a reading late in the
+   legs within 0.001 mV.
+   All 120 samples at slow_cold and fast_hot then read at a step of 0.15 to 0.19 mV, and
+   3 sigma fell from within -0.94 to +0.91 mV to within -0.81 to +0.59 mV on the same seeds
+   (``make mismatch`` at commit a97c65d, front end extracted). One sample costs 1.32 to
+   1.34 times the CI bench's (133 and 136 s against 101 and 102 s at slow_cold and
+   fast_hot without mismatch, each pair run side by side on an idle machine). The CI bench
+   keeps its own readout and grid.
+
 Drawn front end
 ---------------
 

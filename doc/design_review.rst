@@ -175,8 +175,9 @@ the specification's ranges and with 30 mismatch samples at slow_cold and fast_ho
      - serious
      - The ramp is sized from the chain gain expected at the run's temperature, so that
        ±3 mV trips both ways after the lag.
-     - ``make mismatch`` at slow_cold and fast_hot, where each sample prints its gain,
-       lag and resolution.
+     - The CI ``offset`` bench, where each sample prints its gain, lag and resolution, and
+       the ``offset_fine`` bench of ``make mismatch``, whose stand-in chain reads planted
+       offsets of +2.6 and -3.0 mV.
    * - FR5
      - At slow_cold the offset reached -2.60 to +2.71 mV at 3 sigma, because auto-zero
        ended before the chain had settled from power-down.
@@ -286,7 +287,8 @@ runs of the chain with eis_mixer and eis_ifamp extracted.
        the two auto-zeroed stages there. A directly coupled third gain stage ahead of the
        latch divides it by about 7 more, without trim.
      - ``make mismatch``, two draws at slow_cold and at fast_hot (``doc/results/mismatch.rst``):
-       3 sigma within -0.94 to +0.91 mV in all four.
+       3 sigma within -0.81 to +0.59 mV in all four with the fine readout (commit a97c65d),
+       and within -0.94 to +0.91 mV through the CI readout before it.
    * - BR3
      - The pending row on CI's cost quoted a run on a loaded machine.
      - minor

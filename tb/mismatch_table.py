@@ -166,10 +166,10 @@ def render(results, command, date):
                   *[f"     - {cell}" for cell in cells], f"     - {missing}",
                   f"     - {'met' if result['met'] else 'failed'}"]
     lines += ["", "Each sample also prints its resolution, the larger of the ladder's steps between the",
-              "strobe that tripped and the one before, on either leg. Its offset lies within half that",
-              "step. A sample more than about 1 mV off trips where the sweep is fast and reads coarser,",
-              f"so the samples whose resolution exceeds {FINE_MV:g} mV are named below. The table also",
-              "gives the user and system time of the run divided by its samples.", ""]
+              "strobe that tripped and the one before, on either leg. The readout rounds the offset by",
+              "less than half that step. A sample more than about 1 mV off trips where the sweep is fast",
+              f"and reads coarser, so the samples whose resolution exceeds {FINE_MV:g} mV are named below.",
+              "The table also gives the user and system time of the run divided by its samples.", ""]
     lines += [".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - Draw", "     - Resolution, mean (mV)", "     - Resolution, largest (mV)",
               f"     - Coarser than {FINE_MV:g} mV", "     - Cost (core-minutes a sample)"]

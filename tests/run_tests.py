@@ -32,8 +32,9 @@ SLOT = 1.9e-6
 VDD = 1.2
 
 # Cases whose failure is known and listed in the pending list
-# The offset readout's strobe step quantizes the mean trip to about 0.3 mV, so a planted
-# 0.8 mV can read more than the 0.1 mV off that this case allows.
+# The CI offset readout's strobe step quantizes the mean trip to about 0.3 mV, so a planted
+# 0.8 mV can read more than the 0.1 mV off that this case allows. The fine readout of make
+# mismatch meets 0.1 mV in its own cases.
 KNOWN_MISSES = {"test_offset_trip_points"}
 
 

@@ -46,7 +46,7 @@ figure with its run and netlist.
 | code step from -55 to -52 dBm | at least 4 codes | 8 (20 to 28) | 10 (23 to 33) | 7 (17 to 24) |
 | least step over -58 to -46 dBm in 3 dB steps | at least 4 codes | 6 (codes 14, 20, 28, 40, 56) | | |
 | enable to valid code | at most 2 us | 1.777 | 1.777 | 1.757 |
-| offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.71 to +0.76 | -0.72 to +0.63 and -0.82 to +0.52 (`make mismatch`) | -0.94 to +0.91 and -0.88 to +0.73 (`make mismatch`) |
+| offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.71 to +0.76 | -0.61 to +0.48 and -0.81 to +0.45 (`make mismatch`) | -0.66 to +0.59 and -0.75 to +0.57 (`make mismatch`) |
 | -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 10 (-60 dBm moves code 0 to 11; -40 dBm at 420 MHz moves a pedestal of 28 to 27) | | |
 | active power, bias current included | at most 2.5 mW | 1.051 | 0.847 | 1.279 |
 | power-down current at 125 C and 1.32 V, sequencer's cells on vdd_seq behind eis_pgate | at most 5 uA | 0.38 | 0.12 | 1.40 |
@@ -73,7 +73,7 @@ Recorded runs outside CI back the corners, each with its table in `doc/results/`
 
 | Run | Result |
 |---|---|
-| `make mismatch` | offset at 3 sigma over two draws of 30 seeds a corner: -0.72 to +0.63 and -0.82 to +0.52 mV at slow_cold, -0.94 to +0.91 and -0.88 to +0.73 mV at fast_hot, all four within the specification's 2 mV (front end extracted, commit 1850fc8) |
+| `make mismatch` | offset at 3 sigma over two draws of 30 seeds a corner: -0.61 to +0.48 and -0.81 to +0.45 mV at slow_cold, -0.66 to +0.59 and -0.75 to +0.57 mV at fast_hot, all four within the specification's 2 mV, every sample read at a step of 0.15 to 0.19 mV (fine readout, front end extracted, commit a97c65d) |
 | `make crossings` | every block works at four crossings of the ranges, and the conversion steps 6 to 9 codes from -55 to -52 dBm; the IF gain falls to 15.64 dB at ff, 1.08 V and 125 C with bcs passives, under the drawn front end's 16 dB, and stands in `signoff/pending` |
 | `make phase` | the code at -49 dBm peaks when the spur leads the reference by 18.4 degrees (fit), 0.4 dB above the code at 0 degrees (front end extracted) |
 | `make noise` | estimated code noise 0.84, 0.70 and 1.04 codes rms at typical, slow_cold and fast_hot, -83.2 dBm referred to the input at typical (schematic, from `.noise`) |
@@ -130,7 +130,7 @@ plots` fetches a package: it installs matplotlib from PyPI into `build/venv`.
 | `make flow` | takes the sequencer through the stock OpenROAD flow (`$FLOW_HOME`, `NUM_CORES` cores, 2 by default) into `build/flow/` and prints its worst setup and hold slack over the slow and fast corners and its routing violations |
 | `make blocks` | runs the block benches at every corner, into `build/blocks/` |
 | `make layout` | draws eis_mixer and eis_ifamp into `build/gds/` and renews their snapshots in `doc/` (needs KLayout) |
-| `make mismatch` | runs the offset bench over two draws of 30 fixed mismatch seeds (signoff's default and `--seed 7`) at slow_cold and fast_hot, outside CI, and writes `doc/results/mismatch.rst` and the per-sample `doc/results/mismatch.csv` |
+| `make mismatch` | runs the fine offset bench over two draws of 30 fixed mismatch seeds (signoff's default and `--seed 7`) at slow_cold and fast_hot, outside CI, and writes `doc/results/mismatch.rst` and the per-sample `doc/results/mismatch.csv` |
 | `make crossings` | runs each block's shortest bench and the conversion deck at four crossings of the supply, temperature and process ranges, outside CI, and writes `doc/results/crossings.rst` |
 | `make phase` | converts a -49 dBm spur at 13 phases from -90 to +90 degrees against the reference at typical, outside CI, and writes `doc/results/phase.rst` |
 | `make noise` | estimates the code noise from `.noise` at every corner, outside CI, and writes `doc/results/noise.rst` |
@@ -230,10 +230,39 @@ gives no `offset_mv`, which fails the row. Each sample also prints these figures
 
 Note that the mean of the two trips moves in steps of half `resolution_mv`, about 0.3 mV.
 
-`make mismatch` repeats the bench over two draws of 30 fixed seeds at slow_cold and
-fast_hot and writes `doc/results/mismatch.rst`, one line a corner and draw, and
-`doc/results/mismatch.csv`, one line a sample. Samples without a figure and draws that
-fail are included. `RECORD_JOBS` sets its job count (4 by default).
+### Fine offset bench
+
+`make mismatch` runs the `offset_fine` bench of `tb/recorded.toml`, which resolves the mean
+trip to 0.1 mV. Its deck (`tb/offset_fine.sp`) drives the chain as the CI deck does, and
+the readout tests check that the two decks differ only in the tone and the readout. After
+release the tone (`tb/offset_fine_ramp.spice`) steps out to 9 mV at the ladder for 120 ns,
+then back to 0.5 mV short of zero, and holds there for 200 ns so that the ladder comes to
+the middle slowly. It then sweeps through zero to 2.6 mV in 400 ns, about 0.15 mV a
+strobe, and steps out to 9 mV for 80 ns. The down leg and the leg after it repeat this
+inverted, each 0.68 us long. The shape is scaled by the CI ramp's gain estimate.
+
+The readout (`tb/offset_fine_trip.spice`) finds each leg's trip with the same window checks
+as the CI readout, so a stuck or chattering latch, a trip outside its window or a missing
+ladder node gives no figure. It reads the ladder at the strobe that tripped and at the one
+before and takes the trip at their mean, so the chain's lag does not enter. The ladder's
+level with no tone is its mean over the first 60 ns of the down leg and of the leg after
+it, which mirror each other. Each sample prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| `resolution_mv` | larger ladder step across the two strobes of a trip |
+| `offset_mv` | ladder level with no tone less the mean trip |
+
+A sample within about 1 mV of zero trips during the slow sweep and reads at 0.14 to
+0.19 mV a step, so its offset is rounded by less than 0.1 mV. A sample further out, up to
+about ±4 mV, trips where the ladder moves fast and reads at about 0.6 mV a step.
+A sample costs about 1.33 times the CI bench's, for 2.28 us of simulated time against 1.74 us.
+
+`make mismatch` runs the bench over two draws of 30 fixed seeds at slow_cold and fast_hot
+and writes `doc/results/mismatch.rst`, one line a corner and draw, and
+`doc/results/mismatch.csv`, one line a sample. The table names samples that read coarser
+than 0.2 mV. Samples without a figure and draws that fail are included. `RECORD_JOBS` sets
+its job count (4 by default).
 
 ## Logic bench
 
