@@ -1,12 +1,22 @@
 eisprobe switched rail with the routed sequencer
 
-.include $ROOT/tb/eis_rig.spice
 .include $ROOT/build/seq/eis_seq_cells.spice
 
-* Enable rises at 20 ns, and the comparator's decision toggles every three cycles
+* Supply, clock, reset and enable at 20 ns
+* The sources drive their pins directly. Behind the rig's 100 ohm the clock pin stopped the
+* transient at slow_cold with a time step too small, 0.7 us after en.
 vdd vdd 0 {vdd}
-xclock vdd clk rst_n en eis_clock_rig en_at=20n slot=2u
-vcmp cmp 0 pulse(0 {vdd} 0 100p 100p 30n 60n)
+vclk clk 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
+ven en 0 pwl(0 0 20n 0 20.1n {vdd})
+
+* Comparator with a spur between codes 42 and 43
+* cmp is high while the trial that row and col select lies below 42.5, so the search keeps
+* and clears bits in turn, every select line moves, and the code ends at 42 (101010).
+btrial trial 0 v = (8 * (v(row1) + 2*v(row2) + 3*v(row3) + 4*v(row4) + 5*v(row5) + 6*v(row6)
++ + 7*v(row7)) + v(col1) + 2*v(col2) + 3*v(col3) + 4*v(col4) + 5*v(col5) + 6*v(col6)
++ + 7*v(col7)) / {vdd}
+bcmp cmp 0 v = {vdd} * (1 + tanh(4 * (42.5 - v(trial)))) / 2
 
 * Routed cells behind the header, each control loaded as by the macro
 xpgate vdd 0 en clk vdd_seq clk_seq ready pd_n row0_n col0_n pd row0 col0
@@ -48,31 +58,24 @@ cvalid valid 0 20f
 .option method=gear reltol=1e-3 klu
 
 .control
-save v(vdd) v(vdd_seq) v(en) v(ready) v(pd_n) i(vdd)
-tran 0.1n 0.5u 0 0.2n
+save v(vdd) v(vdd_seq) v(en) v(ready) v(pd_n) v(valid) i(vdd)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 0.1n 1.85u 0 0.2n
 
-* Time the wake-up from enable
-meas tran supply avg v(vdd)
-let half = supply / 2
-let settled = 0.98 * supply
-meas tran t_en when v(en)=$&half rise=1
-meas tran t_rail when v(vdd_seq)=$&settled rise=1
-meas tran t_ready when v(ready)=$&half rise=1
-meas tran t_start when v(pd_n)=$&half rise=1
-let rail_ns = (t_rail - t_en) * 1e9
-let ready_ns = (t_ready - t_en) * 1e9
-let start_ns = (t_start - t_en) * 1e9
-echo "rail_ns = $&rail_ns"
-echo "ready_ns = $&ready_ns"
-echo "start_ns = $&start_ns"
-
-* Take the sag and the mean current once the sequencer counts
-meas tran rail_low min v(vdd_seq) from=$&t_start to=0.5u
-meas tran idd avg i(vdd) from=$&t_start to=0.5u
-let droop = (supply - rail_low) / supply * 100
-let idd_ua = -idd * 1e6
-echo "seq_droop_pct = $&droop"
-echo "active_ua = $&idd_ua"
+* Read the searched code at the end
+meas tran code_supply avg v(vdd)
+let code_half = code_supply / 2
+meas tran code_bit0 find v(code0) at=1.84u
+meas tran code_bit1 find v(code1) at=1.84u
+meas tran code_bit2 find v(code2) at=1.84u
+meas tran code_bit3 find v(code3) at=1.84u
+meas tran code_bit4 find v(code4) at=1.84u
+meas tran code_bit5 find v(code5) at=1.84u
+let code = (code_bit0 gt code_half) + 2*(code_bit1 gt code_half) + 4*(code_bit2 gt code_half)
+let code = code + 8*(code_bit3 gt code_half) + 16*(code_bit4 gt code_half) + 32*(code_bit5 gt code_half)
+echo "code = $&code"
 .endc
+
+.include $ROOT/tb/rail_read.spice
 
 .end

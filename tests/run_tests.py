@@ -461,6 +461,55 @@ def test_powerdown_pd_falls(work):
     assert "idd_ua" not in figures(log)
 
 
+RAIL_VALID = 1.79e-6
+
+
+def rail_case(work, dips=(), valid=RAIL_VALID, drop=None):
+    """Run the rail readout on a rail that settles at 28 ns and dips by given depths at given times."""
+    points = [(0.0, 0.0), (20e-9, 0.0), (28e-9, VDD)]
+    for when, depth in sorted(dips):
+        points += [(when - 1e-9, VDD), (when, VDD - depth), (when + 1e-9, VDD)]
+    rail = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    edges = "0 0" if valid is None else f"0 0 {valid:.6g} 0 {valid + 1e-10:.6g} {VDD}"
+    replacements = {"{rail}": rail, "{valid}": edges}
+    if drop:
+        replacements[drop] = "* " + drop
+    return figures(run_plain("rail_known.sp", work, replacements))
+
+
+def test_rail_readout(work):
+    """A 60 mV dip during the search reads 5%, with the wake-up, valid time and current around it."""
+    found = rail_case(work, [(1.0e-6, 0.06), (0.3e-6, 0.03)])
+    expected = {"seq_droop_pct": (5.0, 0.05), "rail_ns": (7.79, 0.05), "ready_ns": (37.0, 0.1),
+                "start_ns": (80.0, 0.1), "valid_time_us": (1.77, 0.001), "active_ua": (48.0, 0.1)}
+    for name, (value, tolerance) in expected.items():
+        read = found.get(name, [])
+        assert len(read) == 1 and close(read[0], value, tolerance), (name, read)
+
+
+def test_rail_window(work):
+    """Dips after ready and just before valid count, and deeper ones before ready or after valid do not."""
+    outside = [(45e-9, 0.3), (RAIL_VALID + 5e-9, 0.3), (RAIL_VALID + 50e-9, 0.3)]
+    found = rail_case(work, outside + [(70e-9, 0.048)]).get("seq_droop_pct", [])
+    assert len(found) == 1 and close(found[0], 4.0, 0.05), found
+    found = rail_case(work, outside + [(RAIL_VALID - 3e-9, 0.06)]).get("seq_droop_pct", [])
+    assert len(found) == 1 and close(found[0], 5.0, 0.05), found
+
+
+def test_rail_no_valid(work):
+    """Without valid the wake-up is still timed, but no sag, valid time or current comes out."""
+    found = rail_case(work, [(1.0e-6, 0.06)], valid=None)
+    assert not {"seq_droop_pct", "valid_time_us", "active_ua"} & set(found), found
+    assert len(found.get("rail_ns", [])) == 1, found
+
+
+def test_rail_missing_node(work):
+    """A deck without the rail, ready, the supply or any supply current gives no sag."""
+    for drop in ("vrail vdd_seq", "vready ready", "vdd vdd 0", "rload vdd"):
+        found = rail_case(work, [(1.0e-6, 0.06)], drop=drop)
+        assert "seq_droop_pct" not in found, (drop, found)
+
+
 def write_log(work, bench, corner, text):
     path = work / "spec" / bench / corner / "run.log"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -501,17 +550,18 @@ def test_crossing_garbled(work):
 def test_rail_table(work):
     """The rail's figures land under their corners, and a missing or garbled one is counted."""
     write_log(work, "rail", "cold", "rail_ns = 13.8\nready_ns = 52.1\nstart_ns = 100.9\n"
-              "seq_droop_pct = 2.66\nactive_ua = 40.1\n")
+              "valid_time_us = 1.78\ncode = 42\nseq_droop_pct = 2.66\nactive_ua = 40.1\n")
     write_log(work, "rail", "hot", "rail_ns = 6.1\nready_ns = x33\nstart_ns = 80.2\n"
               "seq_droop_pct = 3.1\n")
-    table, missing = crossing_table(work, ["cold", "hot"], "test", benches=RAIL_FIGURES,
-                                    title="Switched rail")
+    table, missing = crossing_table(work, ["cold", "hot"], "make rail", benches=RAIL_FIGURES,
+                                    title="Switched rail", commit="abc1234")
     rows = table.splitlines()
-    droop = rows.index("   * - worst sag while counting, %")
+    droop = rows.index("   * - worst sag from ready until valid, %")
     assert rows[droop + 1:droop + 3] == ["     - 2.66", "     - 3.1"], rows[droop:droop + 3]
     ready = rows.index("   * - ready after en, ns")
     assert rows[ready + 1:ready + 3] == ["     - 52.1", "     - no figure"], rows[ready:ready + 3]
-    assert rows[0] == "Switched rail" and missing == 2, (rows[0], missing)
+    assert rows[0] == "Switched rail" and missing == 4, (rows[0], missing)
+    assert "``make rail``" in rows[3] and "at commit abc1234" in rows[3], rows[3]
 
 
 def test_crossing_legend(work):
