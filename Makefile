@@ -174,13 +174,14 @@ model: rtl layout
 	python3 tb/records.py build/model $(MODEL_CORNERS) --table model --command "make model" \
 	  --commit $$(cat build/model.commit) > doc/results/model.rst
 
-# Switched rail with the routed cells at every corner, outside CI
+# Switched rail with the routed cells at every corner, recorded from the droop row's bench
 rail: rtl cells
 	@mkdir -p doc/results
-	-$(SIGNOFF) sim $(RECORDED) rail --corner $(CORNER_LIST) -j $(RECORD_JOBS) \
+	git describe --always --dirty > build/rail.commit
+	-$(SIGNOFF) sim $(CONFIG) rail --corner $(CORNER_LIST) -j $(RECORD_JOBS) \
 	  --out build/rail > build/rail.log 2>&1
 	python3 tb/records.py build/rail $(CORNER_LIST) --table rail --command "make rail" \
-	  --config signoff/eisprobe.limits.toml > doc/results/rail.rst
+	  --commit $$(cat build/rail.commit) --config signoff/eisprobe.limits.toml > doc/results/rail.rst
 
 # Datasheet plots from the committed tables only
 # matplotlib comes into a virtual environment of its own, because the machine's Python
