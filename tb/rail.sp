@@ -12,11 +12,14 @@ ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 
 * Comparator with a spur between codes 42 and 43
 * cmp is high while the trial that row and col select lies below 42.5, so the search keeps
-* and clears bits in turn, every select line moves, and the code ends at 42 (101010).
-btrial trial 0 v = (8 * (v(row1) + 2*v(row2) + 3*v(row3) + 4*v(row4) + 5*v(row5) + 6*v(row6)
-+ + 7*v(row7)) + v(col1) + 2*v(col2) + 3*v(col3) + 4*v(col4) + 5*v(col5) + 6*v(col6)
-+ + 7*v(col7)) / {vdd}
-bcmp cmp 0 v = {vdd} * (1 + tanh(4 * (42.5 - v(trial)))) / 2
+* and clears bits in turn, every select line moves, and the code ends at 42 (101010). The
+* decision is one expression behind an RC, because a trial node of its own and a steeper
+* decision stopped the transient at typical with a time step too small.
+bcmp cmp_ideal 0 v = {vdd} * (1 + tanh(3 * (42.5 - (8 * (v(row1) + 2*v(row2) + 3*v(row3)
++ + 4*v(row4) + 5*v(row5) + 6*v(row6) + 7*v(row7)) + v(col1) + 2*v(col2) + 3*v(col3)
++ + 4*v(col4) + 5*v(col5) + 6*v(col6) + 7*v(col7)) / {vdd}))) / 2
+rcmp cmp_ideal cmp 1k
+ccmp cmp 0 20f
 
 * Routed cells behind the header, each control loaded as by the macro
 xpgate vdd 0 en clk vdd_seq clk_seq ready pd_n row0_n col0_n pd row0 col0
