@@ -117,9 +117,10 @@ Operation
 ---------
 
 Raise en to start a conversion. en turns on the header at once, vdd_seq settles within
-6 to 14 ns, and ready releases the sequencer 22 to 38 ns after that. From then on the
-sequencer counts clock cycles, so every later time is fixed by the clock. The times below
-are at typical, where ready rises 37 ns after en.
+8 to 22 ns, and ready releases the sequencer 19 to 31 ns after that (``make rail`` at commit
+0e79bcf, routed kit cells, schematic). From then on the sequencer counts clock cycles, so
+every later time is fixed by the clock. The times below are at typical, where ready rises
+37 ns after en.
 
 .. list-table::
    :header-rows: 1
@@ -433,18 +434,18 @@ powers down as soon as the code is registered.
      - 1.279
      - at most 2.5 at typical
      - CI ``conversion``, extracted, stand-in load on vdd_seq
-   * - sequencer and eis_pgate while counting, uA
-     - 46.2
-     - 40.1
-     - 60.0
+   * - sequencer and eis_pgate from ready until valid, uA
+     - 50.1
+     - 43.2
+     - 65.5
      -
-     - ``make rail``, routed kit cells
-   * - sag of vdd_seq while counting, %
-     - 2.96
-     - 2.66
-     - 3.63
+     - ``make rail`` at 0e79bcf, routed kit cells, schematic
+   * - sag of vdd_seq from ready until valid, %
+     - 3.42
+     - 3.03
+     - 4.20
      - at most 5
-     - ``make rail``, routed kit cells
+     - ``make rail`` at 0e79bcf, routed kit cells, schematic
    * - power-down current at 125 C and 1.32 V, uA
      - 0.38
      - 0.12
@@ -454,18 +455,20 @@ powers down as soon as the code is registered.
 
 The active power counts every current from vdd between en and valid. In the chain benches
 the sequencer runs in Icarus, and two inverters on vdd_seq draw the routed cells' charge
-in each clock half cycle, so the header and its capacitor carry a realistic load. ``make
-rail`` runs the routed kit cells behind eis_pgate at transistor level for a few hundred
-nanoseconds of counting, and it is the figure to use for the sequencer's own current and
-for the rail's sag. The power-down figure counts the macro, eis_pgate and the routed
-sequencer's kit cells at transistor level, with the clock and the reference running and
-en low.
+in each clock half cycle, so the header and its capacitor carry a realistic load. The rail
+deck, which CI runs for the sag row and ``make rail`` records, runs the routed kit cells
+behind eis_pgate at transistor level from en until valid, with an ideal comparator that
+settles the search on code 42 so that every trial, row and column select switches. Use it
+for the sequencer's own current and for the rail's sag. The sag is worst at the edge where
+the sequencer's cycle counter carries from 63 to 64, about 1.36 us after en. The
+power-down figure counts the macro, eis_pgate and the routed sequencer's kit cells at
+transistor level, with the clock and the reference running and en low.
 
-At fast_hot the power-down current, 1.37 uA before the comparator's third gain stage,
-split into 1.22 uA for eis_core, 0.03 uA through the header into the unpowered cells,
-0.01 uA for the clock gate's input, and 0.11 uA for the isolation gates, the wake-up delay
-and the enable inverter (separate sources in the powerdown deck at ff, 125 C and 1.32 V).
-With the third stage the CI run reads 1.40 uA; the split was not run again.
+At fast_hot the powerdown deck reads 1.315 uA at commit 0e79bcf (``signoff sim
+signoff/eisprobe.toml powerdown --corner fast_hot``, front end extracted, sequencer's kit
+cells). A copy of that run with separate supply sources splits it into 1.248 uA for
+eis_core, 0.031 uA through the header into the unpowered cells, 0.015 uA for the clock
+gate's input and 0.020 uA for the isolation, the wake-up delay and the enable inverter.
 
 Offset and mismatch
 -------------------
@@ -629,9 +632,11 @@ The sequencer goes through the kit's stock OpenROAD flow (``make flow``). Its ro
 is 14,949 um2, of which its 198 cells take 2,818 um2 at the flow's 35% utilisation. It has no
 setup, hold or routing violation at the slow and fast Liberty corners with a 5% derate at
 50 MHz (the ``flow`` rows in the README's results). Connect its supply to vdd_seq from
-eis_pgate and its ground to the macro's vss. eis_pgate's 10 pF decoupling capacitor
-(cap_cmim, about 82 by 82 um) can sit over the sequencer's cells where the router leaves
-Metal5 free.
+eis_pgate and its ground to the macro's vss. eis_pgate's 20 pF decoupling capacitor
+(cap_cmim, 115.5 by 115.5 um, 13,340 um2) is a little smaller than the routed block and can
+sit over the sequencer's cells where the router leaves Metal5 free. Keep the rail's wiring
+between the capacitor and the cells short, because the sag at fast_hot leaves 0.8 points
+of the 5% for it.
 
 Using the model
 ---------------

@@ -522,23 +522,78 @@ Header device
 
 Rail load and droop
    A transistor run of the routed cells on an ideal 1.08 V rail at ss and -40 C drew 40 uA
-   on average, 2 mA at peak, and 0.30 to 0.48 pC in each half cycle. The 10 pF decoupling
-   capacitor carries the edge charge that the header cannot follow. ``make rail`` runs the
-   routed cells behind eis_pgate at every corner (``doc/results/rail.rst``): the rail
-   settles to 98% within 5.7 to 13.8 ns, ready rises 22 to 38 ns later, and the rail sags
-   by 2.96%, 2.66% and 3.63% at most at typical, slow_cold and fast_hot while the sequencer
-   counts. d_cosim draws nothing from a rail, so the chain decks load vdd_seq with two
-   inverters that draw the same charge in each half cycle, and the conversion deck prints
-   their sag as ``seq_droop_pct``. The stand-in reads lower than the cells (2.07% against
-   2.66% at slow_cold, 2.32% against 3.63% at fast_hot), because the cells' current comes
-   in sharper peaks, so the recorded run is the figure to design with.
+   on average, 2 mA at peak, and 0.30 to 0.48 pC in each half cycle. The decoupling
+   capacitor carries the edge charge that the header cannot follow. The rail deck (bench
+   ``rail``, judged by the ``seq_droop`` row) runs the routed kit cells behind eis_pgate,
+   both as schematics, from en until valid. An ideal comparator settles the search on code
+   42, so the trial, row and column selects all switch. The sag is the worst drop of vdd_seq
+   below vdd from ready's rise, when the flops leave reset, until valid. ``make rail`` at
+   commit 0e79bcf (``doc/results/rail.rst``) gives these figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typical
+        - slow_cold
+        - fast_hot
+      * - rail within 2% of vdd after en, ns
+        - 11.1
+        - 21.4
+        - 7.9
+      * - ready after the rail, ns
+        - 25.7
+        - 31.2
+        - 19.3
+      * - sag from ready until valid, 20 pF, %
+        - 3.42
+        - 3.03
+        - 4.20
+      * - sag from ready until valid, 10 pF, %
+        - 4.86
+        - 4.35
+        - 5.93
+      * - mean current from ready until valid, uA
+        - 50.1
+        - 43.2
+        - 65.5
+
+   The 10 pF line comes from the same deck and commit with the earlier capacitor put back
+   (``signoff sim signoff/eisprobe.toml rail`` at every corner). A corner costs about 7.6
+   core-minutes. d_cosim draws nothing from a rail, so the chain decks still load vdd_seq
+   with two inverters that draw the cells' charge in each half cycle, and the conversion
+   deck still prints their sag. The stand-in reads lower than the cells (2.32% against
+   3.63% at fast_hot in the first rail deck) and no longer sets the row.
+
+Sag over the whole conversion
+   The first rail deck ran 0.5 us and took the sag from pd's fall, so it saw only the
+   first 20 cycles of auto-zero (3.63% at fast_hot with 10 pF). Run until valid, the same
+   capacitor let the rail sag by 5.93% at fast_hot, over the 5% row. The worst edge is the
+   one where the cycle counter carries from 63 to 64, 1.36 us after en in the settle phase,
+   because seven count flops and their decode switch together. At fast_hot 15 pF
+   (100 um square) gave 4.93% and 20 pF 4.21% (``signoff sim signoff/eisprobe.toml rail
+   --corner fast_hot``, schematic), in the rail deck as it stood before the time-step fix
+   below. The sag falls only about as the root of the capacitance, because
+   the header refills the rail while the edge is still drawing. The capacitor is now
+   20 pF (115.5 um square), which leaves 0.8 points at fast_hot for the rail's wiring in
+   the routed block, which no schematic deck sees. The quadrature mode's ten more flops
+   will add about 45% to an edge's charge, so size the capacitor again from this deck once
+   they are routed.
+
+Time step too small in the rail deck
+   Driven through the rig's 100 ohm, the clock pin stopped the rail deck at slow_cold 0.70 us
+   after en with a time step too small. A comparator built from a trial node of its own,
+   with a steeper decision, stopped it at typical 1.76 us after en. The deck now drives clk,
+   rst_n and en straight from their sources and decides cmp in one expression behind 1 kohm
+   and 20 fF. A maximum step of 0.5 or 1 ns, tried with the rig's clock to save time,
+   stopped during the rail's ramp or at ready, so the deck keeps 0.2 ns.
 
 Bridges scaled by the rail
    A first rig scaled each d_cosim output by v(vdd_seq) in a behavioural source, so a sagging
    rail would reach the isolation gates. At slow_cold the transient stopped with a time step
    too small at the first count edge, where a scaled output fell from 1.07 V to 0 within one
-   step. The bridges now swing to vdd as before, and the sag is judged by the droop row and
-   by ``make rail`` with the real cells.
+   step. The bridges now swing to vdd as before, and the sag is judged by the droop row on
+   the rail deck with the real cells.
 
 Slot length
    The wake-up adds about 40 ns to enable-to-valid (1.737 to 1.777 us at typical), which
@@ -546,11 +601,29 @@ Slot length
    corners. The slot is now 1.9 us and the readout reads 50 ns before the slot ends.
 
 Power-down split
-   Run at fast_hot (ff, 125 C, 1.32 V) with separate sources for eis_pgate and for the
-   cells' rail, once with clk running and once with it stopped: eis_core draws 1.22 uA, the
-   header passes 0.03 uA into the unpowered cells (vdd_seq rests at 3 mV), the clock gate's
-   pin adds 0.01 uA, and the isolation gates, the wake-up delay and the enable inverter draw
-   0.11 uA. The total is 1.37 uA against the plan's budget of 2.7 uA.
+   The powerdown deck at fast_hot (ff, 125 C, 1.32 V, front end extracted) read 1.315 uA at
+   commit 0e79bcf (``signoff sim signoff/eisprobe.toml powerdown --corner fast_hot``). A copy
+   of that run with separate sources for eis_core, the header, the clock gate and the rest
+   of eis_pgate, run once with clk running and once with it stopped, splits it as follows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - uA
+      * - eis_core, with the bias generator's output
+        - 1.248
+      * - header's leakage into the unpowered cells (vdd_seq rests at 2 mV)
+        - 0.031
+      * - clock gate's input, 0.006 of it with clk stopped
+        - 0.015
+      * - isolation, wake-up delay and enable inverter
+        - 0.020
+      * - total
+        - 1.315
+
+   The isolation's single NMOS holds took the last part from 0.11 to 0.02 uA. The total
+   stays well inside the plan's budget of 2.7 uA.
 
 Testbenches
 -----------

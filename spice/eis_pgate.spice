@@ -31,7 +31,8 @@ xhead vdd_seq enb vdd vdd sg13_hv_pmos w=400u l=0.45u ng=40
 * The cells draw most of a cycle's charge within a nanosecond of the clock's rising edge,
 * faster than the header can follow. The sag from ready until valid falls only as the root
 * of this capacitance (5.9, 4.9 and 4.2% at fast_hot for 10, 15 and 20 pF), so 20 pF keeps
-* 0.8 points of the 5% for the rail's wiring in the routed block.
+* 0.8 points of the 5% for the rail's wiring in the routed block. It slows the rail to
+* 21 ns at slow_cold, still 31 ns ahead of ready.
 xdecap vdd_seq vss cap_cmim w=115.5u l=115.5u
 
 * Enable

@@ -101,7 +101,7 @@ through the block's own inverter. The sequencer's own ports are wired as follows
 |---|---|---|
 | supply | vdd_seq | eis_pgate's header |
 | clk | clk_seq | eis_pgate's clock gate, clk while en is high |
-| en | ready | eis_pgate's wake-up delay, en delayed by 22 to 38 ns after the rail settles |
+| en | ready | eis_pgate's wake-up delay, en delayed by 19 to 31 ns after the rail settles |
 | rst_n, cmp | rst_n, cmp | the chip and the comparator |
 | every output | s_pd to s_valid | eis_pgate's isolation gates, whose outputs are the macro's controls and code and valid |
 
