@@ -42,7 +42,7 @@ xen_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Wake-up delay
-* The rail settles within 20 ns, and the flops stay cleared until ready rises about 50 ns
+* The rail settles within 22 ns, and the flops stay cleared until ready rises 27 to 53 ns
 * after en. The NMOS empties the capacitor within a few nanoseconds when en falls, so the
 * isolation closes long before the rail decays.
 xwake_p wake_r enb vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
