@@ -437,11 +437,11 @@ powers down as soon as the code is registered.
      - Limit
      - Source
    * - active power, enable to valid, bias included, mW
-     - 1.051
-     - 0.847
-     - 1.279
+     - 1.058
+     - 0.853
+     - 1.286
      - at most 2.5 at typical
-     - CI ``conversion``, extracted, stand-in load on vdd_seq
+     - CI ``conversion`` at 46ce6ec, extracted, stand-in load on vdd_seq
    * - sequencer and eis_pgate from ready until valid, uA
      - 50.1
      - 43.2
@@ -455,11 +455,11 @@ powers down as soon as the code is registered.
      - at most 5
      - ``make rail`` at 0e79bcf, routed kit cells, schematic
    * - power-down current at 125 C and 1.32 V, uA
-     - 0.38
-     - 0.12
-     - 1.40
+     - 0.36
+     - 0.11
+     - 1.31
      - at most 5
-     - CI ``powerdown``, extracted, sequencer's kit cells behind eis_pgate
+     - CI ``powerdown`` at 46ce6ec, extracted, sequencer's kit cells behind eis_pgate
 
 The active power counts every current from vdd between en and valid. In the chain benches
 the sequencer runs in Icarus, and two inverters on vdd_seq draw the routed cells' charge

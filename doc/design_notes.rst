@@ -354,13 +354,12 @@ Planted DAC bias fault gave no figure
 CI cost
 -------
 
-The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit b1f46cf
-(35.7 minutes on 8 cores, 12436 s user and 69 s system, so 208.4 core-minutes), which gave
-SIGNOFF PASS for both configurations and the same figures as the runs on e0dd7cc (40.2
-minutes, 190.3 core-minutes) and 268c80b (44.4 minutes, 209.6 core-minutes). Every chain
-row runs with eis_mixer and eis_ifamp extracted. A run's cost is the time from its deck to
-the end of its log, one ngspice thread each, with all eight cores busy in the spec phase.
-A fault reruns its row at every corner of that row.
+The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit 46ce6ec
+(30.7 minutes on 8 cores, 9620 s user and 48 s system, so 161.1 core-minutes), which gave
+SIGNOFF PASS for both configurations. Every chain row runs with eis_mixer and eis_ifamp
+extracted, eis_pgate holds 51 MOS, and the chain decks other than transfer step at most
+0.125 ns. A run's cost is the time from its deck to the end of its log, one ngspice thread
+each. A fault reruns its row at every corner of that row.
 
 .. list-table::
    :header-rows: 1
@@ -368,67 +367,63 @@ A fault reruns its row at every corner of that row.
    * - Bench
      - Runs
      - Core-minutes
-     - Each
-   * - transfer (five slots)
+     - Start and end in its phase, minutes
+   * - transfer (five slots, 0.1 ns)
      - 1
-     - 23.4
-     - 4.7 a slot
+     - 14.3
+     - 0.0 to 14.3
    * - offtone (four slots)
      - 1
-     - 19.4
-     - 4.9 a slot
-   * - model (three block decks, three slots)
-     - 1
-     - 15.7
-     - 4.7 to 5.1 a slot
-   * - conversion (two slots)
-     - 3
-     - 28.2
-     - 4.5 to 4.9 a slot
-   * - faint (two slots)
-     - 3
-     - 28.4
-     - 4.5 to 5.0 a slot
-   * - offset (30 samples)
-     - 30
-     - 67.6
-     - 2.3 a sample
-   * - powerdown, with the sequencer's cells
-     - 3
-     - 6.7
-     - 2.2
-   * - ``ibias_switch_polarity`` fault (powerdown again)
-     - 3
-     - 6.6
-     - 2.2
-   * - ``dac_bias_crossed`` fault (model again, two slots)
+     - 9.9
+     - 0.0 to 9.9
+   * - model (block decks and three slots)
      - 1
      - 8.4
-     - 3.7 a slot
-   * - az_loop, logic and the logic fault
-     - 5
-     - under 0.1
+     - 0.0 to 8.4
+   * - conversion (two slots)
+     - 3
+     - 15.2
+     - 0.0 to 5.2
+   * - faint (two slots)
+     - 3
+     - 15.1
+     - 0.0 to 5.2
+   * - offset (30 samples)
+     - 30
+     - 53.7
+     - 1.8 a sample
+   * - powerdown, with the sequencer's cells
+     - 3
+     - 5.9
      -
-   * - flow, drawn front end (DRC, LVS, extraction, two decks, its fault), tests
+   * - rail, routed cells from ready until valid
+     - 3
+     - 23.5
+     - 14.3 to 22.8
+   * - ``ibias_switch_polarity`` fault (powerdown again)
+     - 3
+     - 5.8
+     - 0.0 to 3.9
+   * - ``dac_bias_crossed`` fault (model again, two slots)
+     - 1
+     - 5.6
+     - 0.0 to 5.6
+   * - az_loop, flow, logic and the logic fault
+     - 6
+     - under 0.2
      -
-     - about 4, the rest of the total
+   * - rtl, flow, drawn front end (DRC, LVS, extraction, two decks, its fault), tests
+     -
+     - about 3, the rest of the total
      -
 
-The run is over the plan's 180 core-minutes, and ``ci_cost`` stands in ``signoff/pending``.
-The chain slots (26 in all) take about 121 core-minutes and the offset samples 68. A chain
-slot cost 4.5 to 5.1 core-minutes in the spec phase, where all eight cores stay busy, and
-3.7 in the fault phase, where at most five runs share them. The same design cost 190.3
-core-minutes on e0dd7cc and 209.6 on 268c80b, so the total moves by about 10% from run to
-run with the machine's load, more than some of the cuts below. Against the run on c51263a
-(231 core-minutes, before the switched rail), the planted DAC bias fault now stops after
-two slots instead of five, and the chain decks keep the default truncation tolerance
-(below), while eis_pgate adds about a third to every chain slot. At 2 cores the run would
-take about 105 minutes, inside CI's 120.
-
-The next clean-clone run, on af5043e an hour later with only documents changed, gave the
-same figures in 31.0 minutes and 173.9 core-minutes (10382 s user and 55 s system), with
-the spec phase in 1252 s and the fault phase in 481 s. Two runs of one design on an idle
-machine thus lie either side of 180 core-minutes, and ``ci_cost`` stays pending.
+The spec phase took 1366 s (22.8 minutes) and the fault phase 335 s (5.6 minutes). A chain
+slot now costs 2.5 to 2.9 core-minutes, against 4.5 to 5.1 on b1f46cf with 189 MOS in
+eis_pgate and a 0.1 ns step. The rail row is the project's own, so its three runs start
+only once the locked rows have started, 14.3 minutes in, and their 7.6 minutes each set the
+end of the spec phase, which is over the 18 minutes aimed at. Without them the phase would
+have ended near 15 minutes. The total is 1.1 core-minutes and 0.7 minutes over the 160
+core-minutes and 30 minutes aimed at, and ``ci_cost`` stands in ``signoff/pending``.
 
 Longest benches first
    ``signoff run`` starts its runs in the order of the rows, and the locked rows now start

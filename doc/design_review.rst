@@ -49,7 +49,7 @@ First review
        vdd and counts it, and the sequencer gates its clock ahead of every flop.
      - The ``powerdown_current`` row, with the routed sequencer's kit cells at transistor
        level in the deck. It read 6.23 uA at fast_hot until the sequencer moved onto its
-       switched rail (BR1), and is met at every corner since (@@PD@@).
+       switched rail (BR1), and is met at every corner since (0.36, 0.11 and 1.31 uA on 46ce6ec).
    * - DR5
      - After release a DAC step kicks a 1.9 pF ladder node by about 3 codes, and 1.4 codes
        remain at the strobe.
@@ -347,7 +347,8 @@ built.
      - serious
      - One quadrature measurement a corner in CI, the sweep as a recorded make target, and a
        cheaper chain slot (smaller isolation, a checked step limit).
-     - The CI cost table in the design notes, with @@SLOT@@. The quadrature decks are
+     - The CI cost table in the design notes, with eis_pgate cut from 189 to 51 MOS and the
+       step limit. The clean-clone run on 46ce6ec took 161.1 core-minutes. The quadrature decks are
        pending with the mode.
    * - QR4
      - The droop row read a stand-in of two inverters with charges fixed from 23 flops
@@ -357,7 +358,7 @@ built.
      - The ``seq_droop`` row takes its figure from the rail deck, which runs the routed
        cells behind eis_pgate with no analog chain, and the decoupling capacitor is sized
        for the sequencer as routed.
-     - The ``seq_droop`` row on the ``rail`` bench at every corner (@@DROOP@@).
+     - The ``seq_droop`` row on the ``rail`` bench at every corner (3.42, 3.03 and 4.20% with 20 pF on 46ce6ec).
    * - QR5
      - The sequencer's cells are off or cleared for 30 to 72 ns after en, so a mode pin
        that falls right after en is never read, and no error shows.

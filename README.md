@@ -27,16 +27,13 @@ the sequencer in reset until the rail has settled.
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on 2026-12-23 at commit
-af5043e, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (15 of 15
-specification items in 1252 s, 3 of 3 planted faults caught in 481 s) and for eis_front,
-and 78 of the project's tests passed with 1 listed miss. The earlier runs on 268c80b,
-e0dd7cc and b1f46cf gave the same figures and verdicts. The run took 31.0 minutes and
-173.9 core-minutes (10382 s user and 55 s system), over the 30 minutes that CI aims at.
-The same design took 35.7 minutes and 208.4 core-minutes an hour before on b1f46cf, over
-the 180 core-minutes that CI may spend, so the cost stands in `signoff/pending` as
-`ci_cost`. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
+46ce6ec, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (16 of 16
+specification items in 1366 s, 3 of 3 planted faults caught in 335 s) and for eis_front,
+and 85 of the project's tests passed with 1 listed miss. The run took 30.7 minutes and
+161.1 core-minutes (9620 s user and 48 s system), just over the 30 minutes and 160
+core-minutes aimed at, so the cost stands in `signoff/pending` as `ci_cost`. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
 layouts, and eis_bias, eis_lpf, eis_dac, eis_comp and eis_pgate are schematics. The
-power-down row adds the routed sequencer's kit cells at transistor level on vdd_seq.
+power-down and droop rows add the routed sequencer's kit cells at transistor level on vdd_seq.
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
 fast_hot (ff, 1.32 V, 125 C, bcs passives). The [datasheet](doc/datasheet.rst) gives every
 figure with its run and netlist.
@@ -48,14 +45,14 @@ figure with its run and netlist.
 | enable to valid code | at most 2 us | 1.777 | 1.777 | 1.757 |
 | offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.71 to +0.76 | -0.61 to +0.48 and -0.81 to +0.45 (`make mismatch`) | -0.66 to +0.59 and -0.75 to +0.57 (`make mismatch`) |
 | -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 10 (-60 dBm moves code 0 to 11; -40 dBm at 420 MHz moves a pedestal of 28 to 27) | | |
-| active power, bias current included | at most 2.5 mW | 1.051 | 0.847 | 1.279 |
-| power-down current at 125 C and 1.32 V, sequencer's cells on vdd_seq behind eis_pgate | at most 5 uA | 0.38 | 0.12 | 1.40 |
-| sag of vdd_seq during a conversion, stand-in load (project row) | at most 5% | 2.10 | 2.05 | 2.31 |
+| active power, bias current included | at most 2.5 mW | 1.058 | 0.853 | 1.286 |
+| power-down current at 125 C and 1.32 V, sequencer's cells on vdd_seq behind eis_pgate | at most 5 uA | 0.36 | 0.11 | 1.31 |
+| sag of vdd_seq from ready until valid, routed cells behind eis_pgate (project row) | at most 5% | 3.42 | 3.03 | 4.20 |
 | phase margin of the auto-zero loops | at least 60 deg | 105.3 | 95.4 | 107.9 |
 | input power for code 20, model against transistors | at most 1.5 dB | 0.1 (-54.9 against -55.0 dBm) | | |
 | failed checks of the logic bench (RTL and model) | 0 | 0 | | |
 | outputs unknown after reset (RTL) | 0 | 0 | | |
-| worst setup slack, slow and fast, 5% derate (flow) | at least 0 ns | 8.92 | | |
+| worst setup slack, slow and fast, 5% derate (flow) | at least 0 ns | 8.89 | | |
 | worst hold slack, slow and fast, 5% derate (flow) | at least 0 ns | 0.09 | | |
 | routing violations (flow) | 0 | 0 | | |
 | code step from -65 to -62 dBm (stretch) | at least 1 code | 2 (6 to 8) | 3 (7 to 10) | 2 (5 to 7) |
@@ -63,9 +60,9 @@ figure with its run and netlist.
 | IF gain at 100 kHz, drawn front end | 16 to 24 dB | 19.95 | 22.81 | 16.28 |
 
 Every row is met at every corner where it runs. The power-down current, missed at fast_hot
-before (6.23 uA), now reads 1.40 uA because the sequencer's cells are switched off with
+before (6.23 uA), now reads 1.31 uA because the sequencer's cells are switched off with
 their rail. In the same run each planted fault moved its row from pass to fail:
-`ibias_switch_polarity` raised the power-down current to 10.2 to 11.5 uA, `az_release_order`
+`ibias_switch_polarity` raised the power-down current to 10.2 to 11.4 uA, `az_release_order`
 failed 140 checks of the logic bench, `dac_bias_crossed` put the chain's p20 at least 7.5 dB
 from the model's, and in eis_front `quad_gate_phase` failed LVS.
 
