@@ -893,9 +893,9 @@ Figures after the fix
    * ``offset`` at slow_cold, from ``make mismatch``: -0.72 to +0.63 mV (sigma 0.23 mV) on
      the default draw and -0.82 to +0.52 mV (sigma 0.22 mV) on ``--seed 7``, every sample
      with a figure.
-   * ``offset`` at fast_hot on the default draw is not known yet. ``make mismatch`` stopped
-     during that draw, and three later runs of it stopped too. Its first nine samples read
-     within ±0.37 mV. Seed 4 reads 0.00 mV, where it read -1.34 mV, the worst of that draw,
+   * ``offset`` at fast_hot on the default draw: ``make mismatch`` with the fine readout on
+     a97c65d read -0.66 to +0.59 mV at 3 sigma (sigma 0.21 mV), every sample with a figure
+     (``doc/results/mismatch.rst``). Seed 4 had read -1.34 mV, the worst of that draw,
      before the fix.
    * ``conversion`` at fast_hot (same run as the seed-7 draw): 17 and 24 codes, a step of
      7, valid at 1.737 us and 1.21 mW, against 1.18 mW before. Its 30 mismatch samples
