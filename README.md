@@ -27,11 +27,13 @@ the sequencer in reset until the rail has settled.
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on 2026-12-23 at commit
-46ce6ec, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (16 of 16
+46ce6ec, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (15 of 15
 specification items in 1366 s, 3 of 3 planted faults caught in 335 s) and for eis_front,
 and 85 of the project's tests passed with 1 listed miss. The run took 30.7 minutes and
 161.1 core-minutes (9620 s user and 48 s system), just over the 30 minutes and 160
-core-minutes aimed at, so the cost stands in `signoff/pending` as `ci_cost`. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
+core-minutes aimed at. The run on 825ecb2, with only documents changed, took 30.6 minutes
+and 158.2 core-minutes with the same figures, so the time stands in `signoff/pending` as
+`ci_cost`. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
 layouts, and eis_bias, eis_lpf, eis_dac, eis_comp and eis_pgate are schematics. The
 power-down and droop rows add the routed sequencer's kit cells at transistor level on vdd_seq.
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
