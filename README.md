@@ -28,7 +28,7 @@ the sequencer in reset until the rail has settled.
 
 The figures below come from the clean-clone run of `.ci/run` on 2026-12-23 at commit
 46ce6ec, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (15 of 15
-specification items in 1366 s, 3 of 3 planted faults caught in 335 s) and for eis_front,
+specification items in 1368 s, 3 of 3 planted faults caught in 335 s) and for eis_front,
 and 85 of the project's tests passed with 1 listed miss. The run took 30.7 minutes and
 161.1 core-minutes (9620 s user and 48 s system), just over the 30 minutes and 160
 core-minutes aimed at. The run on 825ecb2, with only documents changed, took 30.6 minutes
