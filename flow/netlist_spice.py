@@ -7,12 +7,14 @@ import re
 import sys
 
 # Subcircuit pins, in the order of the testbench rig's sequencer
-PORTS = (["vdd", "vss", "clk", "rst_n", "en", "cmp", "pd_n", "rf_short", "az1", "az2", "bypass", "strobe"]
+PORTS = (["vdd", "vss", "clk", "rst_n", "en", "cmp", "mode", "pd_n", "rf_short", "az1", "az2", "bypass",
+          "strobe"]
          + ["row0_n"] + [f"row{bit}" for bit in range(1, 8)] + ["col0_n"] + [f"col{bit}" for bit in range(1, 8)]
-         + [f"code{bit}" for bit in range(6)] + ["valid"])
-BUSES = {"row": 8, "col": 8, "code": 6}
+         + ["swap", "ref_q"] + [f"code{bit}" for bit in range(6)] + [f"code_i{bit}" for bit in range(7)]
+         + [f"code_q{bit}" for bit in range(7)] + ["valid"])
+BUSES = {"row": 8, "col": 8, "code": 6, "code_i": 7, "code_q": 7}
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
-SCALARS = set(PORTS[2:12] + ["row0_n", "col0_n", "valid"])
+SCALARS = set(PORTS[2:13] + ["row0_n", "col0_n", "swap", "ref_q", "valid"])
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)(?:\s*\[\d+\])?"
 INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", re.S | re.M)

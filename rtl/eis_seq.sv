@@ -7,6 +7,7 @@ module eis_seq (
   input  logic       rst_n,
   input  logic       en,
   input  logic       cmp,
+  input  logic       mode,
   output logic       pd_n,
   output logic       rf_short,
   output logic       az1,
@@ -17,7 +18,11 @@ module eis_seq (
   output logic [7:1] row,
   output logic       col0_n,
   output logic [7:1] col,
+  output logic       swap,
+  output logic       ref_q,
   output logic [5:0] code,
+  output logic [6:0] code_i,
+  output logic [6:0] code_q,
   output logic       valid
 );
 
@@ -36,6 +41,13 @@ module eis_seq (
   localparam int SHORT_END   = AZ1_END + RELEASE_CYCLES;
   localparam int SEARCH_START = SHORT_END + SETTLE_CYCLES;
   localparam int LAST_EDGE   = SEARCH_START + BITS * BIT_CYCLES;
+  localparam int RESTART_EDGE = LAST_EDGE + 1;
+
+  // Sign decision of quadrature mode at a zero threshold, taken from the end of settling
+  // Its strobe and decision fall one bit slot ahead of the MSB trial, so the crossbar is
+  // thrown two cycles before the selects leave code 0.
+  localparam int SIGN_STROBE = SEARCH_START - BIT_CYCLES;
+  localparam int SIGN_DECIDE = SIGN_STROBE + 1;
 
   logic       run_n;
   logic       gate_open;
@@ -51,6 +63,11 @@ module eis_seq (
   logic       decide;
   logic [7:0] row_select;
   logic [7:0] col_select;
+  logic       last;
+  logic       restart;
+  logic [5:0] magnitude_i;
+  logic       sign_i;
+  logic       sign_q;
 
   // Clear everything while disabled or in reset
   assign run_n = rst_n & en;
@@ -78,8 +95,15 @@ module eis_seq (
   // macro's power-down current at 125 C.
   assign running = ready && (cycle <= 7'(LAST_EDGE));
 
+  // Run a second conversion, with the quadrature reference, after the first of mode 1
+  // mode comes from eis_pgate's latch, which holds it from en's rise, so it is steady for
+  // the whole conversion. ref_q marks the second conversion.
+  assign last    = !mode || ref_q;
+  assign restart = ready && !last && (cycle == 7'(RESTART_EDGE));
+
   always_ff @(posedge gclk or negedge run_n) begin
     if (!run_n)       cycle <= 7'd0;
+    else if (restart) cycle <= 7'd0;
     else if (running) cycle <= cycle + 1'b1;
   end
 
@@ -87,19 +111,51 @@ module eis_seq (
   assign bit_offset = 3'((cycle - 7'(SEARCH_START)) % BIT_CYCLES);
   assign decide     = running && (cycle > 7'(SEARCH_START)) && (bit_offset == 3'd0);
 
+  // Take the sign at code 0, and swap the crossbar for a negative signal
+  // cmp is high for a signal above the zero threshold. swap is the sign for the rest of
+  // the conversion, and falls again once the search has left code 0 selected.
+  always_ff @(posedge gclk or negedge run_n) begin
+    if (!run_n)                                        swap <= 1'b0;
+    else if (mode && running && cycle == 7'(SIGN_DECIDE)) swap <= !cmp;
+    else if (!running || restart)                      swap <= 1'b0;
+  end
+
   // Set the MSB trial, then keep or clear each bit and try the next
-  // A bit is kept only when the signal lies above its threshold.
+  // A bit is kept only when the signal lies above its threshold. With the crossbar thrown
+  // the threshold is negative, so the magnitude bit is cmp XOR the sign.
   always_ff @(posedge gclk or negedge run_n) begin
     if (!run_n) begin
+      trial <= 6'd0;
+    end else if (restart) begin
       trial <= 6'd0;
     end else if (running && cycle == 7'(SEARCH_START)) begin
       trial <= 6'b100000;
     end else if (decide) begin
       for (int index = 0; index < BITS; index++) begin
         if (cycle == 7'(SEARCH_START + BIT_CYCLES * (BITS - index))) begin
-          trial[index] <= cmp;
+          trial[index] <= cmp ^ swap;
           if (index > 0) trial[index - 1] <= 1'b1;
         end
+      end
+    end
+  end
+
+  // Keep the in-phase result, and take the second conversion's reference
+  // Each sign is taken at the last decision, while swap still holds it.
+  always_ff @(posedge gclk or negedge run_n) begin
+    if (!run_n) begin
+      magnitude_i <= 6'd0;
+      sign_i      <= 1'b0;
+      sign_q      <= 1'b0;
+      ref_q       <= 1'b0;
+    end else begin
+      if (restart) begin
+        magnitude_i <= trial;
+        ref_q       <= 1'b1;
+      end
+      if (mode && running && cycle == 7'(LAST_EDGE)) begin
+        if (ref_q) sign_q <= swap;
+        else       sign_i <= swap;
       end
     end
   end
@@ -119,14 +175,15 @@ module eis_seq (
       searching <= 1'b0;
       valid     <= 1'b0;
     end else begin
-      pd_n      <= running && cycle < 7'(LAST_EDGE);
+      pd_n      <= ready && (cycle < 7'(LAST_EDGE) || !last);
       rf_short  <= running && cycle < 7'(SHORT_END);
       az1       <= running && cycle < 7'(AZ1_END);
       az2       <= running && cycle < 7'(AZ2_END);
       bypass    <= running && cycle < 7'(BYPASS_END);
-      strobe    <= running && (cycle > 7'(SEARCH_START)) && (bit_offset == 3'd2);
+      strobe    <= running && (((cycle > 7'(SEARCH_START)) && (bit_offset == 3'd2))
+                               || (mode && cycle == 7'(SIGN_STROBE)));
       searching <= running && (cycle >= 7'(SEARCH_START)) && (cycle < 7'(LAST_EDGE));
-      valid     <= valid || (running && cycle == 7'(LAST_EDGE));
+      valid     <= valid || (running && last && cycle == 7'(LAST_EDGE));
     end
   end
 
@@ -135,7 +192,11 @@ module eis_seq (
   // so a short glitch on the selects has settled long before the comparator decides.
   assign row_select = searching ? 8'd1 << trial[5:3] : 8'd1;
   assign col_select = searching ? 8'd1 << trial[2:0] : 8'd1;
-  assign code       = valid ? trial : 6'd0;
+  // Give the power mode's code, or the signed codes of quadrature mode, once valid
+  // code_i and code_q are sign and magnitude, the sign high for a negative product.
+  assign code       = (valid && !mode) ? trial : 6'd0;
+  assign code_i     = (valid && mode) ? {sign_i, magnitude_i} : 7'd0;
+  assign code_q     = (valid && mode) ? {sign_q, trial} : 7'd0;
 
   // Send tap 0's selects inverted
   assign row0_n = !row_select[0];

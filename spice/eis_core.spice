@@ -1,7 +1,7 @@
 * eis_core top wiring
 
 .subckt eis_core vdd vss rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
-+ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 cmp
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 swap cmp
 
 * Bias and signal path
 xbias vdd vss ibias pd ib_mix ib_if ib_comp ib_dac vg_rf vg_lo eis_bias
@@ -11,7 +11,7 @@ xlpf vdd vss if_p if_n bypass lpf_p lpf_n eis_lpf
 
 * Threshold and decision
 xdac vdd vss ib_dac row0 row1 row2 row3 row4 row5 row6 row7
-+ col0 col1 col2 col3 col4 col5 col6 col7 dac zero eis_dac
++ col0 col1 col2 col3 col4 col5 col6 col7 swap dac zero eis_dac
 xcomp vdd vss lpf_p lpf_n dac zero az1 az2 strobe pd ib_comp cmp eis_comp
 
 * Estimated wire loads
@@ -40,5 +40,6 @@ cw_az1 az1 vss 20f
 cw_az2 az2 vss 20f
 cw_bypass bypass vss 20f
 cw_strobe strobe vss 20f
+cw_swap swap vss 20f
 cw_cmp cmp vss 10f
 .ends

@@ -1,5 +1,5 @@
 * eis_dac 64-unit rhigh string with 8 by 8 tap select
-.subckt eis_dac vdd vss ib_dac row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 out zero
+.subckt eis_dac vdd vss ib_dac row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 swap out zero
 
 * resistor string, tap k is k units above vss
 * Every unit is written alike, so one search-and-replace of w and l sets the full scale.
@@ -202,16 +202,30 @@ xcs62 tap62 col6_g bus7 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
 xcs63 tap63 col7_g bus7 vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
 
 * row switches, bus r onto out
-xrs0 bus0 row0_g out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
-xrs1 bus1 row1_g out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
-xrs2 bus2 row2_g out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
-xrs3 bus3 row3_g out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
-xrs4 bus4 row4_g out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
-xrs5 bus5 row5_g out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
-xrs6 bus6 row6_g out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
-xrs7 bus7 row7_g out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xrs0 bus0 row0_g tap_out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xrs1 bus1 row1_g tap_out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xrs2 bus2 row2_g tap_out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xrs3 bus3 row3_g tap_out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xrs4 bus4 row4_g tap_out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xrs5 bus5 row5_g tap_out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xrs6 bus6 row6_g tap_out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xrs7 bus7 row7_g tap_out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
 
 * zero path, tap 0 through one column and one row switch held on
 xzc vss vdd zbus vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
-xzr zbus vdd zero vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xzr zbus vdd zero_in vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+
+* sign crossbar, out and zero swapped while swap is high
+* Both paths pass one crossbar switch, sized as the tap switches, so in power mode the
+* zero path still matches the DAC path. Every switch is NMOS, because both sides sit
+* below 0.1 V. The sequencer moves swap only while code 0 is selected, when both sides
+* are at tap 0, so throwing it disturbs nothing stored on the reference capacitors.
+xswap_in_n swap_b swap vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1
+xswap_in_p swap_b swap vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1
+xswap_dr_n swap_g swap_b vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1
+xswap_dr_p swap_g swap_b vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1
+xstraight_t tap_out swap_b out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xstraight_z zero_in swap_b zero vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xcrossed_t tap_out swap_g zero vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
+xcrossed_z zero_in swap_g out vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
 .ends eis_dac

@@ -17,9 +17,11 @@ xinv_p control line vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1
 xinv_n control line vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends eis_pgate_restore
 
-.subckt eis_pgate vdd vss en clk vdd_seq clk_seq ready pd_n row0_n col0_n pd row0 col0
+.subckt eis_pgate vdd vss en clk mode vdd_seq clk_seq ready mode_l pd_n row0_n col0_n pd row0 col0
 + rf_short az1 az2 bypass strobe row1 row2 row3 row4 row5 row6 row7
-+ col1 col2 col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid
++ col1 col2 col3 col4 col5 col6 col7 swap ref_q code0 code1 code2 code3 code4 code5
++ code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 code_i6
++ code_q0 code_q1 code_q2 code_q3 code_q4 code_q5 code_q6 valid
 
 * Header
 * The thick-oxide PMOS leaks 0.08 nA/um at ff and 125 C against 1.2 nA/um for the thin one
@@ -64,6 +66,27 @@ xclk_nb clk_m en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xclk_out_p clk_seq clk_g vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1
 xclk_out_n clk_seq clk_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* Mode latch
+* mode_l follows the mode pin while en is low and holds it from en's rise, because the
+* sequencer's cells are off or cleared for the first 30 to 72 ns after en. The latch has
+* its own en inverter, so the header's large gate on enb does not slow its closing. All
+* twelve devices are minimum NMOS and 0.3 um PMOS on vdd, which leak least at 125 C, and
+* mode_l drives only gates of the sequencer's cells, so it never back-powers vdd_seq.
+xmode_en_n mode_enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmode_en_p mode_enb en vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1
+xmode_pass_n mode mode_enb mode_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmode_pass_p mode en mode_m vdd sg13_lv_pmos w=0.6u l=0.3u ng=1
+xmode_inv_n mode_mb mode_m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmode_inv_p mode_mb mode_m vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1
+* The feedback inverter acts only while en is high, so the pass gate never fights it while
+* the latch is open.
+xmode_fb_n mode_m mode_mb mode_fn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmode_fb_ne mode_fn en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmode_fb_p mode_m mode_mb mode_fp vdd sg13_lv_pmos w=0.6u l=0.3u ng=1
+xmode_fb_pe mode_fp mode_enb vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1
+xmode_out_n mode_l mode_mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmode_out_p mode_l mode_mb vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1
+
 * Controls high at the macro in reset
 xpd pd_n pd iso vdd vss eis_pgate_restore
 xrow0 row0_n row0 iso vdd vss eis_pgate_restore
@@ -89,11 +112,27 @@ xcol4 col4 iso vss eis_pgate_hold
 xcol5 col5 iso vss eis_pgate_hold
 xcol6 col6 iso vss eis_pgate_hold
 xcol7 col7 iso vss eis_pgate_hold
+xswap swap iso vss eis_pgate_hold
+xref_q ref_q iso vss eis_pgate_hold
 xcode0 code0 iso vss eis_pgate_hold
 xcode1 code1 iso vss eis_pgate_hold
 xcode2 code2 iso vss eis_pgate_hold
 xcode3 code3 iso vss eis_pgate_hold
 xcode4 code4 iso vss eis_pgate_hold
 xcode5 code5 iso vss eis_pgate_hold
+xcode_i0 code_i0 iso vss eis_pgate_hold
+xcode_i1 code_i1 iso vss eis_pgate_hold
+xcode_i2 code_i2 iso vss eis_pgate_hold
+xcode_i3 code_i3 iso vss eis_pgate_hold
+xcode_i4 code_i4 iso vss eis_pgate_hold
+xcode_i5 code_i5 iso vss eis_pgate_hold
+xcode_i6 code_i6 iso vss eis_pgate_hold
+xcode_q0 code_q0 iso vss eis_pgate_hold
+xcode_q1 code_q1 iso vss eis_pgate_hold
+xcode_q2 code_q2 iso vss eis_pgate_hold
+xcode_q3 code_q3 iso vss eis_pgate_hold
+xcode_q4 code_q4 iso vss eis_pgate_hold
+xcode_q5 code_q5 iso vss eis_pgate_hold
+xcode_q6 code_q6 iso vss eis_pgate_hold
 xvalid valid iso vss eis_pgate_hold
 .ends eis_pgate

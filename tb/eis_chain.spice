@@ -10,13 +10,19 @@
 
 vdd vdd 0 {vdd}
 xclock vdd clk rst_n en eis_clock_rig slot={slot}
+vmode mode_src 0 0
+rmode mode_src mode 100
 * Sequencer on its switched rail, behind the isolation gates
-xpgate vdd 0 en clk vdd_seq clk_seq ready pd_n row0_n col0_n pd row0 col0
+xpgate vdd 0 en clk mode vdd_seq clk_seq ready mode_l pd_n row0_n col0_n pd row0 col0
 + rf_short az1 az2 bypass strobe row1 row2 row3 row4 row5 row6 row7
-+ col1 col2 col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_pgate
-xseq vdd_seq clk_seq rst_n ready cmp
++ col1 col2 col3 col4 col5 col6 col7 swap ref_q code0 code1 code2 code3 code4 code5
++ code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 code_i6
++ code_q0 code_q1 code_q2 code_q3 code_q4 code_q5 code_q6 valid eis_pgate
+xseq vdd_seq clk_seq rst_n ready cmp mode_l
 + pd_n rf_short az1 az2 bypass strobe row0_n row1 row2 row3 row4 row5 row6 row7
-+ col0_n col1 col2 col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_seq_rig
++ col0_n col1 col2 col3 col4 col5 col6 col7 swap ref_q code0 code1 code2 code3 code4 code5
++ code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 code_i6
++ code_q0 code_q1 code_q2 code_q3 code_q4 code_q5 code_q6 valid eis_seq_rig
 xseqload vdd_seq clk_seq eis_seq_load
 
 xbias vdd ibias eis_bias_rig
@@ -25,7 +31,7 @@ xtone rf_in ref_p ref_n eis_tone_rig slot={slot}
 + off1={peak(off1)} off2={peak(off2)} off3={peak(off3)} off4={peak(off4)} off5={peak(off5)}
 + ph1={ph1} ph2={ph2} ph3={ph3} ph4={ph4} ph5={ph5}
 xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
-+ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 cmp eis_core
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 swap cmp eis_core
 
 * Solve with KLU, which cuts a conversion's time by about a third; no deck here runs .noise
 .option method=gear reltol=1e-3 klu

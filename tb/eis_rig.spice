@@ -6,18 +6,20 @@
 * load below still draws the cells' charge from the rail. Every output rests low in reset,
 * where d_cosim holds them through the operating point, and eis_pgate turns pd_n, row0_n
 * and col0_n back for the macro.
-.subckt eis_seq_rig vdd_seq clk rst_n en cmp
+.subckt eis_seq_rig vdd_seq clk rst_n en cmp mode
 + pd_n rf_short az1 az2 bypass strobe row0_n row1 row2 row3 row4 row5 row6 row7 col0_n col1 col2
-+ col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid
-ain [clk rst_n en cmp] [dclk drst den dcmp] eis_rig_in
-aseq [dclk drst den dcmp] [dpdn drfs daz1 daz2 dbyp dstb
-+ dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0n dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0n
-+ dk5 dk4 dk3 dk2 dk1 dk0 dval] eis_rig_seq
++ col3 col4 col5 col6 col7 swap ref_q code0 code1 code2 code3 code4 code5
++ code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 code_i6 code_q0 code_q1 code_q2 code_q3 code_q4 code_q5 code_q6 valid
+ain [clk rst_n en cmp mode] [dclk drst den dcmp dmode] eis_rig_in
+aseq [dclk drst den dcmp dmode] [dpdn drfs daz1 daz2 dbyp dstb
++ dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0n dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0n dswap drefq
++ dk5 dk4 dk3 dk2 dk1 dk0 di6 di5 di4 di3 di2 di1 di0 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dval] eis_rig_seq
 aout [dpdn drfs daz1 daz2 dbyp dstb
-+ dr0n dr1 dr2 dr3 dr4 dr5 dr6 dr7 dc0n dc1 dc2 dc3 dc4 dc5 dc6 dc7 dk0 dk1 dk2 dk3 dk4 dk5 dval]
++ dr0n dr1 dr2 dr3 dr4 dr5 dr6 dr7 dc0n dc1 dc2 dc3 dc4 dc5 dc6 dc7 dswap drefq dk0 dk1 dk2 dk3 dk4 dk5
++ di0 di1 di2 di3 di4 di5 di6 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dval]
 + [pd_n rf_short az1 az2 bypass strobe
-+ row0_n row1 row2 row3 row4 row5 row6 row7 col0_n col1 col2 col3 col4 col5 col6 col7
-+ code0 code1 code2 code3 code4 code5 valid] eis_rig_out
++ row0_n row1 row2 row3 row4 row5 row6 row7 col0_n col1 col2 col3 col4 col5 col6 col7 swap ref_q
++ code0 code1 code2 code3 code4 code5 code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 code_i6 code_q0 code_q1 code_q2 code_q3 code_q4 code_q5 code_q6 valid] eis_rig_out
 .model eis_rig_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model eis_rig_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/eis_seq.vvp"]
 .model eis_rig_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
@@ -25,6 +27,7 @@ aout [dpdn drfs daz1 daz2 dbyp dstb
 * Sequencer input pins
 ccmp cmp 0 10f
 cclk clk 0 10f
+cmode mode 0 10f
 .ends
 
 * Clock, reset and enable

@@ -3,20 +3,22 @@
 `timescale 1ns / 1ps
 
 module eis_seq_cosim (
-  input  logic [3:0]  inputs,
-  output logic [28:0] outputs
+  input  logic [4:0]  inputs,
+  output logic [44:0] outputs
 );
 
-  // Unpack the one input vector (clk, rst_n, en, cmp)
-  logic       pd_n, rf_short, az1, az2, bypass, strobe, row0_n, col0_n, valid;
+  // Unpack the one input vector (clk, rst_n, en, cmp, mode)
+  logic       pd_n, rf_short, az1, az2, bypass, strobe, row0_n, col0_n, swap, ref_q, valid;
   logic [7:1] row, col;
   logic [5:0] code;
+  logic [6:0] code_i, code_q;
 
   eis_seq sequencer (
-    .clk      (inputs[3]),
-    .rst_n    (inputs[2]),
-    .en       (inputs[1]),
-    .cmp      (inputs[0]),
+    .clk      (inputs[4]),
+    .rst_n    (inputs[3]),
+    .en       (inputs[2]),
+    .cmp      (inputs[1]),
+    .mode     (inputs[0]),
     .pd_n     (pd_n),
     .rf_short (rf_short),
     .az1      (az1),
@@ -27,13 +29,18 @@ module eis_seq_cosim (
     .row      (row),
     .col0_n   (col0_n),
     .col      (col),
+    .swap     (swap),
+    .ref_q    (ref_q),
     .code     (code),
+    .code_i   (code_i),
+    .code_q   (code_q),
     .valid    (valid)
   );
 
   // Pack the one output vector, in the order of the deck's bridge
   // Every output rests low in reset, which is also where d_cosim holds them through the
   // operating point.
-  assign outputs = {pd_n, rf_short, az1, az2, bypass, strobe, row, row0_n, col, col0_n, code, valid};
+  assign outputs = {pd_n, rf_short, az1, az2, bypass, strobe, row, row0_n, col, col0_n, swap, ref_q,
+                    code, code_i, code_q, valid};
 
 endmodule

@@ -8,7 +8,7 @@ eisprobe offset after auto-zero, fine readout
 vdd vdd 0 {vdd}
 xbias vdd ibias eis_bias_rig
 xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
-+ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 cmp eis_core
++ row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 swap cmp eis_core
 
 * Auto-zero and release
 * The controls come from sources through 100 ohm, because this bench holds the DAC at
@@ -46,6 +46,7 @@ rcol4 deselect col4 100
 rcol5 deselect col5 100
 rcol6 deselect col6 100
 rcol7 deselect col7 100
+rswap deselect swap 100
 
 * In-phase tone swept through zero and back
 brf rf_src 0 v = 2 * v(fine_env) * sin(2*pi*400e6*time)

@@ -9,6 +9,7 @@ vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
+vmode mode 0 0
 
 * Comparator with a spur between codes 42 and 43
 * cmp is high while the trial that row and col select lies below 42.5, so the search keeps
@@ -22,12 +23,16 @@ rcmp cmp_ideal cmp 1k
 ccmp cmp 0 20f
 
 * Routed cells behind the header, each control loaded as by the macro
-xpgate vdd 0 en clk vdd_seq clk_seq ready pd_n row0_n col0_n pd row0 col0
+xpgate vdd 0 en clk mode vdd_seq clk_seq ready mode_l pd_n row0_n col0_n pd row0 col0
 + rf_short az1 az2 bypass strobe row1 row2 row3 row4 row5 row6 row7
-+ col1 col2 col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_pgate
-xseq vdd_seq 0 clk_seq rst_n ready cmp
++ col1 col2 col3 col4 col5 col6 col7 swap ref_q code0 code1 code2 code3 code4 code5
++ code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 code_i6
++ code_q0 code_q1 code_q2 code_q3 code_q4 code_q5 code_q6 valid eis_pgate
+xseq vdd_seq 0 clk_seq rst_n ready cmp mode_l
 + pd_n rf_short az1 az2 bypass strobe row0_n row1 row2 row3 row4 row5 row6 row7
-+ col0_n col1 col2 col3 col4 col5 col6 col7 code0 code1 code2 code3 code4 code5 valid eis_seq_cells
++ col0_n col1 col2 col3 col4 col5 col6 col7 swap ref_q code0 code1 code2 code3 code4 code5
++ code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 code_i6
++ code_q0 code_q1 code_q2 code_q3 code_q4 code_q5 code_q6 valid eis_seq_cells
 cpd pd 0 20f
 crf_short rf_short 0 20f
 caz1 az1 0 20f

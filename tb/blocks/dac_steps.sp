@@ -65,8 +65,11 @@ vcol7 col7 0 pwl(0n 0 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0 920n 0 920.1n {vdd
 + 2240.1n 0 2520n 0 2520.1n {vdd} 2560n {vdd} 2560.1n 0 2840n 0 2840.1n {vdd} 2880n {vdd} 
 + 2880.1n 0 3160n 0 3160.1n {vdd} 3200n {vdd} 3200.1n 0)
 
+* Power mode, crossbar straight
+vswap swap 0 0
+
 xdut vdd 0 ib_dac row0 row1 row2 row3 row4 row5 row6 row7
-+ col0 col1 col2 col3 col4 col5 col6 col7 out zero eis_dac
++ col0 col1 col2 col3 col4 col5 col6 col7 swap out zero eis_dac
 
 * reference capacitor of the comparator on each output
 cout out 0 0.2p

@@ -24,10 +24,11 @@ vcol4 col4 0 0
 vcol5 col5 0 0
 vcol6 col6 0 0
 vcol7 col7 0 0
+vswap swap 0 0
 
 xbias vdd 0 ibias pd ib_mix ib_if ib_comp ib_dac vg_rf vg_lo eis_bias
 xdut vdd 0 ib_dac row0 row1 row2 row3 row4 row5 row6 row7
-+ col0 col1 col2 col3 col4 col5 col6 col7 out zero eis_dac
++ col0 col1 col2 col3 col4 col5 col6 col7 swap out zero eis_dac
 xlmx ib_mix ib_mix 0 0 sg13_lv_nmos w=5u l=1u ng=2
 xlif ib_if ib_if 0 0 sg13_lv_nmos w=5u l=1u ng=2
 xlcp ib_comp ib_comp 0 0 sg13_lv_nmos w=5u l=1u ng=2
