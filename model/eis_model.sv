@@ -27,15 +27,17 @@ module eis_model #(
   input  logic [7:1] row,
   input  logic       col0_n,
   input  logic [7:1] col,
+  input  logic       swap,           // sign crossbar thrown
+  input  logic       ref_q,          // reference advanced by 90 degrees
   output logic       cmp
 );
 
   localparam real PI = 3.14159265358979;
 
-  real mixer_gain, ifamp_gain, lag_rad;
+  real mixer_gain, ifamp_gain, lag_rad, reference_rad;
   real decay1, decay2;
   real product, ladder_in, node1, ladder_out;
-  real stored_signal, stored_dac, dac_mv, dac_v;
+  real stored_signal, stored_dac, dac_mv, dac_v, crossbar;
   logic select_ok;
   logic pd;
   logic [7:0] row_select, col_select;
@@ -72,13 +74,15 @@ module eis_model #(
     dac_v     = dac_mv * 1.0e-3;
   end
 
-  // In-phase product at the mixer output
+  // Product at the mixer output, the reference advanced a quarter turn by ref_q
   // The mixer gain is taken with the spur in phase, so the lag is divided out again.
   always @* begin
+    reference_rad = (ref_q === 1'b1) ? PI / 2.0 : 0.0;
     if (pd === 1'b1 || rf_short === 1'b1)
       product = 0.0;
     else
-      product = mixer_gain * rf_peak_v * $cos(rf_phase_deg * PI / 180.0 - lag_rad) / $cos(lag_rad);
+      product = mixer_gain * rf_peak_v * $cos(rf_phase_deg * PI / 180.0 - reference_rad - lag_rad)
+                / $cos(lag_rad);
   end
 
   // Step the IF amplifier and the ladder's two poles
@@ -101,14 +105,17 @@ module eis_model #(
   end
 
   // Decide on each strobe, hold until the next, clear in power-down
-  // A select that is not one-hot leaves the DAC floating, so the decision is unknown.
+  // A select that is not one-hot leaves the DAC floating, and an unknown swap leaves the
+  // crossbar unknown, so the decision is unknown in either case. With swap high the crossbar
+  // puts the DAC's step on the other reference capacitor, so it enters with the opposite sign.
   always @(posedge strobe or posedge pd) begin
+    crossbar = (swap === 1'b1) ? -1.0 : 1.0;
     if (pd === 1'b1)
       cmp <= 1'b0;
-    else if (!select_ok)
+    else if (!select_ok || $isunknown(swap))
       cmp <= 1'bx;
     else
-      cmp <= ((ladder_out - stored_signal) - (dac_v - stored_dac) + OFFSET_MV * 1.0e-3) > 0.0;
+      cmp <= ((ladder_out - stored_signal) - crossbar * (dac_v - stored_dac) + OFFSET_MV * 1.0e-3) > 0.0;
   end
 
   initial cmp = 1'b0;

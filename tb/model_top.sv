@@ -17,15 +17,18 @@ module eis_model_top #(
   logic       rst_n;
   logic       en;
   logic       cmp;
-  logic       pd_n, rf_short, az1, az2, bypass, strobe, row0_n, col0_n, valid;
+  logic       mode;
+  logic       pd_n, rf_short, az1, az2, bypass, strobe, row0_n, col0_n, swap, ref_q, valid;
   logic [7:1] row, col;
   logic [5:0] code;
+  logic [6:0] code_i, code_q;
   real        level_dbm, rf_peak_v, phase_deg;
+  int         mode_number;
   int         cycles;
 
   eis_seq sequencer (
-    .clk, .rst_n, .en, .cmp, .pd_n, .rf_short, .az1, .az2, .bypass, .strobe,
-    .row0_n, .row, .col0_n, .col, .code, .valid
+    .clk, .rst_n, .en, .cmp, .mode, .pd_n, .rf_short, .az1, .az2, .bypass, .strobe,
+    .row0_n, .row, .col0_n, .col, .swap, .ref_q, .code, .code_i, .code_q, .valid
   );
 
   eis_model #(
@@ -38,10 +41,15 @@ module eis_model_top #(
     .DAC_CODE0_MV      (DAC_CODE0_MV)
   ) chain (
     .rf_peak_v, .rf_phase_deg (phase_deg), .pd_n, .rf_short, .az1, .az2, .bypass, .strobe,
-    .row0_n, .row, .col0_n, .col, .cmp
+    .row0_n, .row, .col0_n, .col, .swap, .ref_q, .cmp
   );
 
   always #10 clk = ~clk;
+
+  // Turn sign and magnitude into a signed number
+  function automatic int signed_code(input logic [6:0] value);
+    return value[6] ? -int'(value[5:0]) : int'(value[5:0]);
+  endfunction
 
   initial begin
     // Take the level in dBm into 50 ohm and set the peak at the pin
@@ -53,6 +61,15 @@ module eis_model_top #(
 
     // Take the spur's phase against the reference, in phase unless given
     if (!$value$plusargs("phase_deg=%f", phase_deg)) phase_deg = 0.0;
+
+    // Take the power mode unless +mode=1 asks for quadrature
+    // mode is held for the whole run, as eis_pgate's latch holds it from en's rise.
+    if (!$value$plusargs("mode=%d", mode_number)) mode_number = 0;
+    if (mode_number != 0 && mode_number != 1) begin
+      $display("error: +mode=%0d, expected 0 or 1", mode_number);
+      $fatal(1);
+    end
+    mode = 1'(mode_number);
 
     // Assert reset after time zero, so the flops see its edge
     #1 rst_n = 1'b0;
@@ -68,11 +85,18 @@ module eis_model_top #(
       @(posedge clk);
       cycles++;
     end
-    if (valid !== 1'b1 || $isunknown(code)) begin
+    if (valid !== 1'b1 || $isunknown({code, code_i, code_q})) begin
       $display("error: no valid code after %0d cycles", cycles);
       $fatal(1);
     end
-    $display("code = %0d", code);
+
+    // Print the power mode's code, or the signed codes of quadrature mode
+    if (mode) begin
+      $display("code_i = %0d", signed_code(code_i));
+      $display("code_q = %0d", signed_code(code_q));
+    end else begin
+      $display("code = %0d", code);
+    end
     $finish;
   end
 
