@@ -844,29 +844,71 @@ def test_logic_clean(work):
         assert count == 0, (bench, count, output[-2000:])
 
 
-def test_logic_fault_caught(work):
-    """The planted release-order slip fails the logic bench."""
+def patched_bench(work, fault):
+    """Run the logic bench on a copy of the sequencer with a planted fault applied."""
     copy = work / "project"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(ROOT / "rtl" / "eis_seq.sv", copy / "rtl")
-    patch = ROOT / "tests" / "faults" / "az_release_order.patch"
+    patch = ROOT / "tests" / "faults" / fault
     result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     sources = [copy / "rtl" / "eis_seq.sv", ROOT / "model" / "eis_model.sv"]
-    count, output = LOGIC.run_bench(ROOT / "tb" / "logic" / "eis_seq_tb.sv", "failures",
-                                    sources, work)
+    return LOGIC.run_bench(ROOT / "tb" / "logic" / "eis_seq_tb.sv", "failures", sources, work)
+
+
+def failed_cases(output):
+    """Name each case with a failed check."""
+    return {match.group(1) for match in re.finditer(r"check failed in (.+?) at \d+ ps:", output)}
+
+
+def power_cases(output):
+    """Name each case that ended in a power-mode code."""
+    return {match.group(1) for match in re.finditer(r"^\s*(.+?): code \d+, model", output, re.M)}
+
+
+def test_logic_fault_caught(work):
+    """The planted release-order slip fails the logic bench."""
+    count, output = patched_bench(work, "az_release_order.patch")
     assert count > 0 and "az2 falls" in output, (count, output[-2000:])
 
 
+def test_logic_sign_fault_caught(work):
+    """The planted slip that forgets the sign fails quadrature cases alone, on their codes."""
+    count, output = patched_bench(work, "quad_sign_xor.patch")
+    assert count > 0, output[-2000:]
+    assert "registered, but the comparator's decisions give" in output, output[-2000:]
+    assert "codes from the model" in output, output[-2000:]
+    power = power_cases(output)
+    assert len(power) > 20, power
+    assert failed_cases(output) and not failed_cases(output) & power, failed_cases(output) & power
+
+
+def test_logic_mode_pin_caught(work):
+    """A sequencer that reads the mode pin, not eis_pgate's latch, fails in both modes."""
+    bench = (ROOT / "tb" / "logic" / "eis_seq_tb.sv").read_text()
+    assert bench.count(".mode     (mode_l),") == 1
+    copy = work / "eis_seq_tb.sv"
+    copy.write_text(bench.replace(".mode     (mode_l),", ".mode     (mode),"))
+    count, output = LOGIC.run_bench(copy, "failures", logic_sources(work), work)
+    failed = failed_cases(output)
+    assert count > 0 and "strobes, expected 7" in output, (count, output[-2000:])
+    assert "quadrant 2 at 135 degrees" in failed, failed
+    assert "power mode after quadrature, mode raised after en" in failed, failed
+    assert "-55 dBm" not in failed, failed
+
+
 def test_logic_reset_sees_unknown(work):
-    """A flop left out of the reset shows as unknown outputs."""
+    """A flop left out of the reset shows as unknown outputs, ref_q in both modes' windows."""
     text = (ROOT / "rtl" / "eis_seq.sv").read_text()
-    assert text.count("valid     <= 1'b0;") == 1
-    sources = logic_sources(work, text.replace("valid     <= 1'b0;", ""))
-    count, output = LOGIC.run_bench(ROOT / "tb" / "logic" / "eis_seq_reset.sv",
-                                    "reset_unknowns", sources, work)
-    assert count > 0 and "unknown with en low after reset: valid" in output, (count, output)
+    for line, name, modes in (("valid     <= 1'b0;", "valid", (0,)), ("ref_q       <= 1'b0;", "ref_q", (0, 1))):
+        assert text.count(line) == 1, line
+        sources = logic_sources(work, text.replace(line, ""))
+        count, output = LOGIC.run_bench(ROOT / "tb" / "logic" / "eis_seq_reset.sv",
+                                        "reset_unknowns", sources, work)
+        for mode in modes:
+            assert f"unknown with en low after reset in mode {mode}: {name}" in output, (name, output)
+        assert count > 0, (name, count)
 FLOW_STAGE = pathlib.Path("ihp-sg13g2") / "eis_seq" / "base"
 
 
@@ -1145,6 +1187,53 @@ def test_model_conversion_in_icarus(work):
     p20, readings = MODEL.find_p20(convert, MODEL.model_seed(figures), MODEL.MODEL_CONVERSIONS)
     assert p20 == -550 and readings[-550] == 20 and readings[-551] == 19, readings
     assert convert(-90.0) == 0 and convert(-20.0) == 63
+
+
+def model_codes(text):
+    """Read the signed codes that the model top prints in quadrature mode."""
+    codes = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(code_[iq]) = (-?\d+)", line.strip())
+        if match:
+            assert match.group(1) not in codes, text
+            codes[match.group(1)] = int(match.group(2))
+    assert set(codes) == {"code_i", "code_q"}, text
+    return codes["code_i"], codes["code_q"]
+
+
+def test_model_quadrature_in_icarus(work):
+    """ref_q turns the reference by 90 degrees, and each code keeps its sign.
+
+    At -49 dBm the chain reads 40.13 codes with the spur in phase, so 40.62 on its in-phase
+    axis with a 9 degree lag. A spur at 144 degrees then reads I -28 and Q +28, one at 39
+    degrees 35 and 20, one at 219 degrees -35 and -20, and one on each axis 40 or -40 and 0.
+    A swapped I and Q, a lost sign or a factor of 2 reads otherwise, and a garbled mode
+    stops the run.
+    """
+    class Corner:
+        folder = work
+    figures = {"mixer_gain_db": 14.0, "mixer_lag_deg": 9.0, "ifamp_gain_db": 20.0, "ladder_pole1_mhz": 16.0,
+               "ladder_pole2_mhz": 1.5, "dac_full_scale_mv": 89.68, "dac_code0_mv": 0.0}
+    image = MODEL.build_model(Corner, figures)
+
+    def run(*plusargs):
+        return subprocess.run(["vvp", "-n", str(image), "+level_dbm=-49.0", *plusargs], capture_output=True,
+                              text=True, timeout=60)
+
+    for phase, expected in ((144.0, (-28, 28)), (39.0, (35, 20)), (9.0, (40, 0)), (-81.0, (0, -40)),
+                            (219.0, (-35, -20))):
+        result = run("+mode=1", f"+phase_deg={phase}")
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert model_codes(result.stdout) == expected, (phase, result.stdout)
+
+    # Keep the power mode's one code, in phase and at 144 degrees
+    assert MODEL.read_code(run("+mode=0", "+phase_deg=9").stdout) == 40
+    assert MODEL.read_code(run("+phase_deg=144").stdout) == 0
+
+    # Refuse a mode that is not 0 or 1
+    for garbled in ("+mode=2", "+mode=-1"):
+        result = run(garbled)
+        assert result.returncode != 0 and "code" not in result.stdout.replace("expected", ""), result.stdout
 
 
 def raises(error, action, *args):
