@@ -660,8 +660,9 @@ Using the model
 ---------------
 
 ``model/eis_model.sv`` stands in for ``eis_core`` in your chip-level simulations. It has the
-macro's control pins (pd, rf_short, az1, az2, bypass, strobe, row, col and cmp), so you
-connect it to ``eis_seq`` exactly as the transistors are connected. The RF port and the
+macro's control pins (pd_n, rf_short, az1, az2, bypass, strobe, row0_n, row, col0_n, col,
+swap, ref_q and cmp), so you connect it to ``eis_seq`` exactly as the transistors are
+connected, with pd, row0 and col0 taken as the sequencer sends them. The RF port and the
 reference are replaced by two real inputs: the spur's peak at rf_in in volts
 (``rf_peak_v``) and its phase against the reference in degrees (``rf_phase_deg``). A -55 dBm
 spur is ``rf_peak_v = 0.562e-3``. The model assumes the reference at its specified level.
@@ -674,6 +675,12 @@ comparator stores the ladder and the threshold, and on each strobe it compares w
 moved since. The threshold is the code times the full scale over 64. A select that is not
 one-hot leaves the threshold floating, and the model then decides X. pd clears the
 decision, and rf_short removes the spur.
+
+In quadrature mode ref_q advances the reference by 90 degrees, so the product follows the
+sine of the phase less the lag instead of its cosine, with the same gain. While swap is
+high the crossbar turns the threshold over, so the code's step enters the decision with
+the opposite sign, and an unknown swap gives X as a floating select does. Both pins stay
+low in the power mode.
 
 .. list-table::
    :header-rows: 1
@@ -762,7 +769,8 @@ A typical-corner instance looks like this:
    ) detector (
      .rf_peak_v    (spur_peak_v),
      .rf_phase_deg (spur_phase_deg),
-     .pd, .rf_short, .az1, .az2, .bypass, .strobe, .row, .col, .cmp
+     .pd_n, .rf_short, .az1, .az2, .bypass, .strobe, .row0_n, .row, .col0_n, .col,
+     .swap, .ref_q, .cmp
    );
 
 The model has no noise and no nonlinearity, so it reads the transistors' codes only within

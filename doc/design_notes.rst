@@ -264,6 +264,43 @@ Stale flow after a change of its settings
    synthesis had renamed. ``make flow`` now starts afresh when anything in ``flow/`` is newer
    than the last run's log.
 
+Logic bench in quadrature mode
+------------------------------
+
+Figures in this section are from ``make logic``, the RTL with the model in Icarus.
+
+Quadrature ports left unconnected
+   After the quadrature ports were added to the sequencer, the logic bench, the reset test
+   and the model's top still instanced it without mode, swap, ref_q, code_i and code_q.
+   Icarus leaves an unconnected input floating, so the sequencer could not tell whether
+   its conversion was the last, and valid never rose. The logic bench gave 1596 failures,
+   the reset test 6 unknown outputs, and the model's top no valid code, so the model bench
+   could not find the model's p20. Every instance now connects the new ports, the model
+   takes swap and ref_q, and the model's top holds mode at 0 unless it is given +mode=1.
+
+Mode pin set with en
+   The first quadrature cases set the mode pin and raised en in the same time step. The
+   model of eis_pgate's latch, transparent only while en is low, kept the old level, and
+   every quadrature case ran the power mode (1624 failures). The bench now sets the pin 1
+   ns ahead of en, and en still rises exactly three cycles after it fell. The latch on the
+   chip needs the same order.
+
+swap high in the cycle of valid
+   The bench first expected swap low in the cycle where valid rises, which gave 18
+   failures. The sequencer clears swap on the edge after the selects return to code 0, so
+   the crossbar never switches on the same edge as a select. The bench now expects swap low
+   from the next cycle and checks on every edge that swap moves only while code 0 is
+   selected before and after it.
+
+Case names shared between modes
+   The quadrature case at 180 degrees was first named like the power mode's anti-phase
+   case, and the test of the planted sign fault, which sorts the failed cases by mode from
+   their names, counted it as a power-mode failure. Every case name is now unique.
+
+Unpacked parameter arrays
+   Icarus 13 refuses an unpacked array as a parameter ("sorry: unpacked array parameters
+   are not supported yet"), so the three wake-up delays are three named parameters.
+
 Recorded runs
 -------------
 

@@ -395,7 +395,9 @@ built.
      - serious
      - The logic bench puts eis_pgate's wake-up delay and a model of its mode latch ahead
        of the sequencer and drops mode 20 ns after en.
-     - Quadrature mode (pending): the logic bench and the quadrature deck.
+     - The logic bench (``make logic``), with ready 30, 51 or 72 ns after en and the mode
+       pin dropped 20 ns after en in every quadrature case. A sequencer wired to the pin
+       fails it. The quadrature deck is pending.
 
 The same reading showed that an output held high at a cell's side would forward-bias that
 cell's output PMOS into the unpowered well and charge vdd_seq. eis_pgate therefore holds

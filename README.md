@@ -276,21 +276,39 @@ line for each failed check and then `failures`, the number of failed checks. The
 (`tb/logic/eis_seq_reset.sv`) prints `reset_unknowns`. Both rows hold at zero, and no
 corner bears on them.
 
-The bench runs 28 whole conversions and cuts 9 short with en or rst_n. Each is traced
-with one sample a clock cycle and checked as follows.
+The bench reaches the sequencer through a model of eis_pgate, as the chip does. The
+sequencer's en is eis_pgate's `ready`, which rises 30, 51 or 72 ns after the bench's en
+(the cases take the three in turn) and falls with en at once, so a pulse of en shorter than
+the delay never reaches the sequencer. The sequencer's mode comes from a model of
+eis_pgate's mode latch, which is transparent while en is low and closes when en rises. The
+bench sets the mode pin 1 ns ahead of en. In every quadrature case it drops the pin 20 ns
+after en, before the sequencer's first edge, so a sequencer that read the pin would run
+the power mode. In two power-mode cases it raises the pin 20 ns after en instead.
+
+The bench runs 32 power-mode conversions and 36 quadrature measurements whole and cuts 19
+short with en or rst_n. Each is traced with one sample a clock cycle from the first edge
+after ready and checked as follows.
 
 | Check | Passes when |
 |---|---|
 | phase lengths | pd falls after 2 cycles of synchroniser, auto-zero lasts 32 cycles with the ladder bypassed in the first 24, release takes 2, the first trial comes 32 cycles after rf_short falls, the search takes 18, and valid rises in cycle 87 |
-| release order | az1, az2 and rf_short fall in that order, on three successive edges, and never rise again |
+| release order | az1, az2 and rf_short fall in that order, on three successive edges, and never rise again in the conversion |
 | bypass | high in the first 24 cycles of auto-zero and nowhere else |
 | strobes | six strobes, each high for one cycle, in the third cycle of each bit |
 | selects | row and col are one-hot at every strobe and select code 0 outside the search |
 | search | each trial sets the next bit on the comparator's earlier decisions, and the registered code equals those decisions |
 | code | the code agrees with the model (see below) |
 | valid | valid, a stable code, pd high and code 0 selected are held until en falls, and everything clears within 1 ns of en falling |
-| enable | en low for exactly three cycles starts a clean conversion, and en dropped in the synchroniser, auto-zero, release, settling, the first strobe or the last strobe clears the outputs with no valid |
-| reset | rst_n asserted during a conversion clears the outputs, and released 1, 10 or 19 ns after a clock edge with en high it starts a conversion whose phases keep their full length |
+| wake-up | every output rests at its reset level at each clock edge between en and ready, and en dropped 25 ns after it rose never starts the sequencer |
+| quadrature sequence | two conversions, each with the phase lengths, release order, strobes and selects above, then one idle cycle with every control low and pd low at the macro, and valid in cycle 173 |
+| sign | one more strobe comes at code 0, three cycles ahead of the MSB trial, and swap takes its inverted decision on the next edge, holds it through the search, is low again one cycle after code 0 returns, and moves only while code 0 is selected on both sides of the edge |
+| signed search | each trial sets the next bit on the earlier decisions XOR the sign, and code_i and code_q equal the sign and those decisions |
+| ref_q | low through the first conversion, high from the idle cycle until en falls |
+| codes of the modes | code_i and code_q are zero in the power mode and until valid, code is zero in quadrature mode, and swap and ref_q stay low in the power mode |
+| valid time | at most 2 us from en in the power mode and 4 us in quadrature mode |
+| enable | en low for exactly three cycles starts a clean conversion, and en dropped in the synchroniser, auto-zero, release, settling, the first strobe or the last strobe clears the outputs with no valid, as it does in quadrature mode at the first conversion's last strobe, in the idle cycle, in the second auto-zero, at the second sign strobe and at the last strobe |
+| reset | rst_n asserted during a conversion clears the outputs, and released 1, 10 or 19 ns after a clock edge with en high it starts a conversion whose phases keep their full length, in both modes |
+| modes in turn | a power-mode conversion after a quadrature one and the reverse, so the latch and the clear see each change |
 
 The expected code is taken from the model's own equations and parameters: the in-phase
 level at the comparator over one code, rounded down and limited to 0 to 63. Where that
@@ -301,13 +319,28 @@ parameters). The tones include codes 0 and 63, a tone above full scale, a level 
 threshold, codes 21 and 42 (alternating bits) and two tones whose in-phase product is
 negative (180 and 100 degrees).
 
+In quadrature mode the same equations give a signed level for each conversion, the second
+with the reference advanced by 90 degrees, and the margin is taken at the sign strobe, 29
+cycles after release. The sign must match the level's, and the magnitude is the level's
+size rounded down and limited to 63. A level within the margin of zero passes with either
+sign and magnitude 0. The model decides an exact zero as negative, so with no tone both
+codes read -0. The spurs lie in all four quadrants, on both sides of both axes, less than a
+code either side of zero, at magnitudes 1, 21, 42 and 63, and above full scale.
+
+| Valid time | Power mode | Quadrature mode |
+|---|---|---|
+| clock edges from en to the edge that registers valid, 72 ns wake-up | 91 (1.808 us) | 177 (3.528 us) |
+| clock edges from the release of rst_n with en high | 87 | 173 |
+
 The chip asserts rst_n from power-up, before its inputs are defined, so the reset test
-starts rst_n and en unknown and drives both low at 1 ns. It releases rst_n between clock
-edges with en low and then raises en. It samples every output bit twice a cycle, and
-`reset_unknowns` is the number of bits found unknown with en low plus the number found
-unknown in the 100 cycles after en rises. Note that a testbench which declares rst_n and en
-low at time zero gives the clear no falling edge in Icarus, so every flop stays unknown.
-The chip's clear acts on its level, and the RTL is unchanged.
+starts rst_n, en and mode unknown and drives them low at 1 ns. It releases rst_n between
+clock edges with en low and then raises en for 200 cycles, long enough for a quadrature
+valid. It runs once in the power mode and then, after asserting rst_n again, in quadrature
+mode. It samples every output bit twice a cycle, and `reset_unknowns` is the number of bits
+found unknown with en low plus the number found unknown after en rises, over both modes.
+Note that a testbench which declares rst_n and en low at time zero gives the clear no
+falling edge in Icarus, so every flop stays unknown. The chip's clear acts on its level,
+and the RTL is unchanged.
 
 `tb/logic/run_logic.py` prints the two figures only when both benches compiled, ran to
 their end with status 0 and printed their count once, as a whole number. Each bench stops
@@ -316,21 +349,34 @@ no figure.
 
 | Figure | Value | Run |
 |---|---|---|
-| `failures` | 0 of 6301 checks | the `logic` bench of the clean-clone CI run, RTL and model |
+| `failures` | 0 of 41918 checks, 11183 clock cycles | `make logic` on ff335c8, RTL and model, 1.4 s of CPU |
 | `reset_unknowns` | 0 | the same run |
-| `failures` with `tests/faults/az_release_order.patch` applied | 140 | the same run's fault check |
+| `failures` with `tests/faults/az_release_order.patch` applied | 520 | `make logic` on a copy of ff335c8 with the patch applied |
+| `failures` with `tests/faults/quad_sign_xor.patch` applied | 294, in 28 quadrature measurements and no power-mode conversion | the same, with this patch |
+| `failures` with the sequencer's mode taken from the pin | 812 | the same, with the bench's `.mode (mode_l)` changed to `.mode (mode)`, not committed |
 
-The planted fault releases az2 one cycle ahead of az1. The model's code does not change,
-and the release-order checks catch it.
+The planted fault `az_release_order` releases az2 one cycle ahead of az1. The model's code
+does not change, and the release-order checks catch it. The planted fault `quad_sign_xor`
+keeps each magnitude bit on cmp alone. swap stays low in the power mode, so every
+power-mode conversion passes. Every quadrature measurement with a negative code fails on
+its codes, because a negative product under 32 codes reads 63 and a larger one reads 0. A
+sequencer wired to the mode pin runs the power mode in every quadrature case (six strobes,
+no ref_q, no second conversion), and the quadrature mode in the power-mode cases whose pin
+rises after en.
 
 ## Model
 
 `model/eis_model.sv` is a real-number model of `eis_core` with the same control pins. It
 takes the spur's peak at rf_in (`rf_peak_v`) and its phase, multiplies them by the mixer
 and IF gains, filters the product through two poles, stores the ladder and DAC levels
-while either comparator stage is auto-zeroed, and decides on each strobe. Its parameters
-are block figures at one corner, which the model bench sets from its own short decks in
-`tb/model/`.
+while either comparator stage is auto-zeroed, and decides on each strobe. With ref_q high
+the reference is advanced by 90 degrees, so the product follows the sine of the phase less
+the lag, and with swap high the DAC's step enters the decision with the opposite sign, as
+the crossbar in eis_dac gives it. Both pins stay low in the power mode, so its figures are
+unchanged. Its parameters are block figures at one corner, which the model bench sets from
+its own short decks in `tb/model/`. The model bench converts in the power mode. The model
+top (`tb/model_top.sv`) also runs a quadrature measurement with `+mode=1` and then prints
+`code_i` and `code_q` as signed numbers.
 
 | Parameter | Figure | Deck |
 |---|---|---|
