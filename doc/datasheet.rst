@@ -18,8 +18,8 @@ a code from 0 to 63, about 64 times the spur's peak over 1.78 mV.
   rf_in --[input switch]--[folded Gilbert]--[IF amp x2]--[RC ladder]--[comparator]--> cmp
               ^ rf_short      14 dB          2 x 10 dB     <= 2 MHz       ^   ^ az1 az2 strobe
               |                                                           |   |
-              +------------------------ eis_seq (SystemVerilog) ---------+   +-- [string DAC] <-- row, col
-                                          clk rst_n en --> code[5:0] valid
+              +------------------------ eis_seq (SystemVerilog) ---------+   +-- [string DAC] <-- row, col, swap
+                                clk rst_n en mode --> code[5:0] code_i code_q ref_q valid
 
 The IP comes as three parts that you join at chip level: the analog macro ``eis_core`` (six
 leaf cells in SPICE, with eis_mixer and eis_ifamp drawn), the sequencer ``eis_seq``
@@ -69,17 +69,30 @@ Pins
      - CMOS
      - powers the macro and starts one conversion; hold it low for at least 3 cycles
        between conversions
+   * - mode
+     - input
+     - CMOS
+     - 0 for the power mode, 1 for quadrature; taken when en rises
    * - code[5:0]
      - output
      - CMOS
-     - searched code, 0 to 63
+     - searched code of the power mode, 0 to 63
+   * - code_i[6:0], code_q[6:0]
+     - output
+     - CMOS
+     - signed codes of quadrature mode, sign (bit 6, high for negative) and magnitude
+   * - ref_q
+     - output
+     - CMOS
+     - asks your synthesizer for the reference advanced by 90 degrees
    * - valid
      - output
      - CMOS
      - code valid, held until en falls
 
 The parts are joined by pd, rf_short, az1, az2, bypass and strobe, the one-hot threshold
-selects row[7:0] and col[7:0] (code = 8 row + col), and the comparator's decision cmp.
+selects row[7:0] and col[7:0] (code = 8 row + col), the sign crossbar's control swap, and
+the comparator's decision cmp.
 Every sequencer output rests low in reset, so pd, row0 and col0 leave the sequencer
 inverted (pd_n, row0_n and col0_n) and are turned back by an inverter each on vdd inside
 eis_pgate. Every other control, code and valid runs straight from the sequencer's cell to
@@ -105,12 +118,16 @@ own ports as follows.
    * - rst_n, cmp
      - rst_n, cmp
      - your reset and the comparator
+   * - mode
+     - mode_l
+     - eis_pgate's mode latch, which holds the mode pin from en's rise
    * - pd_n, row0_n, col0_n
      - pd_n, row0_n, col0_n
      - eis_pgate's inverters, whose outputs pd, row0 and col0 go to the macro
    * - every other output
      - rf_short to valid
-     - the macro's controls, code and valid, each held by eis_pgate
+     - the macro's controls (swap included), ref_q, the codes and valid, each held by
+       eis_pgate
 
 While en is low, or until ready rises, the NMOS holds every sequencer output low. The macro
 then sees pd high, code 0 selected (row0 and col0 high, because the string's output floats
