@@ -9,18 +9,21 @@ vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en 0 pwl(0 0 20n 0 20.1n {vdd})
-vmode mode 0 0
 
-* Comparator with a spur between codes 42 and 43
-* cmp is high while the trial that row and col select lies below 42.5, so the search keeps
-* and clears bits in turn, every select line moves, and the code ends at 42 (101010). The
-* decision is one expression behind an RC, because a trial node of its own and a steeper
-* decision stopped the transient at typical with a time step too small.
-bcmp cmp_ideal 0 v = {vdd} * (1 + tanh(3 * (42.5 - (8 * (v(row1) + 2*v(row2) + 3*v(row3)
-+ + 4*v(row4) + 5*v(row5) + 6*v(row6) + 7*v(row7)) + v(col1) + 2*v(col2) + 3*v(col3)
-+ + 4*v(col4) + 5*v(col5) + 6*v(col6) + 7*v(col7)) / {vdd}))) / 2
-rcmp cmp_ideal cmp 1k
-ccmp cmp 0 20f
+* Quadrature mode, with the pin dropped 20 ns after en as a chip may
+vmode mode 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
+
+* Comparator with a signal of +42.5 codes for I and -21.5 codes for Q
+* cmp is high while the signal lies above the threshold, which is the trial that row and col
+* select, negated while swap is high. I then reads +42 (101010) and Q -21 (sign high,
+* 010101), so the trial, swap and ref_q lines all switch. The decision is a current into an
+* RC of 1 ns, so cmp is a node with a capacitor. A voltage source holding the decision
+* stopped the transient with a time step too small at a coarser step limit.
+bcmp 0 cmp i = {vdd} / 10k * (1 + tanh(3 * (42.5 - 64 * v(ref_q) / {vdd} - (1 - 2 * v(swap) / {vdd})
++ * (8 * (v(row1) + 2*v(row2) + 3*v(row3) + 4*v(row4) + 5*v(row5) + 6*v(row6) + 7*v(row7))
++ + v(col1) + 2*v(col2) + 3*v(col3) + 4*v(col4) + 5*v(col5) + 6*v(col6) + 7*v(col7)) / {vdd}))) / 2
+rcmp cmp 0 10k
+ccmp cmp 0 100f
 
 * Routed cells behind the header, each control loaded as by the macro
 xpgate vdd 0 en clk mode vdd_seq clk_seq ready mode_l pd_n row0_n col0_n pd row0 col0
@@ -61,27 +64,31 @@ ccode2 code2 0 20f
 ccode3 code3 0 20f
 ccode4 code4 0 20f
 ccode5 code5 0 20f
+cswap swap 0 20f
+cref_q ref_q 0 20f
+ccode_i0 code_i0 0 20f
+ccode_i1 code_i1 0 20f
+ccode_i2 code_i2 0 20f
+ccode_i3 code_i3 0 20f
+ccode_i4 code_i4 0 20f
+ccode_i5 code_i5 0 20f
+ccode_i6 code_i6 0 20f
+ccode_q0 code_q0 0 20f
+ccode_q1 code_q1 0 20f
+ccode_q2 code_q2 0 20f
+ccode_q3 code_q3 0 20f
+ccode_q4 code_q4 0 20f
+ccode_q5 code_q5 0 20f
+ccode_q6 code_q6 0 20f
 cvalid valid 0 20f
 
 .option method=gear reltol=1e-3 klu
 
 .control
 save v(vdd) v(vdd_seq) v(en) v(ready) v(pd_n) v(valid) i(vdd)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 0.1n 1.85u 0 0.2n
-
-* Read the searched code at the end
-meas tran code_supply avg v(vdd)
-let code_half = code_supply / 2
-meas tran code_bit0 find v(code0) at=1.84u
-meas tran code_bit1 find v(code1) at=1.84u
-meas tran code_bit2 find v(code2) at=1.84u
-meas tran code_bit3 find v(code3) at=1.84u
-meas tran code_bit4 find v(code4) at=1.84u
-meas tran code_bit5 find v(code5) at=1.84u
-let code = (code_bit0 gt code_half) + 2*(code_bit1 gt code_half) + 4*(code_bit2 gt code_half)
-let code = code + 8*(code_bit3 gt code_half) + 16*(code_bit4 gt code_half) + 32*(code_bit5 gt code_half)
-echo "code = $&code"
++ v(code_i0) v(code_i1) v(code_i2) v(code_i3) v(code_i4) v(code_i5) v(code_i6)
++ v(code_q0) v(code_q1) v(code_q2) v(code_q3) v(code_q4) v(code_q5) v(code_q6)
+tran 0.1n 3.56u 0 0.5n
 .endc
 
 .include $ROOT/tb/rail_read.spice

@@ -34,7 +34,8 @@ CROSSING_FIGURES = {
 RAIL_FIGURES = {
     "rail": [("rail_ns", "rail within 2% of vdd after en, ns"), ("ready_ns", "ready after en, ns"),
              ("start_ns", "pd falls after en, ns"), ("valid_time_us", "valid after en, us"),
-             ("code", "searched code"), ("seq_droop_pct", "worst sag from ready until valid, %"),
+             ("code_i", "signed code of I"), ("code_q", "signed code of Q"),
+             ("seq_droop_pct", "worst sag from ready until valid, %"),
              ("active_ua", "mean current of the rail and eis_pgate from ready until valid, uA")],
 }
 
@@ -583,8 +584,8 @@ def main():
         table, missing = crossing_table(
             args.out, corners, args.command, args.config, RAIL_FIGURES, "Switched rail",
             "The routed sequencer's kit cells run at transistor level behind eis_pgate, both as "
-            "schematics, from en until valid, with 20 fF on each control in place of the macro and "
-            "an ideal comparator that settles the search on code 42.", args.commit)
+            "schematics, in quadrature mode from en until valid, with 20 fF on each output in place "
+            "of the macro and an ideal comparator that settles I on +42 and Q on -21.", args.commit)
     else:
         print(f"tabulating {len(CROSSING_FIGURES)} benches at {len(corners)} corners", file=sys.stderr)
         table, missing = crossing_table(args.out, corners, args.command, args.config)

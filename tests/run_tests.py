@@ -509,7 +509,13 @@ def test_powerdown_pd_falls(work):
 RAIL_VALID = 1.79e-6
 
 
-def rail_case(work, dips=(), valid=RAIL_VALID, drop=None):
+def signed_levels(code):
+    """The seven levels of a sign-and-magnitude code, the sign high for a negative one."""
+    word = abs(code) | (64 if code < 0 else 0)
+    return [VDD if (word >> bit) & 1 else 0.0 for bit in range(7)]
+
+
+def rail_case(work, dips=(), valid=RAIL_VALID, drop=None, codes=(42, -21), levels=None):
     """Run the rail readout on a rail that settles at 28 ns and dips by given depths at given times."""
     points = [(0.0, 0.0), (20e-9, 0.0), (28e-9, VDD)]
     for when, depth in sorted(dips):
@@ -517,6 +523,14 @@ def rail_case(work, dips=(), valid=RAIL_VALID, drop=None):
     rail = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
     edges = "0 0" if valid is None else f"0 0 {valid:.6g} 0 {valid + 1e-10:.6g} {VDD}"
     replacements = {"{rail}": rail, "{valid}": edges}
+
+    # Set each code bit one step after valid, to its level or to a given one
+    rise = RAIL_VALID if valid is None else valid
+    levels = dict(levels or {})
+    for name, code in zip("iq", codes):
+        for bit, level in enumerate(signed_levels(code)):
+            level = levels.get(f"code_{name}{bit}", level)
+            replacements[f"{{code_{name}{bit}}}"] = f"0 0 {rise + 1e-9:.6g} 0 {rise + 1.1e-9:.6g} {level:.6g}"
     if drop:
         replacements[drop] = "* " + drop
     return figures(run_plain("rail_known.sp", work, replacements))
@@ -553,6 +567,24 @@ def test_rail_missing_node(work):
     for drop in ("vrail vdd_seq", "vready ready", "vdd vdd 0", "rload vdd"):
         found = rail_case(work, [(1.0e-6, 0.06)], drop=drop)
         assert "seq_droop_pct" not in found, (drop, found)
+
+
+def test_rail_codes(work):
+    """Both signed codes read back exactly, whichever of them is negative."""
+    for codes in ((42, -21), (-5, 63), (-1, 0)):
+        found = rail_case(work, codes=codes)
+        read = (found.get("code_i", []), found.get("code_q", []))
+        assert read == ([codes[0]], [codes[1]]), (codes, read)
+
+
+def test_rail_codes_void(work):
+    """A missing or half-level code bit voids its own code, and no valid voids both."""
+    found = rail_case(work, drop="vcode_i3 code_i3")
+    assert "code_i" not in found and found.get("code_q") == [-21], found
+    found = rail_case(work, levels={"code_q6": VDD / 2})
+    assert found.get("code_i") == [42] and "code_q" not in found, found
+    found = rail_case(work, valid=None)
+    assert not {"code_i", "code_q"} & set(found), found
 
 
 def write_log(work, bench, corner, text):
@@ -595,7 +627,7 @@ def test_crossing_garbled(work):
 def test_rail_table(work):
     """The rail's figures land under their corners, and a missing or garbled one is counted."""
     write_log(work, "rail", "cold", "rail_ns = 13.8\nready_ns = 52.1\nstart_ns = 100.9\n"
-              "valid_time_us = 1.78\ncode = 42\nseq_droop_pct = 2.66\nactive_ua = 40.1\n")
+              "valid_time_us = 3.52\ncode_i = 42\ncode_q = -21\nseq_droop_pct = 2.66\nactive_ua = 40.1\n")
     write_log(work, "rail", "hot", "rail_ns = 6.1\nready_ns = x33\nstart_ns = 80.2\n"
               "seq_droop_pct = 3.1\n")
     table, missing = crossing_table(work, ["cold", "hot"], "make rail", benches=RAIL_FIGURES,
@@ -605,7 +637,7 @@ def test_rail_table(work):
     assert rows[droop + 1:droop + 3] == ["     - 2.66", "     - 3.1"], rows[droop:droop + 3]
     ready = rows.index("   * - ready after en, ns")
     assert rows[ready + 1:ready + 3] == ["     - 52.1", "     - no figure"], rows[ready:ready + 3]
-    assert rows[0] == "Switched rail" and missing == 4, (rows[0], missing)
+    assert rows[0] == "Switched rail" and missing == 5, (rows[0], missing)
     assert "``make rail``" in rows[3] and "at commit abc1234" in rows[3], rows[3]
 
 
