@@ -32,9 +32,10 @@ xhead vdd_seq enb vdd vdd sg13_hv_pmos w=400u l=0.45u ng=40
 * Local decoupling
 * The cells draw most of a cycle's charge within a nanosecond of the clock's rising edge,
 * faster than the header can follow. The sag from ready until valid falls only as the root
-* of this capacitance (5.9, 4.9 and 4.2% at fast_hot for 10, 15 and 20 pF), so 20 pF keeps
-* 0.8 points of the 5% for the rail's wiring in the routed block. It slows the rail to
-* 21 ns at slow_cold, still 31 ns ahead of ready.
+* of this capacitance. With 20 pF the 274 routed cells sag by 4.06% at fast_hot over a
+* whole quadrature conversion, which keeps 0.9 points of the 5% for the rail's wiring in
+* the routed block. The capacitor slows the rail to 21 ns at slow_cold, still 33 ns ahead
+* of ready.
 xdecap vdd_seq vss cap_cmim w=115.5u l=115.5u
 
 * Enable
@@ -44,7 +45,7 @@ xen_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Wake-up delay
-* The rail settles within 22 ns, and the flops stay cleared until ready rises 27 to 53 ns
+* The rail settles within 22 ns, and the flops stay cleared until ready rises 28 to 55 ns
 * after en. The NMOS empties the capacitor within a few nanoseconds when en falls, so the
 * isolation closes long before the rail decays.
 xwake_p wake_r enb vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
@@ -68,7 +69,7 @@ xclk_out_n clk_seq clk_g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Mode latch
 * mode_l follows the mode pin while en is low and holds it from en's rise, because the
-* sequencer's cells are off or cleared for the first 30 to 72 ns after en. The latch has
+* sequencer's cells are off or cleared until ready, 28 to 55 ns after en. The latch has
 * its own en inverter, so the header's large gate on enb does not slow its closing. All
 * twelve devices are minimum NMOS and 0.3 um PMOS on vdd, which leak least at 125 C, and
 * mode_l drives only gates of the sequencer's cells, so it never back-powers vdd_seq.

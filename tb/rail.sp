@@ -17,8 +17,7 @@ vmode mode 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 * cmp is high while the signal lies above the threshold, which is the trial that row and col
 * select, negated while swap is high. I then reads +42 (101010) and Q -21 (sign high,
 * 010101), so the trial, swap and ref_q lines all switch. The decision is a current into an
-* RC of 1 ns, so cmp is a node with a capacitor. A voltage source holding the decision
-* stopped the transient with a time step too small at a coarser step limit.
+* RC of 1 ns, so no source forces cmp and the node keeps a capacitor.
 bcmp 0 cmp i = {vdd} / 10k * (1 + tanh(3 * (42.5 - 64 * v(ref_q) / {vdd} - (1 - 2 * v(swap) / {vdd})
 + * (8 * (v(row1) + 2*v(row2) + 3*v(row3) + 4*v(row4) + 5*v(row5) + 6*v(row6) + 7*v(row7))
 + + v(col1) + 2*v(col2) + 3*v(col3) + 4*v(col4) + 5*v(col5) + 6*v(col6) + 7*v(col7)) / {vdd}))) / 2
@@ -85,10 +84,13 @@ cvalid valid 0 20f
 .option method=gear reltol=1e-3 klu
 
 .control
+* Step at most 0.2 ns
+* Limits from 0.4 to 1 ns each stopped the transient at one corner or another with a time
+* step too small while the rail wakes up, at 1 ns even with cmp held by a plain source.
 save v(vdd) v(vdd_seq) v(en) v(ready) v(pd_n) v(valid) i(vdd)
 + v(code_i0) v(code_i1) v(code_i2) v(code_i3) v(code_i4) v(code_i5) v(code_i6)
 + v(code_q0) v(code_q1) v(code_q2) v(code_q3) v(code_q4) v(code_q5) v(code_q6)
-tran 0.1n 3.56u 0 0.5n
+tran 0.1n 3.56u 0 0.2n
 .endc
 
 .include $ROOT/tb/rail_read.spice
