@@ -125,10 +125,10 @@ Operation
 ---------
 
 Raise en to start a conversion. en turns on the header at once, vdd_seq settles within
-8 to 22 ns, and ready releases the sequencer 19 to 31 ns after that (``make rail`` at commit
-0e79bcf, routed kit cells, schematic). From then on the sequencer counts clock cycles, so
-every later time is fixed by the clock. The times below are at typical, where ready rises
-37 ns after en.
+8 to 21 ns, and ready releases the sequencer 20 to 33 ns after that (``signoff sim
+signoff/eisprobe.toml rail`` at commit a9bec2d, routed kit cells, schematic). From then on
+the sequencer counts clock cycles, so every later time is fixed by the clock. The times
+below are at typical, where ready rises 38 ns after en.
 
 .. list-table::
    :header-rows: 1
@@ -442,41 +442,42 @@ powers down as soon as the code is registered.
      - 1.286
      - at most 2.5 at typical
      - CI ``conversion`` at 46ce6ec, extracted, stand-in load on vdd_seq
-   * - sequencer and eis_pgate from ready until valid, uA
-     - 50.1
-     - 43.2
-     - 65.5
+   * - sequencer and eis_pgate from ready until quadrature valid, uA
+     - 66.6
+     - 57.5
+     - 88.1
      -
-     - ``make rail`` at 0e79bcf, routed kit cells, schematic
-   * - sag of vdd_seq from ready until valid, %
-     - 3.42
-     - 3.03
-     - 4.20
+     - ``signoff sim signoff/eisprobe.toml rail`` at a9bec2d, routed kit cells, schematic
+   * - sag of vdd_seq from ready until quadrature valid, %
+     - 3.31
+     - 2.94
+     - 4.06
      - at most 5
-     - ``make rail`` at 0e79bcf, routed kit cells, schematic
+     - ``signoff sim signoff/eisprobe.toml rail`` at a9bec2d, routed kit cells, schematic
    * - power-down current at 125 C and 1.32 V, uA
-     - 0.36
-     - 0.11
-     - 1.31
+     - 0.37
+     - 0.12
+     - 1.34
      - at most 5
-     - CI ``powerdown`` at 46ce6ec, extracted, sequencer's kit cells behind eis_pgate
+     - ``signoff sim signoff/eisprobe.toml powerdown`` at 2771713, extracted, sequencer's
+       kit cells behind eis_pgate
 
 The active power counts every current from vdd between en and valid. In the chain benches
 the sequencer runs in Icarus, and two inverters on vdd_seq draw the routed cells' charge
 in each clock half cycle, so the header and its capacitor carry a realistic load. The rail
 deck, which CI runs for the sag row and ``make rail`` records, runs the routed kit cells
-behind eis_pgate at transistor level from en until valid, with an ideal comparator that
-settles the search on code 42 so that every trial, row and column select switches. Use it
-for the sequencer's own current and for the rail's sag. The sag is worst at the edge where
-the sequencer's cycle counter carries from 63 to 64, about 1.36 us after en. The
+behind eis_pgate at transistor level in quadrature mode from en until valid, with an
+ideal comparator that settles I on +42 and Q on -21, so that the trial selects, swap and
+ref_q all switch. Use it for the sequencer's own current and for the rail's sag. The
 power-down figure counts the macro, eis_pgate and the routed sequencer's kit cells at
 transistor level, with the clock and the reference running and en low.
 
-At fast_hot the powerdown deck reads 1.315 uA at commit 0e79bcf (``signoff sim
+At fast_hot the powerdown deck reads 1.343 uA at commit 2771713 (``signoff sim
 signoff/eisprobe.toml powerdown --corner fast_hot``, front end extracted, sequencer's kit
-cells). A copy of that run with separate supply sources splits it into 1.248 uA for
+cells). A copy of that run with separate supply sources splits it into 1.199 uA for
 eis_core, 0.031 uA through the header into the unpowered cells, 0.015 uA for the clock
-gate's input and 0.020 uA for the isolation, the wake-up delay and the enable inverter.
+gate's input, 0.007 uA for the mode latch and 0.090 uA for the isolation, the wake-up
+delay and the enable inverter.
 
 Offset and mismatch
 -------------------

@@ -538,6 +538,77 @@ Step limit of the chain decks
    count from 10.40 to 8.74 core-minutes. The phase decks of ``make phase`` keep 0.1 ns, as
    their recorded table was made.
 
+Step limit of the rail deck
+   The quadrature rail deck at 0.2 ns costs about three times what the power-mode deck
+   did, because it runs 3.5 us instead of 1.8 us with a fifth more cells. Coarser limits
+   were tried on commit 2771713 with the 274 routed cells, each run on one thread beside
+   other ngspice runs (``signoff sim signoff/eisprobe.toml rail`` for the full runs, copies
+   of its deck with another limit for the others). Over the first 0.6 us at typical, 0.5 ns
+   took 3134 time points and 209 s of CPU against 4715 and 259 s at 0.2 ns, with the same
+   sag (28.33 mV) and 1.8% less mean current, because most steps fall at the clock edges
+   whatever the limit.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Limit and options
+        - Corner
+        - Result
+        - CPU
+      * - 0.2 ns, gear
+        - typical, slow_cold, fast_hot
+        - full run, figures in the rail table above
+        - 21.3 to 24.2 minutes
+      * - 0.3 ns, gear
+        - slow_cold, fast_hot
+        - passes the wake-up (run to 0.15 us only)
+        - 0.8 minutes each
+      * - 0.4 ns, gear
+        - typical
+        - time step too small 6.7 ns after en
+        -
+      * - 0.5 ns, gear
+        - typical
+        - passes the first 0.6 us, sag as at 0.2 ns
+        - 3.5 minutes
+      * - 0.5 ns, gear
+        - slow_cold, fast_hot
+        - time step too small 13.9 and 3.7 ns after en
+        -
+      * - 0.5 ns, gear, a pulse source pacing the steps at 0.2 ns through the wake-up
+        - fast_hot
+        - time step too small 3.7 to 3.9 ns after en
+        -
+      * - 0.5 ns, gear, mode pin low
+        - fast_hot
+        - time step too small 3.7 ns after en
+        -
+      * - 0.5 ns, gear, reltol 2e-3 or trtol 20
+        - typical
+        - time step too small 6.4 ns after en
+        -
+      * - 0.7 ns, gear
+        - typical
+        - time step too small 6.0 ns after en
+        -
+      * - 1 ns, gear, with the comparator or a plain source on cmp
+        - typical
+        - time step too small 6.1 ns after en
+        -
+      * - 1 ns, gear, reltol 1e-4
+        - typical
+        - time step too small 36.8 ns after en, as ready rises
+        -
+      * - 1 ns, trapezoidal
+        - typical
+        - time step too small 6.1 ns after en
+        -
+
+   itl4 100 and a run without KLU stopped at 1 ns like the others. The deck keeps 0.2 ns,
+   and a corner costs over 20 core-minutes against the 8 aimed at. A limit that passes the
+   wake-up is a matter of luck with this netlist, so none is taken without a full run at
+   every corner.
+
 Looser absolute tolerances, tried and not taken
    vntol 10 uV and abstol 0.1 nA in the chain's options, against the defaults, left the
    conversion deck's CPU time at typical and fast_hot unchanged (605 s against 609 s, the
@@ -597,7 +668,7 @@ Switched rail of the sequencer
 ------------------------------
 
 ``spice/eis_pgate.spice`` holds the header, its decoupling capacitor, the wake-up delay, the
-clock gate and the isolation, all on vdd, in 51 MOS. The routed cells sit on vdd_seq. Every
+clock gate, the mode latch and the isolation, all on vdd, in 78 MOS. The routed cells sit on vdd_seq. Every
 sequencer output rests low in reset, and while ready is low one NMOS holds each of them
 low. pd_n, row0_n and col0_n are turned back by one inverter each, so the macro sees pd,
 row0 and col0 high. While en is low the header is off and clk reaches only one NAND. When en rises the header turns on, and ready
@@ -619,10 +690,17 @@ Rail load and droop
    on average, 2 mA at peak, and 0.30 to 0.48 pC in each half cycle. The decoupling
    capacitor carries the edge charge that the header cannot follow. The rail deck (bench
    ``rail``, judged by the ``seq_droop`` row) runs the routed kit cells behind eis_pgate,
-   both as schematics, from en until valid. An ideal comparator settles the search on code
-   42, so the trial, row and column selects all switch. The sag is the worst drop of vdd_seq
-   below vdd from ready's rise, when the flops leave reset, until valid. ``make rail`` at
-   commit 0e79bcf (``doc/results/rail.rst``) gives these figures:
+   both as schematics, in quadrature mode from en until the quadrature valid. The mode pin
+   is high ahead of en and falls 20 ns after it. An ideal comparator puts the signal at
+   +42.5 codes in the first conversion and -21.5 codes in the second, so I reads +42 and Q
+   reads -21, and the trial selects, swap and ref_q all switch. No two searches can select
+   all seven rows, so row1, row7, col1 and col7 stay low. Every output carries 20 fF. The
+   sag is the worst drop of vdd_seq below vdd from ready's rise, when the flops leave reset,
+   until valid. ``signoff sim signoff/eisprobe.toml rail`` at each corner, with 274 routed
+   cells and a 0.2 ns step limit (``doc/results/rail.rst``), gives the figures below. The
+   typical and slow_cold runs are of commit a9bec2d. The fast_hot run is of 2771713 with
+   the limit set to 0.2 ns and the run 40 ns longer, which is the same deck but for its
+   comments. The CPU times were taken with other ngspice runs on the machine.
 
    .. list-table::
       :header-rows: 1
@@ -632,32 +710,42 @@ Rail load and droop
         - slow_cold
         - fast_hot
       * - rail within 2% of vdd after en, ns
-        - 11.1
-        - 21.4
-        - 7.9
-      * - ready after the rail, ns
-        - 25.7
-        - 31.2
-        - 19.3
+        - 11.2
+        - 21.0
+        - 8.0
+      * - ready after en, ns
+        - 37.5
+        - 54.3
+        - 27.7
+      * - valid after en, us
+        - 3.481
+        - 3.501
+        - 3.480
+      * - codes of I and Q
+        - +42, -21
+        - +42, -21
+        - +42, -21
       * - sag from ready until valid, 20 pF, %
-        - 3.42
-        - 3.03
-        - 4.20
-      * - sag from ready until valid, 10 pF, %
-        - 4.86
-        - 4.35
-        - 5.93
+        - 3.31
+        - 2.94
+        - 4.06
       * - mean current from ready until valid, uA
-        - 50.1
-        - 43.2
-        - 65.5
+        - 66.6
+        - 57.5
+        - 88.1
+      * - CPU time, minutes
+        - 22.3
+        - 23.7
+        - 21.3
 
-   The 10 pF line comes from the same deck and commit with the earlier capacitor put back
-   (``signoff sim signoff/eisprobe.toml rail`` at every corner). A corner costs about 7.6
-   core-minutes. d_cosim draws nothing from a rail, so the chain decks still load vdd_seq
-   with two inverters that draw the cells' charge in each half cycle, and the conversion
-   deck still prints their sag. The stand-in reads lower than the cells (2.32% against
-   3.63% at fast_hot in the first rail deck) and no longer sets the row.
+   In power mode, with the earlier 227 cells, the same capacitor sagged by 3.42, 3.03 and
+   4.20% (``make rail`` at commit 0e79bcf). The quadrature sequencer draws more mean
+   current (88.1 against 65.5 uA at fast_hot), but its worst sag is lower, so the
+   capacitor stays at 20 pF with 0.9 points of margin at fast_hot. d_cosim draws nothing
+   from a rail, so the chain decks still load vdd_seq with two inverters that draw the
+   cells' charge in each half cycle, and the conversion deck still prints their sag. The
+   stand-in reads lower than the cells (2.32% against 3.63% at fast_hot in the first rail
+   deck) and no longer sets the row.
 
 Sag over the whole conversion
    The first rail deck ran 0.5 us and took the sag from pd's fall, so it saw only the
@@ -669,18 +757,19 @@ Sag over the whole conversion
    --corner fast_hot``, schematic), in the rail deck as it stood before the time-step fix
    below. The sag falls only about as the root of the capacitance, because
    the header refills the rail while the edge is still drawing. The capacitor is now
-   20 pF (115.5 um square), which leaves 0.8 points at fast_hot for the rail's wiring in
-   the routed block, which no schematic deck sees. The quadrature mode's ten more flops
-   will add about 45% to an edge's charge, so size the capacitor again from this deck once
-   they are routed.
+   20 pF (115.5 um square), which left 0.8 points at fast_hot in power mode for the rail's
+   wiring in the routed block, which no schematic deck sees.
 
 Time step too small in the rail deck
    Driven through the rig's 100 ohm, the clock pin stopped the rail deck at slow_cold 0.70 us
    after en with a time step too small. A comparator built from a trial node of its own,
    with a steeper decision, stopped it at typical 1.76 us after en. The deck now drives clk,
-   rst_n and en straight from their sources and decides cmp in one expression behind 1 kohm
-   and 20 fF. A maximum step of 0.5 or 1 ns, tried with the rig's clock to save time,
-   stopped during the rail's ramp or at ready, so the deck keeps 0.2 ns.
+   rst_n and en straight from their sources. The comparator is a behavioural current into
+   10 kohm and 100 fF, so no source forces cmp. Every step limit above 0.2 ns stopped the
+   quadrature deck at one corner or another between 3.7 and 37 ns after en, while the rail
+   wakes up or ready rises, and ngspice named cmp or vdd_seq. With cmp held by a plain source the 1 ns run
+   stopped at the same time, so the stall comes from the wake-up and not from the
+   comparator. The deck keeps 0.2 ns. The limits tried are listed in the next section.
 
 Bridges scaled by the rail
    A first rig scaled each d_cosim output by v(vdd_seq) in a behavioural source, so a sagging
@@ -695,10 +784,13 @@ Slot length
    corners. The slot is now 1.9 us and the readout reads 50 ns before the slot ends.
 
 Power-down split
-   The powerdown deck at fast_hot (ff, 125 C, 1.32 V, front end extracted) read 1.315 uA at
-   commit 0e79bcf (``signoff sim signoff/eisprobe.toml powerdown --corner fast_hot``). A copy
-   of that run with separate sources for eis_core, the header, the clock gate and the rest
-   of eis_pgate, run once with clk running and once with it stopped, splits it as follows:
+   With the quadrature mode's eis_pgate (78 MOS, a 12 MOS mode latch and 16 more holds)
+   the powerdown deck reads 0.365, 0.116 and 1.343 uA at typical, slow_cold and fast_hot
+   (``signoff sim signoff/eisprobe.toml powerdown`` at each corner on commit 2771713, front
+   end extracted, sequencer's kit cells, each run about 2.6 core-minutes). A copy of the
+   fast_hot run with separate sources for eis_core, the header, the clock gate, the mode
+   latch and the rest of eis_pgate, run once with clk running and once with it stopped,
+   splits it as follows:
 
    .. list-table::
       :header-rows: 1
@@ -706,18 +798,23 @@ Power-down split
       * - Part
         - uA
       * - eis_core, with the bias generator's output
-        - 1.248
-      * - header's leakage into the unpowered cells (vdd_seq rests at 2 mV)
+        - 1.199
+      * - header's leakage into the unpowered cells (vdd_seq rests at 1.6 mV)
         - 0.031
       * - clock gate's input, 0.006 of it with clk stopped
         - 0.015
+      * - mode latch
+        - 0.007
       * - isolation, wake-up delay and enable inverter
-        - 0.020
+        - 0.090
       * - total
-        - 1.315
+        - 1.343
 
-   The isolation's single NMOS holds took the last part from 0.11 to 0.02 uA. The total
-   stays well inside the plan's budget of 2.7 uA.
+   The split at commit 0e79bcf, before the quadrature mode, gave 1.248 uA for eis_core and
+   0.020 uA for the isolation, the wake-up delay and the enable inverter, of 1.315 uA. The
+   isolation's single NMOS holds had taken that last part from 0.11 to 0.02 uA. Its rise to
+   0.090 uA with 16 more holds has not been split further. The total stays well inside the
+   plan's budget of 2.7 uA.
 
 Testbenches
 -----------

@@ -358,7 +358,8 @@ built.
      - The ``seq_droop`` row takes its figure from the rail deck, which runs the routed
        cells behind eis_pgate with no analog chain, and the decoupling capacitor is sized
        for the sequencer as routed.
-     - The ``seq_droop`` row on the ``rail`` bench at every corner (3.42, 3.03 and 4.20% with 20 pF on 46ce6ec).
+     - The ``seq_droop`` row on the ``rail`` bench at every corner (3.42, 3.03 and 4.20% with 20 pF on 46ce6ec in
+       power mode, 3.31, 2.94 and 4.06% on a9bec2d in quadrature mode).
    * - QR5
      - The sequencer's cells are off or cleared for 30 to 72 ns after en, so a mode pin
        that falls right after en is never read, and no error shows.

@@ -102,7 +102,7 @@ block's own inverter. The sequencer's own ports are wired as follows.
 |---|---|---|
 | supply | vdd_seq | eis_pgate's header |
 | clk | clk_seq | eis_pgate's clock gate, clk while en is high |
-| en | ready | eis_pgate's wake-up delay, en delayed by 19 to 31 ns after the rail settles |
+| en | ready | eis_pgate's wake-up delay, en delayed by 20 to 33 ns after the rail settles |
 | rst_n, cmp | rst_n, cmp | the chip and the comparator |
 | pd_n, row0_n, col0_n | pd_n, row0_n, col0_n | eis_pgate's inverters, which drive pd, row0 and col0 |
 | every other output | rf_short to valid | the macro's controls, code and valid |
