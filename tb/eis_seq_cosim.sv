@@ -4,7 +4,8 @@
 
 module eis_seq_cosim (
   input  logic [4:0]  inputs,
-  output logic [44:0] outputs
+  output logic [23:0] controls,
+  output logic [20:0] results
 );
 
   // Unpack the one input vector (clk, rst_n, en, cmp, mode)
@@ -37,10 +38,12 @@ module eis_seq_cosim (
     .valid    (valid)
   );
 
-  // Pack the one output vector, in the order of the deck's bridge
+  // Pack the outputs into two vectors, in the order of the deck's bridge
+  // Icarus hands d_cosim one 32-bit word a port, and a wider port hung ngspice at its first
+  // output change, so the 45 outputs leave in two ports that d_cosim joins in this order.
   // Every output rests low in reset, which is also where d_cosim holds them through the
   // operating point.
-  assign outputs = {pd_n, rf_short, az1, az2, bypass, strobe, row, row0_n, col, col0_n, swap, ref_q,
-                    code, code_i, code_q, valid};
+  assign controls = {pd_n, rf_short, az1, az2, bypass, strobe, row, row0_n, col, col0_n, swap, ref_q};
+  assign results  = {code, code_i, code_q, valid};
 
 endmodule
