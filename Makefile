@@ -5,11 +5,12 @@ CONFIG := signoff/eisprobe.toml
 CORNERS := typical slow_cold fast_hot
 BLOCK_BENCHES := $(basename $(notdir $(wildcard tb/blocks/*.sp)))
 RECORD_JOBS ?= 4
+PLOT_PYTHON := build/venv/bin/python
 comma := ,
 space := $(empty) $(empty)
 
 .PHONY: all tools rtl logic flow cells layout demo check signoff tests pending blocks crossings mismatch phase noise \
-  transfer model rail plots clean
+  transfer model rail plots quadrature clean
 
 all: rtl
 
@@ -140,6 +141,19 @@ phase: rtl layout
 	python3 tb/records.py build/phase typical --table phase --command "make phase" \
 	  > doc/results/phase.rst
 
+# Quadrature sweep at -49 dBm at three corners, with the power mode's code, outside CI
+QUADRATURE_CORNERS := typical,slow_cold,fast_hot
+
+quadrature: rtl layout $(PLOT_PYTHON)
+	@mkdir -p doc/results
+	git describe --always --dirty > build/quadrature.commit
+	-$(SIGNOFF) sim $(RECORDED) quad_a quad_b quad_c quad_power --corner $(QUADRATURE_CORNERS) -j $(RECORD_JOBS) \
+	  --out build/quadrature > build/quadrature.log 2>&1
+	python3 tb/records.py build/quadrature $(QUADRATURE_CORNERS) --table quadrature \
+	  --command "make quadrature RECORD_JOBS=$(RECORD_JOBS)" --commit $$(cat build/quadrature.commit) \
+	  > doc/results/quadrature.rst
+	$(PLOT_PYTHON) tb/plots.py --results doc/results --into doc --only quadrature_phase.png
+
 # Noise estimate from .noise at every corner, outside CI
 # The quad's gates are driven inside the cell, which only the schematic names.
 noise:
@@ -187,8 +201,6 @@ rail: rtl cells
 # Datasheet plots from the committed tables only
 # matplotlib comes into a virtual environment of its own, because the machine's Python
 # has none.
-PLOT_PYTHON := build/venv/bin/python
-
 $(PLOT_PYTHON):
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet matplotlib==3.11.2

@@ -5,12 +5,17 @@
 
 * Peak at the pin for a level in dBm into 50 ohm
 .func peak(level) {sqrt(0.1*pow(10, level/10))}
-* The readout in eis_measure.spice takes the same slot
-.param slot=1.9u
+* Slot length and enable, which the readout reads too
+.param slot=1.9u en_at=25n
 
 vdd vdd 0 {vdd}
-xclock vdd clk rst_n en eis_clock_rig slot={slot}
-vmode mode_src 0 0
+xclock vdd clk rst_n en eis_clock_rig slot={slot} en_at={en_at}
+
+* Hold mode from each slot's start until 20 ns after en, then drop it
+* The pin is only high that long, so a conversion in mode 1 shows that eis_pgate's latch
+* holds the mode. quadrature=0 keeps the pin low for the power mode.
+.param quadrature=0
+vmode mode_src 0 pulse(0 {quadrature*vdd} 0 100p 100p {en_at+20n-100p} {slot})
 rmode mode_src mode 100
 * Sequencer on its switched rail, behind the isolation gates
 xpgate vdd 0 en clk mode vdd_seq clk_seq ready mode_l pd_n row0_n col0_n pd row0 col0
@@ -26,7 +31,7 @@ xseq vdd_seq clk_seq rst_n ready cmp mode_l
 xseqload vdd_seq clk_seq eis_seq_load
 
 xbias vdd ibias eis_bias_rig
-xtone rf_in ref_p ref_n eis_tone_rig slot={slot}
+xtone rf_in ref_p ref_n ref_q eis_tone_rig slot={slot}
 + on1={peak(on1)} on2={peak(on2)} on3={peak(on3)} on4={peak(on4)} on5={peak(on5)}
 + off1={peak(off1)} off2={peak(off2)} off3={peak(off3)} off4={peak(off4)} off5={peak(off5)}
 + ph1={ph1} ph2={ph2} ph3={ph3} ph4={ph4} ph5={ph5}

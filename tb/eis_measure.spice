@@ -1,5 +1,8 @@
 * eisprobe conversion readout
 
+* Take the chain's slot length
+.csparam slot={slot}
+
 .control
 save v(vdd) v(en) v(valid) v(strobe) i(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
@@ -7,8 +10,6 @@ save v(vdd) v(en) v(valid) v(strobe) i(vdd)
 * Run one conversion a slot
 * Icarus cannot be restarted inside one ngspice process, so the conversions share one
 * transient instead of running as separate analyses.
-* Keep the slot equal to the chain's slot parameter
-let slot = 1.9e-6
 let stop = $slots * slot
 * Keep SPICE's default truncation tolerance of 7, which ngspice otherwise lowers to 1 for
 * the sequencer's d_cosim devices. The step limit still bounds every step. One slot at

@@ -55,7 +55,7 @@ xsource ibias gate vdd vdd sg13_lv_pmos w=4u l=2u
 * Spur and reference tones
 * The spur source is 50 ohm, terminated by 50 ohm at rf_in, so each level is the peak at
 * the pin. A level holds for one slot and moves in 1 ns while enable is low.
-.subckt eis_tone_rig rf_in ref_p ref_n slot=1.9u
+.subckt eis_tone_rig rf_in ref_p ref_n ref_q slot=1.9u
 + on1=0 on2=0 on3=0 on4=0 on5=0 off1=0 off2=0 off3=0 off4=0 off5=0 off_freq=420e6
 + ph1=0 ph2=0 ph3=0 ph4=0 ph5=0
 venv_on env_on 0 pwl(0 {on1} {slot-1n} {on1} {slot} {on2} {2*slot-1n} {on2} {2*slot} {on3}
@@ -69,8 +69,10 @@ brf rf_src 0 v = 2 * (v(env_on) * sin(2*pi*400e6*time + pi/180*v(phase))
 + + v(env_off) * sin(2*pi*off_freq*time))
 rsource rf_src rf_in 50
 rterm rf_in 0 50
-vrefp refp_src 0 sin(0 0.3 400e6 0 0 0)
-vrefn refn_src 0 sin(0 0.3 400e6 0 0 180)
+* Advance the reference by a quarter turn while ref_q is high
+* The synthesizer follows the sequencer's pin, so the turn takes ref_q's own 100 ps edge.
+brefp refp_src 0 v = 0.3 * sin(2*pi*400e6*time + pi/2 * v(ref_q) / vdd)
+brefn refn_src 0 v = -0.3 * sin(2*pi*400e6*time + pi/2 * v(ref_q) / vdd)
 rrefp refp_src ref_p 50
 rrefn refn_src ref_n 50
 .ends

@@ -13,7 +13,8 @@ from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from tables import TableError, mismatch_offsets, offset_summary, phase_codes, transfer_codes  # noqa: E402
+from tables import (TableError, mismatch_offsets, offset_summary, phase_codes, quadrature_phases,  # noqa: E402
+                    transfer_codes)
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -78,6 +79,30 @@ def plot_phase(table, target):
     save(figure, target, table)
 
 
+def plot_quadrature(table, target):
+    """Read phase against the spur's phase at -49 dBm, every corner with its own lag."""
+    phases = quadrature_phases(table, CORNERS)
+    figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
+    axes.plot([0, 360], [0, 360], "--", color="black", linewidth=0.8, label="read equals spur")
+    for corner, points in phases.items():
+        colour = COLOURS[corner]
+
+        # Unwrap each reading next to its spur, so a reading near 0 or 360 stays on the line
+        read = [(spur, spur + (value - spur + 180) % 360 - 180) for spur, value in points if value is not None]
+        axes.plot([spur for spur, _ in read], [value for _, value in read], "o", color=colour, markersize=4,
+                  label=corner)
+        lost = [spur for spur, value in points if value is None]
+        if lost:
+            axes.plot(lost, [-20] * len(lost), "x", color=colour, label=f"{corner}, no reading")
+    axes.set_xticks(range(0, 361, 45))
+    axes.set_yticks(range(0, 361, 45))
+    axes.set_xlabel("spur phase against the reference, degrees")
+    axes.set_ylabel("read phase, atan2(Q, I) plus lag, degrees")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    save(figure, target, table)
+
+
 def plot_offsets(table, target):
     """Histogram of the offset after auto-zero at every corner."""
     offsets, empty = mismatch_offsets(table)
@@ -107,6 +132,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--results", required=True, help="folder of the committed tables")
     parser.add_argument("--into", required=True, help="folder for the PNGs")
+    parser.add_argument("--only", help="draw only this PNG")
     args = parser.parse_args()
     results, into = pathlib.Path(args.results), pathlib.Path(args.into)
     into.mkdir(parents=True, exist_ok=True)
@@ -115,6 +141,13 @@ def main():
     plots = [("code against input power", plot_transfer, "transfer.csv", "code_vs_power.png"),
              ("code against phase", plot_phase, "phase.rst", "code_vs_phase.png"),
              ("offset histogram", plot_offsets, "mismatch.csv", "offset_histogram.png")]
+
+    # Draw one plot alone, such as the quadrature sweep's, which make quadrature puts in doc/
+    if args.only:
+        plots = [plot for plot in plots + [("quadrature phase", plot_quadrature, "quadrature.rst",
+                                            "quadrature_phase.png")] if plot[3] == args.only]
+        if not plots:
+            parser.error(f"no plot draws {args.only}")
     failed = 0
     for about, plot, table, image in plots:
         print(f"plotting {about} from {results / table}")

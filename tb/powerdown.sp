@@ -23,7 +23,7 @@ xseq vdd_seq 0 clk_seq rst_n ready cmp mode_l
 + code_q0 code_q1 code_q2 code_q3 code_q4 code_q5 code_q6 valid eis_seq_cells
 
 xbias vdd ibias eis_bias_rig
-xtone rf_in ref_p ref_n eis_tone_rig on1=1m
+xtone rf_in ref_p ref_n ref_q eis_tone_rig on1=1m
 xcore vdd 0 rf_in ref_p ref_n ibias pd rf_short az1 az2 bypass strobe
 + row0 row1 row2 row3 row4 row5 row6 row7 col0 col1 col2 col3 col4 col5 col6 col7 swap cmp eis_core
 

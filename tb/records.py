@@ -420,6 +420,128 @@ def chain_readings(out, corners):
     return readings
 
 
+# Decks of the quadrature sweep and their spur phases, in slot order
+QUADRATURE_DECKS = {"quad_a": [0, 45, 90], "quad_b": [135, 180, 225], "quad_c": [270, 315]}
+QUADRATURE_POWER = "quad_power"
+
+# Mixer lag at 400 MHz from the model bench, in degrees, and the one the chip reads against
+CORNER_LAG = {"typical": 17.81, "slow_cold": 19.31, "fast_hot": 17.40}
+READ_LAG = CORNER_LAG["typical"]
+NO_READING = re.compile(r"^\s*slot (\d+) gave no quadrature reading\s*$")
+
+
+def signed_code(text, name, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where}: {name} is no number: {text!r}") from None
+    if value != int(value) or not -63 <= value <= 63:
+        raise ValueError(f"{where}: {name} {text} is no whole number from -63 to 63")
+    return int(value)
+
+
+def quadrature_slots(text, phases, where):
+    """Read each slot's spur phase and signed codes, with None for a slot without a reading."""
+    slots = []
+    for line in text.splitlines():
+        failed = NO_READING.match(line)
+        if failed:
+            if not slots or int(failed.group(1)) != len(slots) or slots[-1][1] is not None:
+                raise ValueError(f"{where}: misplaced line {line.strip()!r}")
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name == "spur_deg":
+            try:
+                slots.append([float(value), None, None])
+            except ValueError:
+                raise ValueError(f"{where}: spur_deg is no number: {value!r}") from None
+        elif name in ("code_i", "code_q"):
+            column = 1 if name == "code_i" else 2
+            if not slots or slots[-1][column] is not None:
+                raise ValueError(f"{where}: {name} outside a slot or given twice")
+            slots[-1][column] = signed_code(value, name, where)
+    if [phase for phase, _, _ in slots] != [float(phase) for phase in phases]:
+        raise ValueError(f"{where}: spur phases {[phase for phase, _, _ in slots]} for {phases}")
+    for phase, code_i, code_q in slots:
+        if (code_i is None) != (code_q is None):
+            raise ValueError(f"{where}: only one code at {phase:g} degrees")
+    return [(phase, None if code_i is None else (code_i, code_q)) for phase, code_i, code_q in slots]
+
+
+def wrapped(angle):
+    """Wrap an angle in degrees into -180 to 180."""
+    return angle - 360 * math.floor((angle + 180) / 360)
+
+
+def quadrature_point(phase, code_i, code_q, lag):
+    """Read phase, its error against the spur's, and the magnitude, for one measurement."""
+    read = (math.degrees(math.atan2(code_q, code_i)) + lag) % 360
+    return read, wrapped(read - phase), math.hypot(code_i, code_q)
+
+
+def quadrature_readings(out, corners):
+    """Give every corner's power-mode code and its sweep, phase by phase."""
+    readings = {}
+    for corner in corners:
+        power = pathlib.Path(out) / "spec" / QUADRATURE_POWER / corner / "run.log"
+        codes = slot_codes(power.read_text(errors="replace"), 1) if power.is_file() else []
+        points = []
+        for deck, phases in QUADRATURE_DECKS.items():
+            path = pathlib.Path(out) / "spec" / deck / corner / "run.log"
+            if not path.is_file():
+                points += [(phase, None) for phase in phases]
+                continue
+            points += quadrature_slots(path.read_text(errors="replace"), phases, f"{deck} at {corner}")
+        readings[corner] = (codes[0] if codes else None, points)
+    return readings
+
+
+def quadrature_table(out, corners, command, commit=None):
+    """Tabulate the sweep at each corner against the power mode's code."""
+    readings = quadrature_readings(out, corners)
+    missing = 0
+    summary, tables = [], []
+    for corner in corners:
+        if corner not in CORNER_LAG:
+            raise ValueError(f"no mixer lag for corner {corner}")
+        power, points = readings[corner]
+        missing += power is None
+        own, typical = [], []
+        rows = [f".. list-table:: quadrature at {corner}", "   :header-rows: 1", "",
+                "   * - Spur, degrees", "     - I", "     - Q", "     - Read, degrees",
+                "     - Error, degrees", "     - Error with 17.81, degrees", "     - Magnitude",
+                "     - Against power mode"]
+        for phase, codes in points:
+            rows.append(f"   * - {phase:.0f}")
+            if codes is None:
+                missing += 1
+                rows += ["     - no reading"] + ["     - none"] * 6
+                continue
+            read, error, magnitude = quadrature_point(phase, *codes, CORNER_LAG[corner])
+            _, error_typical, _ = quadrature_point(phase, *codes, READ_LAG)
+            own.append(error)
+            typical.append(error_typical)
+            against = "no code" if power is None else f"{magnitude - power:+.1f}"
+            rows += [f"     - {codes[0]}", f"     - {codes[1]}", f"     - {read:.1f}", f"     - {error:+.1f}",
+                     f"     - {error_typical:+.1f}", f"     - {magnitude:.1f}", f"     - {against}"]
+        tables += rows + [""]
+        worst = (f"worst phase error {max(map(abs, own)):.1f} degrees with its own lag of "
+                 f"{CORNER_LAG[corner]:.2f} and {max(map(abs, typical)):.1f} with 17.81" if own else "no reading")
+        code = "no power-mode code" if power is None else f"power-mode code {power}"
+        summary.append(f"At {corner} the sweep gives a {worst}, against a {code}.")
+    lines = ["Quadrature sweep", "================", "",
+             f"{generated(command, commit)}, with eis_mixer and eis_ifamp extracted and the other cells as "
+             "schematics. Each measurement is one quadrature slot (mode 1, mode dropped 20 ns after en) "
+             "with a -49 dBm spur at the given phase, leading the reference. The read phase is "
+             "atan2(Q, I) plus the corner's mixer lag from the model bench, and the error is wrapped "
+             "to 180 degrees. The magnitude sqrt(I^2 + Q^2) is given against the power mode's code for "
+             "the same spur in phase, from one power-mode slot at each corner.", "", " ".join(summary), ""]
+    return "\n".join(lines + tables), missing
+
+
 def generated(command, commit):
     where = f" at commit {commit}" if commit else ""
     return f"Generated by ``tb/records.py`` from ``{command}`` on {datetime.date.today().isoformat()}{where}"
@@ -530,7 +652,7 @@ def main():
     parser.add_argument("--command", required=True, help="the command that made the runs")
     parser.add_argument("--config", help="the configuration that defines the corners")
     parser.add_argument("--table", choices=["crossings", "noise", "phase", "demo", "transfer", "model",
-                                            "rail"],
+                                            "rail", "quadrature"],
                         default="crossings")
     parser.add_argument("--commit", help="the commit that the runs were made at")
     parser.add_argument("--csv", help="where the transfer table's CSV goes")
@@ -538,9 +660,12 @@ def main():
     corners = args.corners.split(",")
 
     # Write failed slots and missing figures into the table, then fail
-    if args.table in ("transfer", "model"):
+    if args.table in ("transfer", "model", "quadrature"):
         try:
-            if args.table == "transfer":
+            if args.table == "quadrature":
+                print(f"tabulating the quadrature sweep at {len(corners)} corners", file=sys.stderr)
+                table, missing = quadrature_table(args.out, corners, args.command, args.commit)
+            elif args.table == "transfer":
                 if args.csv is None:
                     parser.error("the transfer table needs --csv")
                 print(f"tabulating the transfer at {len(corners)} corners", file=sys.stderr)

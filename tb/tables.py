@@ -13,6 +13,7 @@ TRANSFER_HEADER = ["corner", "deck", "level_dbm", "code"]
 MISMATCH_HEADER = mismatch_table.CSV_HEADER.split(",")
 PHASE_TITLE = "code against phase"
 PHASE_HEADER = ["Phase, degrees", "Code"]
+QUADRATURE_HEADER = ["Spur, degrees", "I", "Q", "Read, degrees"]
 
 
 class TableError(Exception):
@@ -145,3 +146,22 @@ def phase_codes(path):
     if len({phase for phase, _ in points}) != len(points):
         raise TableError(f"{path}: a phase is listed twice")
     return sorted(points)
+
+
+def quadrature_phases(path, corners):
+    """Read the spur and read phases of the quadrature sweep at each corner, None where unread."""
+    text = read_text(path, "make quadrature")
+    found = {}
+    for corner in corners:
+        where = f"{path}, {corner}"
+        rows = list_table(text, f"quadrature at {corner}", where)
+        if rows[0][:len(QUADRATURE_HEADER)] != QUADRATURE_HEADER:
+            raise TableError(f"{where}: expected the columns {', '.join(QUADRATURE_HEADER)} first")
+        points = []
+        for row in rows[1:]:
+            spur = number(row[0], where)
+            points.append((spur, None if row[1] == "no reading" else number(row[3], where)))
+        if len({spur for spur, _ in points}) != len(points):
+            raise TableError(f"{where}: a phase is listed twice")
+        found[corner] = sorted(points)
+    return found

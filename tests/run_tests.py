@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 from records import (CROSSING_FIGURES, RAIL_FIGURES, corner_legend, crossing_table,  # noqa: E402
                      demo_summary, figures, model_table, noise_table, phase_peak, phase_points,
-                     phase_table, slot_codes, transfer_table)
+                     phase_table, quadrature_table, slot_codes, transfer_table)
 import tables as TABLES  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -51,6 +51,7 @@ def pwl_levels(values, start=0.0, period=SLOT, edge=0.1e-9):
 def synthetic_chain(codes, valid_times, load_ohm=12e3, ladder=None):
     """A stand-in for the chain with the real readout and known codes, times and supply."""
     lines = ["* synthetic chain with known answers", ""]
+    lines.append(f".param slot={SLOT:.6g}")
     lines.append(f"vdd vdd 0 {VDD}")
     lines.append(f"rload vdd 0 {load_ohm}")
 
@@ -506,6 +507,102 @@ def test_powerdown_pd_falls(work):
     assert "idd_ua" not in figures(log)
 
 
+def test_slot_from_chain(work):
+    """The readout reads at the chain's slot, so a slot of 1.7 us misses the second valid at 3.4 us."""
+    chain = synthetic_chain([37, 41], [1.5e-6, 1.5e-6])
+    assert figures(run_deck("conversion.sp", chain, work)).get("code") == [37, 41]
+    shorter = chain.replace(f".param slot={SLOT:.6g}", ".param slot=1.7u")
+    assert figures(run_deck("conversion.sp", shorter, work)).get("code") == [37]
+    missing = chain.replace(f".param slot={SLOT:.6g}", "")
+    assert "code" not in figures(run_deck("conversion.sp", missing, work))
+
+
+QUAD_SLOT = 3.62e-6
+QUAD_FIGURES = ("code_i", "code_q", "sign_errors", "magnitude_diff_codes", "phase_deg", "phase_error_deg",
+                "quad_valid_us")
+
+
+def signed(value):
+    """Sign and magnitude of a signed code, as on the code_i and code_q pins."""
+    return (64 if value < 0 else 0) + abs(value)
+
+
+def quadrature_case(work, slots, drop=None, garble=None):
+    """Run the quadrature readout on two slots of (spur phase, I, Q, valid time)."""
+    edges = ["0 0"]
+    for index, (_, _, _, valid) in enumerate(slots):
+        base = index * QUAD_SLOT
+        fall = base + QUAD_SLOT - 35e-9
+        if valid is not None:
+            edges.append(f"{base + valid:.6g} 0 {base + valid + 1e-10:.6g} {VDD} {fall:.6g} {VDD} {fall + 1e-10:.6g} 0")
+    replacements = {"{valid}": " ".join(edges)}
+    for index, (phase, code_i, code_q, _) in enumerate(slots, 1):
+        replacements[f"{{ph{index}}}"] = f"{phase}"
+        replacements[f"{{ci{index}}}"] = f"{signed(code_i)}"
+        replacements[f"{{cq{index}}}"] = f"{signed(code_q)}"
+    if drop:
+        replacements[drop] = "* " + drop
+    if garble:
+        replacements.update(garble)
+    return figures(run_plain("quadrature_known.sp", work, replacements))
+
+
+def test_quadrature_known(work):
+    """I -23 and Q 19 read 158.25 degrees, and the error at 5 degrees wraps to -13.13."""
+    found = quadrature_case(work, [(152.81, -23, 19, 3.45e-6), (5, 37, -18, 3.47e-6)])
+    expected = {"code_i": [-23, 37], "code_q": [19, -18], "sign_errors": [0, 0],
+                "magnitude_diff_codes": [4, 19]}
+    for name, values in expected.items():
+        assert found.get(name) == values, (name, found.get(name))
+    for name, values in (("phase_deg", [158.25, 351.87]), ("phase_error_deg", [5.44, -13.13]),
+                         ("quad_valid_us", [3.425, 3.445])):
+        read = found.get(name, [])
+        assert len(read) == 2 and all(close(a, b, 0.01) for a, b in zip(read, values)), (name, read)
+
+
+def test_quadrature_swapped_and_signs(work):
+    """Swapped codes or flipped signs show as sign errors and a phase far off."""
+    found = quadrature_case(work, [(152.81, 19, -23, 3.45e-6), (152.81, -23, -19, 3.45e-6)])
+    assert found.get("sign_errors") == [2, 1], found.get("sign_errors")
+    errors = found.get("phase_error_deg", [])
+    assert len(errors) == 2 and close(errors[0], 174.56, 0.01) and close(errors[1], 84.56, 0.01), errors
+
+
+def test_quadrature_each_quadrant(work):
+    """A spur in each quadrant reads its phase within 0.1 degree, in either slot."""
+    for first, second in (((17.81 + 30, 52, 30), (17.81 + 120, -30, 52)),
+                          ((17.81 - 150, -52, -30), (17.81 - 60, 30, -52))):
+        found = quadrature_case(work, [(first[0] % 360, first[1], first[2], 3.45e-6),
+                                       (second[0] % 360, second[1], second[2], 3.45e-6)])
+        assert found.get("sign_errors") == [0, 0], (first, found.get("sign_errors"))
+        read = found.get("phase_error_deg", [])
+        assert len(read) == 2 and all(abs(value) < 0.1 for value in read), (first, read)
+        assert found.get("magnitude_diff_codes") == [22, 22], found.get("magnitude_diff_codes")
+
+
+def test_quadrature_no_valid(work):
+    """A slot whose valid never rises, or rises after the reading, gives no figure."""
+    found = quadrature_case(work, [(152.81, -23, 19, 3.45e-6), (152.81, -23, 19, None)])
+    assert all(len(found.get(name, [])) == 1 for name in QUAD_FIGURES), found
+    found = quadrature_case(work, [(152.81, -23, 19, 3.58e-6), (152.81, -23, 19, 3.45e-6)])
+    assert all(len(found.get(name, [])) == 1 for name in QUAD_FIGURES), found
+
+
+def test_quadrature_missing_input(work):
+    """A missing code pin, slot or spur phase gives no figure, and a bit between the rails voids its slot."""
+    slots = [(152.81, -23, 19, 3.45e-6), (5, 37, -18, 3.47e-6)]
+    for drop in ("vcq6 code_q6", "vci0 code_i0", ".param slot=3.62u"):
+        found = quadrature_case(work, slots, drop=drop)
+        assert not set(QUAD_FIGURES) & set(found), (drop, found)
+    found = quadrature_case(work, slots, garble={"ph3=0": "ph3=x0"})
+    assert not set(QUAD_FIGURES) & set(found), found
+
+    # Put one bit of the first slot between the rails
+    found = quadrature_case(work, slots, garble={"{level(cq1, 3)}": "0.6"})
+    assert all(len(found.get(name, [])) == 1 for name in QUAD_FIGURES), found
+    assert found.get("code_i") == [37], found.get("code_i")
+
+
 RAIL_VALID = 1.79e-6
 
 
@@ -749,6 +846,119 @@ def test_phase_missing_and_garbled(work):
     expect_failure(lambda: phase_points(work, ["phase_a", "phase_d"], "typical"))
     write_log(work, "phase_c", "typical", "code = 20\nphase_deg = 60\nphase_deg = 75\n")
     expect_failure(lambda: phase_points(work, ["phase_c"], "typical"))
+
+
+def quadrature_logs(work, corner, readings, power=40, spoil=None):
+    """Write the sweep's logs at one corner from (I, Q) pairs in phase order, None for no reading."""
+    phases = [0, 45, 90, 135, 180, 225, 270, 315]
+    decks = [("quad_a", 0, 3), ("quad_b", 3, 6), ("quad_c", 6, 8)]
+    for deck, first, last in decks:
+        lines = []
+        for slot, index in enumerate(range(first, last), 1):
+            lines.append(f"spur_deg = {phases[index]}")
+            if readings[index] is None:
+                lines.append(f"slot {slot} gave no quadrature reading")
+            else:
+                lines += [f"code_i = {readings[index][0]}", f"code_q = {readings[index][1]}",
+                          "sign_errors = 0"]
+        text = "\n".join(lines) + "\n"
+        if spoil and spoil[0] == deck:
+            text = text.replace(spoil[1], spoil[2], 1)
+        write_log(work, deck, corner, text)
+    if power is not None:
+        write_log(work, "quad_power", corner, f"code = {power}\nvalid_time_us = 1.757\n")
+
+
+def ideal_readings(lag, size=40):
+    """Codes of a spur read exactly, with the given lag, for every phase of the sweep."""
+    return [(round(size * math.cos(math.radians(phase - lag))), round(size * math.sin(math.radians(phase - lag))))
+            for phase in range(0, 360, 45)]
+
+
+def quadrature_rows(table, corner):
+    body = table.splitlines()
+    start = body.index(f".. list-table:: quadrature at {corner}")
+    rows, row = [], None
+    for line in body[start + 3:]:
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            rows.append(row)
+        elif line.startswith("     -"):
+            row.append(line[7:].strip())
+        else:
+            break
+    return rows[1:]
+
+
+def test_quadrature_table_known(work):
+    """Codes read exactly with each corner's lag give errors near zero there and the lag's difference with 17.81."""
+    quadrature_logs(work, "fast_hot", ideal_readings(17.40))
+    quadrature_logs(work, "slow_cold", ideal_readings(19.31, 20), power=21)
+    table, missing = quadrature_table(work, ["fast_hot", "slow_cold"], "make quadrature", "abc1234")
+    assert missing == 0, missing
+    for corner, lag in (("fast_hot", 17.40), ("slow_cold", 19.31)):
+        for row in quadrature_rows(table, corner):
+            assert abs(float(row[4])) <= 1.5, (corner, row)
+            assert abs(float(row[5]) - float(row[4]) - (17.81 - lag)) <= 0.06, (corner, row)
+    first = quadrature_rows(table, "fast_hot")[0]
+    assert first[:4] == ["0", "38", "-12", "359.9"] and first[6:] == ["39.8", "-0.2"], first
+    third = quadrature_rows(table, "slow_cold")[2]
+    assert third[:3] == ["90", "7", "19"] and third[7] == "-0.8", third
+
+
+def test_quadrature_table_swapped(work):
+    """Swapping I and Q moves every phase far off, and the worst error is the largest in either order."""
+    readings = [(q, i) for i, q in ideal_readings(17.81)]
+    quadrature_logs(work, "typical", readings)
+    table, _ = quadrature_table(work, ["typical"], "make quadrature")
+    assert all(abs(float(row[4])) > 30 for row in quadrature_rows(table, "typical")), table
+    for order in (1, -1):
+        readings = ideal_readings(17.81)
+        readings[1 if order > 0 else 6] = (0, 40)
+        quadrature_logs(work, "typical", readings)
+        table, _ = quadrature_table(work, ["typical"], "make quadrature")
+        worst = re.search(r"worst phase error ([0-9.]+) degrees", table)
+        expected = 62.8 if order > 0 else 162.2
+        assert worst and close(float(worst.group(1)), expected, 0.1), (order, worst and worst.group(1))
+
+
+def test_quadrature_table_missing(work):
+    """A slot without a reading, a missing deck or power code is counted; garbled logs fail."""
+    readings = ideal_readings(17.81)
+    readings[4] = None
+    quadrature_logs(work, "typical", readings, power=None)
+    table, missing = quadrature_table(work, ["typical"], "make quadrature")
+    assert missing == 2, missing
+    assert quadrature_rows(table, "typical")[4][1] == "no reading", table
+    (work / "spec" / "quad_c" / "typical" / "run.log").unlink()
+    _, missing = quadrature_table(work, ["typical"], "make quadrature")
+    assert missing == 4, missing
+    for spoil in (("quad_a", "code_i = 38", "code_i = 64"), ("quad_b", "spur_deg = 180", "spur_deg = 185"),
+                  ("quad_a", "code_q = -12", "code_q = x"), ("quad_b", "code_q", "code_x"),
+                  ("quad_c", "spur_deg = 315\n", "")):
+        quadrature_logs(work, "typical", ideal_readings(17.81), spoil=spoil)
+        assert raises(ValueError, quadrature_table, work, ["typical"], "make quadrature"), spoil
+    quadrature_logs(work, "nowhere", ideal_readings(17.81))
+    assert raises(ValueError, quadrature_table, work, ["nowhere"], "make quadrature")
+
+
+def test_quadrature_table_reader(work):
+    """The plot's reader takes the read phases that the table writes, and refuses a garbled table."""
+    readings = ideal_readings(17.81)
+    readings[2] = None
+    for corner in ("typical", "slow_cold", "fast_hot"):
+        quadrature_logs(work, corner, readings)
+    table, _ = quadrature_table(work, ["typical", "slow_cold", "fast_hot"], "make quadrature")
+    path = work / "quadrature.rst"
+    path.write_text(table)
+    phases = TABLES.quadrature_phases(path, ["typical", "slow_cold", "fast_hot"])
+    assert phases["typical"][2] == (90, None) and close(phases["typical"][3][1], 134.4, 0.05), phases["typical"]
+    assert close(phases["slow_cold"][0][1], 1.8, 0.05), phases["slow_cold"]
+    for old, new in (("quadrature at fast_hot", "quadrature"), ("   * - 45\n", "   * - 4x\n"),
+                     ("Spur, degrees", "Spur")):
+        path.write_text(table.replace(old, new, 1))
+        assert raises(TABLES.TableError, TABLES.quadrature_phases, path, ["typical", "slow_cold", "fast_hot"]), old
+    assert raises(TABLES.TableError, TABLES.quadrature_phases, work / "none.rst", ["typical"])
 
 
 def test_demo_summary(work):
