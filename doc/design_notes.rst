@@ -533,10 +533,34 @@ Step limit of the chain decks
         - 20, 19, 20
         - 626 / 526
         - 0.125 ns
+      * - quadrature (I, Q)
+        - typical
+        - -14, 15
+        - -14, 15
+        - 357 / 312
+        - 0.125 ns
+      * - quadrature (I, Q)
+        - slow_cold
+        - -17, 18
+        - -17, 18
+        - 352 / 317
+        - 0.125 ns
+      * - quadrature (I, Q)
+        - fast_hot
+        - -12, 12
+        - -12, 12
+        - 365 / 321
+        - 0.125 ns
 
    Over all runs the CPU time fell from 4295 s to 3761 s (12%), and the model bench's own
    count from 10.40 to 8.74 core-minutes. The phase decks of ``make phase`` keep 0.1 ns, as
    their recorded table was made.
+
+   The quadrature rows were compared later, on 89edcb2 with the same netlists, all six runs
+   side by side two at a time (``signoff sim`` of the quadrature deck at both steps, every
+   corner). Quadrature valid agreed within 0.02 ns (3.497, 3.497 and 3.477 us) and the power
+   within 0.01% (1.097, 0.887 and 1.326 mW), so the deck takes 0.125 ns. No step failed the
+   comparison.
 
 Looser absolute tolerances, tried and not taken
    vntol 10 uV and abstol 0.1 nA in the chain's options, against the defaults, left the
@@ -718,6 +742,100 @@ Power-down split
 
    The isolation's single NMOS holds took the last part from 0.11 to 0.02 uA. The total
    stays well inside the plan's budget of 2.7 uA.
+
+Quadrature mode
+---------------
+
+The quadrature deck (``tb/quadrature.sp``, bench ``quadrature``) runs one slot of 3.62 us at
+every corner with a -55 dBm spur at 152.81 degrees, which is 135 degrees plus the mixer's
+lag at typical, so I is negative and Q positive. The mode pin is high from the start of the
+slot until 20 ns after en and low for the rest of it, so a reading in mode 1 shows that
+eis_pgate's latch holds the mode. The reference sources follow ref_q as it leaves the
+sequencer's bridge: both sides advance by a quarter turn while ref_q is high, with its own
+100 ps edge. The slot length is the chain's ``slot`` parameter, which ``.csparam`` hands to
+the readout, and the power-mode decks keep 1.9 us. The readout reads code_i and code_q 50 ns
+before the slot ends, and gives no figure for a slot whose valid did not rise or whose code
+bits were not at a rail.
+
+At 0.125 ns the deck gives these figures (``signoff sim build/step/step.toml quadrature
+quadrature_step`` on 89edcb2, eis_mixer and eis_ifamp extracted, the other cells as
+schematics). Each row's limit is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - code_i, code_q
+     - -14, 15
+     - -17, 18
+     - -12, 12
+     -
+   * - sign errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ||I| - |Q||, codes
+     - 1
+     - 1
+     - 0
+     - at most 2
+   * - phase error, degrees
+     - -1.97
+     - -1.64
+     - 0.00
+     - within 10
+   * - quadrature valid after en, us
+     - 3.497
+     - 3.497
+     - 3.477
+     - at most 4
+   * - power from en until valid, mW
+     - 1.097
+     - 0.887
+     - 1.326
+     -
+   * - CPU time, s
+     - 312
+     - 317
+     - 321
+     - 360
+
+The power-mode decks read exactly as before the new rig: on 4012399 with the split d_cosim
+ports, the conversion deck at typical read codes 20 and 28, valid after 1.77731 and 1.77728
+us and 1.05846 and 1.04246 mW with the old reference sources and the same with the new
+ones (``signoff sim signoff/eisprobe.toml conversion --corner typical``, extracted front
+end).
+
+``make quadrature RECORD_JOBS=3`` on 89edcb2 (``doc/results/quadrature.rst``, extracted
+front end) swept a -49 dBm spur from 0 to 315 degrees at each corner. With each corner's
+own lag every phase reads within 1.8 degrees at typical, 0.7 at slow_cold and 1.0 at
+fast_hot, and within 2.2 degrees everywhere with the typical lag. Every sign is right, and
+sqrt(I^2 + Q^2) lies 0.9 to 4.0 codes above the power mode's code (39, 46 and 34). A
+three-measurement deck cost 15.3 to 16.4 core-minutes and a power-mode slot about 3.
+
+Chain decks hung at the first output
+   On 4012399 every chain deck ran without end: ngspice spent all its time in the Icarus
+   shim's ``step``, waiting for an output change that it could not unpack. The shim moves
+   one 32-bit word a port, and the sequencer's outputs had grown to one 45-bit port. The
+   d_cosim wrapper now sends them in two ports of 24 and 21 bits, which d_cosim joins in
+   the same order, so the decks' bridges are unchanged.
+
+Readout names made from two variables
+   A first readout named the sign bit ``bit_i$k6``, which ngspice expands as the variable
+   ``k6`` and fails. The sign bit is now read in the same loop as the magnitude bits, under
+   ``bit_i$k$b``.
+
+Mixer lag at the extreme corners
+   The sweep's table takes the lag of each corner from the model bench (``make model`` on
+   268c80b): 19.31 degrees at slow_cold and 17.40 at fast_hot, with 17.81 at typical. The
+   sweep bears this out, because with 17.81 the slow_cold phases read 1.0 to 2.2 degrees
+   low, and with 19.31 within 0.7. The rows read every corner against 17.81, so the lag's
+   spread of 1.9 degrees falls inside the phase row.
 
 Testbenches
 -----------

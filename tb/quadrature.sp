@@ -11,7 +11,7 @@ save v(code_i0) v(code_i1) v(code_i2) v(code_i3) v(code_i4) v(code_i5) v(code_i6
 .include $ROOT/tb/eis_chain.spice
 
 * Two conversions of 84 cycles, one idle cycle between them and the wake-up put valid
-* 3.46 to 3.50 us after en, and the slot keeps the power mode's 48 ns before the reading
+* 3.48 to 3.50 us after en, and the slot keeps the power mode's 48 ns before the reading
 .param slot=3.62u quadrature=1 on1=-55 ph1=152.81
 
 .include $ROOT/tb/quadrature_read.spice

@@ -136,6 +136,7 @@ plots` fetches a package: it installs matplotlib from PyPI into `build/venv`.
 | `make mismatch` | runs the fine offset bench over two draws of 30 fixed mismatch seeds (signoff's default and `--seed 7`) at slow_cold and fast_hot, outside CI, and writes `doc/results/mismatch.rst` and the per-sample `doc/results/mismatch.csv` |
 | `make crossings` | runs each block's shortest bench and the conversion deck at four crossings of the supply, temperature and process ranges, outside CI, and writes `doc/results/crossings.rst` |
 | `make phase` | converts a -49 dBm spur at 13 phases from -90 to +90 degrees against the reference at typical, outside CI, and writes `doc/results/phase.rst` |
+| `make quadrature` | converts a -49 dBm spur at 8 phases from 0 to 315 degrees in quadrature mode, and once in power mode in phase, at typical, slow_cold and fast_hot, outside CI, and writes `doc/results/quadrature.rst` and `doc/quadrature_phase.png`; run it as `make quadrature RECORD_JOBS=3` on a shared machine |
 | `make noise` | estimates the code noise from `.noise` at every corner, outside CI, and writes `doc/results/noise.rst` |
 | `make transfer` | converts -58 to -46 dBm in 3 dB steps and -65 and -62 dBm at every corner, outside CI, and writes `doc/results/transfer.rst` and `transfer.csv` |
 | `make model` | runs the model bench at slow_cold and fast_hot, outside CI, and writes `doc/results/model.rst` |
