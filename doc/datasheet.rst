@@ -9,7 +9,9 @@ and found by a 6-bit binary search against a resistor-string threshold. Before e
 search the RF input is shorted inside the macro while the reference keeps running, and the
 whole chain's offset, the reference's own self-mixing included, is stored on the
 comparator's input capacitors. A conversion takes 87 cycles of a 50 MHz clock and returns
-a code from 0 to 63, about 64 times the spur's peak over 1.78 mV.
+a code from 0 to 63, about 64 times the spur's peak over 1.78 mV. In quadrature mode a
+second conversion follows with the reference advanced by 90 degrees, and you get signed
+in-phase and quadrature codes, so you learn the spur's phase as well as its strength.
 
 .. code-block:: text
 
@@ -210,6 +212,168 @@ reference that lags the spur by about 18 degrees gains that 0.4 dB.
    Code of a -49 dBm spur against its phase to the reference at typical, from ``make
    phase`` (``doc/results/phase.rst``, recorded on 2026-12-22 in commit 689ee53), with
    eis_mixer and eis_ifamp extracted and the other cells as schematics.
+
+Quadrature mode
+---------------
+
+In quadrature mode eisprobe measures both components of the spur, so that a canceller can
+be given its phase as well as its strength. Set mode at least 1 ns before en rises. The mode latch in eis_pgate
+follows the pin while en is low and holds it from en's rise, so you may change mode again
+soon after (the benches drop it 20 ns after en). The sequencer then runs two
+conversions, each with its own auto-zero. The first (I) runs with your reference in phase,
+as in the power mode. For the second (Q) the sequencer raises ref_q, and your synthesizer
+must advance the reference by 90 degrees while ref_q is high. Because each conversion
+stores the chain's offset with its own reference, the self-mixing of each phase is removed
+where it is measured.
+
+Each conversion takes one extra decision. Near the end of settling the comparator decides
+once at code 0, where the threshold is zero, and that decision is the sign. For a negative
+product the sequencer raises swap, which turns the crossbar between the string's output
+and its zero path, so the six magnitude steps see a negative threshold. swap only moves
+while code 0 is selected, when both sides of the crossbar sit at tap 0, so nothing stored
+on the comparator's capacitors is disturbed. In the power mode the crossbar stays straight
+and both paths pass one switch, so the zero path still matches the DAC path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Bits
+     - Meaning
+   * - code_i[6]
+     - 1
+     - sign of the in-phase product, high for negative
+   * - code_i[5:0]
+     - 6
+     - its magnitude, 0 to 63
+   * - code_q[6]
+     - 1
+     - sign of the quadrature product, high for negative
+   * - code_q[5:0]
+     - 6
+     - its magnitude, 0 to 63
+   * - code[5:0]
+     - 6
+     - stays 0 in quadrature mode
+
+The codes and valid are registered together at the end of the second conversion and held
+until en falls. code_i and code_q stay 0 in the power mode.
+
+The table gives the quadrature timing at typical, where ready rises 37 ns after en.
+Each conversion keeps the power mode's cycle counts, so valid comes 173 cycles after ready
+against 87 in the power mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Ends at
+     - What happens
+   * - wake-up and synchroniser
+     -
+     - 0.08 us
+     - as in the power mode
+   * - first conversion (I)
+     - 85
+     - 1.78 us
+     - auto-zero, release, settle, sign at code 0, then the six-bit search
+   * - idle
+     - 1
+     - 1.80 us
+     - every control low, pd stays low at the macro, ref_q rises
+   * - second conversion (Q)
+     - 84
+     - 3.48 us
+     - the same with the reference advanced
+   * - valid
+     - 1
+     - 3.50 us
+     - code_i, code_q and valid are registered
+
+The quadrature deck (``signoff sim signoff/eisprobe.toml quadrature`` at every corner on
+commit 89edcb2, eis_mixer and eis_ifamp extracted) gave quadrature valid 3.497, 3.497 and
+3.477 us after en at typical, slow_cold and fast_hot, against 4 us. The rail deck with the
+routed cells gave 3.481, 3.501 and 3.480 us.
+
+Reading the phase
+~~~~~~~~~~~~~~~~~
+
+The chain's in-phase axis is not your reference's. The spur's path through the input switch
+and the folded node lags the reference's path by the mixer lag below, so the in-phase
+product is K cos(phi - lag) and the quadrature product K sin(phi - lag), where phi is the
+spur's phase, positive when the spur leads the reference. Take the spur's phase as
+atan2(Q, I) plus the lag, and its amplitude in codes as sqrt(I^2 + Q^2). If your synthesizer
+can advance its reference, advancing it by the lag puts the chain's axes on the spur's, and
+atan2(Q, I) is then the phase itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mixer lag at 400 MHz, degrees
+   * - slow_cold
+     - 19.31
+   * - typical
+     - 17.81
+   * - fast_hot
+     - 17.40
+
+The lags come from the model bench on the extracted front end (``make model``,
+``doc/results/model.rst``). If you use the typical lag at every corner, the phase you read
+is off by at most the spread of 1.9 degrees.
+
+.. figure:: quadrature_phase.png
+   :alt: read phase against the spur's phase in quadrature mode
+
+   Read phase against the phase of a -49 dBm spur, 0 to 315 degrees in 45 degree steps at
+   typical, slow_cold and fast_hot, from ``make quadrature`` (``doc/results/quadrature.rst``,
+   recorded at commit 89edcb2) with eis_mixer and eis_ifamp extracted and the other cells as
+   schematics.
+
+In that sweep every sign was right, the worst phase error was 1.8, 0.7 and 1.0 degrees at
+typical, slow_cold and fast_hot with each corner's own lag (1.8, 2.2 and 0.6 degrees with
+the typical lag), and sqrt(I^2 + Q^2) read 0.9 to 4.0 codes above the power mode's code for
+the same spur in phase (39, 46 and 34).
+
+The quadrature rows, judged in CI at every corner, use a -55 dBm spur at 135 degrees plus
+the typical lag, so I is negative and Q positive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - code_i, code_q
+     - -14, +15
+     - -17, +18
+     - -12, +12
+     -
+   * - sign errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - abs(abs(I) - abs(Q)), codes
+     - 1
+     - 1
+     - 0
+     - at most 2
+   * - phase error, degrees
+     - -1.97
+     - -1.64
+     - 0.00
+     - within 10
+   * - quadrature valid, us
+     - 3.497
+     - 3.497
+     - 3.477
+     - at most 4
+
+These figures come from the quadrature deck on commit 89edcb2 named above.
 
 Gain plan
 ---------

@@ -311,8 +311,8 @@ Review of the quadrature plan and the switched rail
 
 The plan for a quadrature mode was read against the built netlists, the sequencer and the
 benches, after the switched rail and the comparator's third gain stage had landed. The
-findings marked for the quadrature mode stand in ``signoff/pending`` until that mode is
-built.
+quadrature mode has since been built, and the last column names the runs that cover each
+finding.
 
 .. list-table::
    :header-rows: 1
@@ -332,15 +332,18 @@ built.
      - An NMOS crossbar between dac and zero and the reference capacitors, thrown only while
        code 0 is selected, with a magnitude bit kept on cmp XOR sign. In power mode its
        straight pair stays in series, sized alike on both sides.
-     - Quadrature mode (pending): a quadrature deck whose spur gives I below zero at every
-       corner, and the offset row with the crossbar in place.
+     - The ``quad_signs`` row on the ``quadrature`` bench at every corner (I -14, -17 and
+       -12 codes at typical, slow_cold and fast_hot on 89edcb2), the logic bench's
+       ``quad_sign_xor`` fault, and the offset row with the crossbar in place.
    * - QR2
      - The mixer lags by 17.4 to 19.3 degrees over the corners, so every quadrature reading
        is about 18 degrees off, and at 45 degrees I and Q differ by 7.5 to 11.4 codes.
      - serious
      - The phase is read against the chain's in-phase axis, atan2(Q, I) plus the typical
        lag, and the datasheet gives the lag at every corner.
-     - Quadrature mode (pending): the quadrature rows at every corner.
+     - The ``quad_phase`` row at every corner (-1.97, -1.64 and 0.00 degrees on 89edcb2),
+       the lag table of the datasheet, and the sweep of ``make quadrature``
+       (``doc/results/quadrature.rst``).
    * - QR3
      - A quadrature measurement costs about 8 core-minutes a slot, and an 8-phase sweep in CI
        would not fit a CI that already spent about 190 core-minutes.
@@ -348,8 +351,9 @@ built.
      - One quadrature measurement a corner in CI, the sweep as a recorded make target, and a
        cheaper chain slot (smaller isolation, a checked step limit).
      - The CI cost table in the design notes, with eis_pgate cut from 189 to 51 MOS and the
-       step limit. The clean-clone run on 46ce6ec took 161.1 core-minutes. The quadrature decks are
-       pending with the mode.
+       step limit. The clean-clone run on 46ce6ec took 161.1 core-minutes. The quadrature deck
+       costs about 5.3 core-minutes a corner at 0.125 ns, and the CI total with it stands
+       in ``signoff/pending`` under ``ci_cost``.
    * - QR4
      - The droop row read a stand-in of two inverters with charges fixed from 23 flops
        (2.32% at fast_hot, where the routed cells sagged 3.63%), so it could not see the
@@ -365,8 +369,8 @@ built.
        that falls right after en is never read, and no error shows.
      - serious
      - An always-on latch in eis_pgate captures mode, transparent while en is low.
-     - Quadrature mode (pending): the logic bench and the quadrature deck, both dropping
-       mode 20 ns after en.
+     - The logic bench (``make logic``) and the ``quadrature`` bench at every corner, both
+       dropping mode 20 ns after en.
    * - RR1
      - Of 90 offset samples at fast_hot, 89 read -0.35, 0 or +0.35 mV, because the readout
        averages two trips, each quantized to one strobe, so the readout's grid and not the
@@ -398,7 +402,7 @@ built.
        of the sequencer and drops mode 20 ns after en.
      - The logic bench (``make logic``), with ready 30, 51 or 72 ns after en and the mode
        pin dropped 20 ns after en in every quadrature case. A sequencer wired to the pin
-       fails it. The quadrature deck is pending.
+       fails it. The ``quadrature`` bench drops the pin 20 ns after en at every corner.
 
 The same reading showed that an output held high at a cell's side would forward-bias that
 cell's output PMOS into the unpowered well and charge vdd_seq. eis_pgate therefore holds
