@@ -391,6 +391,71 @@ Planted DAC bias fault gave no figure
 CI cost
 -------
 
+With the quadrature mode the clean-clone run of ``.ci/run`` on commit e39cc0b took 60.1
+minutes and 301.4 core-minutes (18004 s user, 76 s system) with SIGNOFF PASS for both
+configurations. The spec phase took 2948 s and the fault phase 479 s. Its costs and
+schedule, one ngspice thread a run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Start and end in its phase, minutes
+   * - rail, quadrature mode until valid, 0.2 ns
+     - 3
+     - 81.3
+     - 20.2 to 49.1
+   * - offset (30 samples)
+     - 30
+     - 76.9
+     - 2.6 a sample
+   * - model (block decks and three slots)
+     - 1
+     - 23.5 (its decks' sum)
+     - 0.0 to 11.7
+   * - faint (two slots)
+     - 3
+     - 21.5
+     - 0.0 to 14.5
+   * - transfer (five slots, 0.1 ns)
+     - 1
+     - 20.9
+     - 0.0 to 20.9
+   * - conversion (two slots)
+     - 3
+     - 20.6
+     - 0.0 to 7.0
+   * - quadrature (one slot, 0.125 ns)
+     - 3
+     - 20.1
+     - 23.2 to 30.1 (fast_hot)
+   * - offtone (four slots)
+     - 1
+     - 14.7
+     - 0.0 to 14.7
+   * - powerdown
+     - 3
+     - 10.2
+     -
+   * - ``dac_bias_crossed`` fault (model again)
+     - 1
+     - 15.9 (its decks' sum)
+     - 0.0 to 8.0
+   * - ``ibias_switch_polarity`` fault (powerdown again)
+     - 3
+     - 10.5
+     - 0.0 to 6.7
+
+Every bench that also ran on 46ce6ec cost about 40% more here (the offset samples 2.6
+against 1.8 core-minutes each). Two offset samples at typical, run on one thread each while
+only the rail runs were left, took 130 s a sample with the DAC before the sign crossbar and
+134 s with it, so the crossbar's four switches are not the cause. The quadrature rail deck
+sets the spec phase's length, because its row is the project's own and starts only once
+every locked run has started. The table below is the run on 46ce6ec, before the
+quadrature mode.
+
 The table gives each bench's cost in the clean-clone run of ``.ci/run`` on commit 46ce6ec
 (30.7 minutes on 8 cores, 9620 s user and 48 s system, so 161.1 core-minutes), which gave
 SIGNOFF PASS for both configurations. Every chain row runs with eis_mixer and eis_ifamp
@@ -913,7 +978,7 @@ schematics). Each row's limit is met at every corner.
      - 0
      - 0
      - 0
-   * - ||I| - |Q||, codes
+   * - abs(abs(I) - abs(Q)), codes
      - 1
      - 1
      - 0

@@ -27,13 +27,12 @@ the sequencer in reset until the rail has settled.
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on 2026-12-23 at commit
-46ce6ec, on an otherwise idle machine with 8 cores: SIGNOFF PASS for eisprobe (15 of 15
-specification items in 1368 s, 3 of 3 planted faults caught in 335 s) and for eis_front,
-and 85 of the project's tests passed with 1 listed miss. The run took 30.7 minutes and
-161.1 core-minutes (9620 s user and 48 s system), just over the 30 minutes and 160
-core-minutes aimed at. The run on 825ecb2, with only documents changed, took 30.6 minutes
-and 158.2 core-minutes with the same figures, so the time stands in `signoff/pending` as
-`ci_cost`. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
+e39cc0b, on a machine with 8 cores: SIGNOFF PASS for eisprobe (19 of 19 specification
+items in 2950 s, 4 of 4 planted faults caught in 480 s) and for eis_front, and 100 of the
+project's tests passed with 1 listed miss. The run took 60.1 minutes and 301.4
+core-minutes (18004 s user and 76 s system), against the 30 minutes and 180 core-minutes
+aimed at, so the time stands in `signoff/pending` as `ci_cost`. The quadrature rail deck
+alone took 81 core-minutes over its three corners. In every chain row eis_mixer and eis_ifamp are extracted from their drawn
 layouts, and eis_bias, eis_lpf, eis_dac, eis_comp and eis_pgate are schematics. The
 power-down and droop rows add the routed sequencer's kit cells at transistor level on vdd_seq.
 Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
@@ -45,17 +44,21 @@ figure with its run and netlist.
 | code step from -55 to -52 dBm | at least 4 codes | 8 (20 to 28) | 10 (23 to 33) | 7 (17 to 24) |
 | least step over -58 to -46 dBm in 3 dB steps | at least 4 codes | 6 (codes 14, 20, 28, 40, 56) | | |
 | enable to valid code | at most 2 us | 1.777 | 1.777 | 1.757 |
-| offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | -0.71 to +0.76 | -0.61 to +0.48 and -0.81 to +0.45 (`make mismatch`) | -0.66 to +0.59 and -0.75 to +0.57 (`make mismatch`) |
+| offset after auto-zero, 3 sigma of 30 mismatch samples | within 2 mV | worst 0.87 | -0.61 to +0.48 and -0.81 to +0.45 (`make mismatch`) | -0.66 to +0.59 and -0.75 to +0.57 (`make mismatch`) |
 | -60 dBm on tone less -40 dBm at 420 MHz | at least 1 code | 10 (-60 dBm moves code 0 to 11; -40 dBm at 420 MHz moves a pedestal of 28 to 27) | | |
 | active power, bias current included | at most 2.5 mW | 1.058 | 0.853 | 1.286 |
-| power-down current at 125 C and 1.32 V, sequencer's cells on vdd_seq behind eis_pgate | at most 5 uA | 0.36 | 0.11 | 1.31 |
-| sag of vdd_seq from ready until valid, routed cells behind eis_pgate (project row) | at most 5% | 3.42 | 3.03 | 4.20 |
+| power-down current at 125 C and 1.32 V, sequencer's cells on vdd_seq behind eis_pgate (quadrature eis_pgate) | at most 5 uA | 0.37 | 0.12 | 1.34 |
+| sag of vdd_seq from ready until quadrature valid, routed cells behind eis_pgate (project row) | at most 5% | 3.31 | 2.94 | 4.06 |
+| quadrature sign errors, -55 dBm at 152.81 degrees (project row) | 0 | 0 (I -14, Q +15) | 0 (-17, +18) | 0 (-12, +12) |
+| abs(abs(I) - abs(Q)) (project row) | at most 2 codes | 1 | 1 | 0 |
+| read phase less the spur's, typical lag (project row) | within 10 deg | -1.97 | -1.64 | 0.00 |
+| enable to quadrature valid (project row) | at most 4 us | 3.497 | 3.497 | 3.477 |
 | phase margin of the auto-zero loops | at least 60 deg | 105.3 | 95.4 | 107.9 |
 | input power for code 20, model against transistors | at most 1.5 dB | 0.1 (-54.9 against -55.0 dBm) | | |
 | failed checks of the logic bench (RTL and model) | 0 | 0 | | |
 | outputs unknown after reset (RTL) | 0 | 0 | | |
 | worst setup slack, slow and fast, 5% derate (flow) | at least 0 ns | 8.89 | | |
-| worst hold slack, slow and fast, 5% derate (flow) | at least 0 ns | 0.09 | | |
+| worst hold slack, slow and fast, 5% derate (flow) | at least 0 ns | 0.10 | | |
 | routing violations (flow) | 0 | 0 | | |
 | code step from -65 to -62 dBm (stretch) | at least 1 code | 2 (6 to 8) | 3 (7 to 10) | 2 (5 to 7) |
 | mixer conversion gain, drawn front end | at least 11 dB | 14.15 | 15.56 | 12.33 |
@@ -63,7 +66,9 @@ figure with its run and netlist.
 
 Every row is met at every corner where it runs. The power-down current, missed at fast_hot
 before (6.23 uA), now reads 1.31 uA because the sequencer's cells are switched off with
-their rail. In the same run each planted fault moved its row from pass to fail:
+their rail. In the same run each planted fault moved its row from pass to fail (the figures
+of the faults are from the run on 46ce6ec, and `quad_sign_xor` failed the logic bench
+on e39cc0b):
 `ibias_switch_polarity` raised the power-down current to 10.2 to 11.4 uA, `az_release_order`
 failed 140 checks of the logic bench, `dac_bias_crossed` put the chain's p20 at least 7.5 dB
 from the model's, and in eis_front `quad_gate_phase` failed LVS.
@@ -88,11 +93,15 @@ Recorded runs outside CI back the corners, each with its table in `doc/results/`
 | clk | input | 50 MHz CMOS | sequencer clock, gated inside while en is low |
 | rst_n | input | CMOS | reset, asserted asynchronously and released through a synchroniser |
 | en | input | CMOS, low for at least 3 cycles | powers the macro and starts one conversion |
-| code[5:0] | output | CMOS | searched code, 0 to 63 |
+| mode | input | CMOS, set 1 ns before en rises | 0 power mode, 1 quadrature; held by eis_pgate's latch from en's rise |
+| code[5:0] | output | CMOS | searched code of the power mode, 0 to 63 |
+| code_i[6:0], code_q[6:0] | output | CMOS | signed codes of quadrature mode, sign (bit 6, high for negative) and magnitude |
+| ref_q | output | CMOS | asks the synthesizer for the reference advanced by 90 degrees |
 | valid | output | CMOS | code valid, held until en falls |
 
 Between the parts run pd, rf_short, az1, az2, bypass and strobe, the one-hot DAC selects
-row[7:0] and col[7:0] (code = 8 row + col), and the comparator's decision cmp. Every
+row[7:0] and col[7:0] (code = 8 row + col), the sign crossbar's swap, and the comparator's
+decision cmp. Every
 output of the sequencer rests low in reset. pd, row0 and col0 leave it inverted (pd_n,
 row0_n, col0_n) and are turned back by one inverter each on vdd in eis_pgate, and the
 other controls run straight to their blocks. Each control enters its block through the
@@ -104,8 +113,9 @@ block's own inverter. The sequencer's own ports are wired as follows.
 | clk | clk_seq | eis_pgate's clock gate, clk while en is high |
 | en | ready | eis_pgate's wake-up delay, en delayed by 20 to 33 ns after the rail settles |
 | rst_n, cmp | rst_n, cmp | the chip and the comparator |
+| mode | mode_l | eis_pgate's mode latch |
 | pd_n, row0_n, col0_n | pd_n, row0_n, col0_n | eis_pgate's inverters, which drive pd, row0 and col0 |
-| every other output | rf_short to valid | the macro's controls, code and valid |
+| every other output | rf_short to valid | the macro's controls (swap included), ref_q, the codes and valid |
 
 Until ready rises, one always-on NMOS in eis_pgate holds each sequencer output low, so the
 macro sees code 0 selected (row0 and col0 high) and pd high, because the DAC's output
