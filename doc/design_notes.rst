@@ -269,6 +269,11 @@ Logic bench in quadrature mode
 
 Figures in this section are from ``make logic``, the RTL with the model in Icarus.
 
+Crossbar control named cross
+   The sequencer's crossbar control was first called cross, which SystemVerilog reserves
+   for covergroups, so Icarus rejected the port list with a syntax error. The control is
+   named swap in the RTL, eis_dac, eis_core and eis_pgate.
+
 Quadrature ports left unconnected
    After the quadrature ports were added to the sequencer, the logic bench, the reset test
    and the model's top still instanced it without mode, swap, ref_q, code_i and code_q.
