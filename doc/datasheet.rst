@@ -69,8 +69,8 @@ Pins
    * - en
      - input
      - CMOS
-     - powers the macro and starts one conversion; hold it low for at least 3 cycles
-       between conversions
+     - powers the macro and starts one conversion; hold it low while vdd ramps up and for
+       at least 3 cycles between conversions
    * - mode
      - input
      - CMOS
@@ -217,14 +217,16 @@ Quadrature mode
 ---------------
 
 In quadrature mode eisprobe measures both components of the spur, so that a canceller can
-be given its phase as well as its strength. Set mode at least 1 ns before en rises. The mode latch in eis_pgate
-follows the pin while en is low and holds it from en's rise, so you may change mode again
-soon after (the benches drop it 20 ns after en). The sequencer then runs two
-conversions, each with its own auto-zero. The first (I) runs with your reference in phase,
-as in the power mode. For the second (Q) the sequencer raises ref_q, and your synthesizer
-must advance the reference by 90 degrees while ref_q is high. Because each conversion
-stores the chain's offset with its own reference, the self-mixing of each phase is removed
-where it is measured.
+be given its phase as well as its strength. Set mode at least 1 ns before en rises. The
+mode latch in eis_pgate follows the pin while en is low and holds it from en's rise, so you
+may change mode again soon after (the benches drop it 20 ns after en). The latch has no
+reset, and rst_n does not clear it. If en is already high while vdd ramps up, the latch can
+come up in quadrature mode whatever the mode pin is, and code then stays 0. In quadrature
+mode the sequencer runs two conversions, each with its own auto-zero. The first (I) runs
+with your reference in phase, as in the power mode. For the second (Q) the sequencer raises
+ref_q, and your synthesizer must advance the reference by 90 degrees while ref_q is high.
+Because each conversion stores the chain's offset with its own reference, the self-mixing
+of each phase is removed where it is measured.
 
 Each conversion takes one extra decision. Near the end of settling the comparator decides
 once at code 0, where the threshold is zero, and that decision is the sign. For a negative

@@ -403,6 +403,12 @@ finding.
      - The logic bench (``make logic``), with ready 30, 51 or 72 ns after en and the mode
        pin dropped 20 ns after en in every quadrature case. A sequencer wired to the pin
        fails it. The ``quadrature`` bench drops the pin 20 ns after en at every corner.
+   * - RR5
+     - With mode low and en high as vdd ramps, the latch can come up in quadrature, and
+       code stays 0.
+     - serious
+     - Datasheet and README ask for en low while vdd ramps.
+     - No deck raises en before vdd settles.
 
 The same reading showed that an output held high at a cell's side would forward-bias that
 cell's output PMOS into the unpowered well and charge vdd_seq. eis_pgate therefore holds

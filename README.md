@@ -92,7 +92,7 @@ Recorded runs outside CI back the corners, each with its table in `doc/results/`
 | ibias | input | 10 uA into the pin | bias from the chip's bias generator, blocked in power-down |
 | clk | input | 50 MHz CMOS | sequencer clock, gated inside while en is low |
 | rst_n | input | CMOS | reset, asserted asynchronously and released through a synchroniser |
-| en | input | CMOS, low for at least 3 cycles | powers the macro and starts one conversion |
+| en | input | CMOS | powers the macro and starts one conversion; hold it low while vdd ramps up and for at least 3 cycles between conversions |
 | mode | input | CMOS, set 1 ns before en rises | 0 power mode, 1 quadrature; held by eis_pgate's latch from en's rise |
 | code[5:0] | output | CMOS | searched code of the power mode, 0 to 63 |
 | code_i[6:0], code_q[6:0] | output | CMOS | signed codes of quadrature mode, sign (bit 6, high for negative) and magnitude |
